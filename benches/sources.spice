@@ -1,0 +1,49 @@
+* Bench drivers and the clock plan shared by the decks
+
+.param t0=1n
+.param ui=625p
+.param txclk_delay=230p
+
+* CLOCK SOURCE
+* A source with 40 ps edges behind the 200 ohm output of a small driver
+.subckt bench_clock out vss delay=0 period=1.25n
+Vsource drive vss pulse(0 {vdd} {delay} 40p 40p {period/2-40p} {period})
+Rsource drive out 200
+.ends bench_clock
+
+* STATIC LEVEL
+* Codes and enables, tied through 1 kohm
+.subckt bench_level out vss level=0
+Vsource drive vss {level}
+Rsource drive out 1k
+.ends bench_level
+
+* SERIALISER PHASES
+.subckt bench_phases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss
+xph0 ph0 vss bench_clock delay={t0} period=5n
+xph1 ph1 vss bench_clock delay={t0+1*ui} period=5n
+xph2 ph2 vss bench_clock delay={t0+2*ui} period=5n
+xph3 ph3 vss bench_clock delay={t0+3*ui} period=5n
+xph4 ph4 vss bench_clock delay={t0+4*ui} period=5n
+xph5 ph5 vss bench_clock delay={t0+5*ui} period=5n
+xph6 ph6 vss bench_clock delay={t0+6*ui} period=5n
+xph7 ph7 vss bench_clock delay={t0+7*ui} period=5n
+.ends bench_phases
+
+* TRANSMIT CLOCK IN QUADRATURE
+.subckt bench_txclock clk clk90 vss
+xclk clk vss bench_clock delay={t0+txclk_delay} period=1.25n
+xclk90 clk90 vss bench_clock delay={t0+txclk_delay+ui/2} period=1.25n
+.ends bench_txclock
+
+* RECEIVE PHASES FOR THE INTERPOLATOR
+.subckt bench_rxphases q0 q1 q2 q3 q4 q5 q6 q7 vss
+xq0 q0 vss bench_clock delay={t0+0*ui/4} period=1.25n
+xq1 q1 vss bench_clock delay={t0+1*ui/4} period=1.25n
+xq2 q2 vss bench_clock delay={t0+2*ui/4} period=1.25n
+xq3 q3 vss bench_clock delay={t0+3*ui/4} period=1.25n
+xq4 q4 vss bench_clock delay={t0+4*ui/4} period=1.25n
+xq5 q5 vss bench_clock delay={t0+5*ui/4} period=1.25n
+xq6 q6 vss bench_clock delay={t0+6*ui/4} period=1.25n
+xq7 q7 vss bench_clock delay={t0+7*ui/4} period=1.25n
+.ends bench_rxphases
