@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through the whole transistor slice, the strobe included."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import energy, prbs, raw  # noqa: E402
+
+UI = 625e-12
+WORD = 8 * UI
+T0 = 1e-9
+CLOCK = 2 * UI
+EDGE = 40e-12
+SOURCE_OHM = 200
+LEVEL_OHM = 1000
+
+# Search: every fourth code, each held for six clock periods, of which the first two are left out
+SEARCH_STEP = 4
+SEARCH_HOLD = 6 * CLOCK
+SEARCH_SETTLE = 2 * CLOCK
+# Lane run: words to settle, then words compared
+SETTLE_WORDS = 4
+COMPARED_WORDS = 19
+
+VECTORS_SEARCH = ["xslice.xreceiver.intg_a", "xslice.xreceiver.intg_b", "xslice.xreceiver.cmp_a",
+                  "xslice.xreceiver.cmp_b", "xslice.xreceiver.samp_a", "xslice.xreceiver.samn_a",
+                  "xslice.xreceiver.samp_b", "xslice.xreceiver.samn_b", "xslice.xtransmitter.pulse"]
+VECTORS_LANE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
+                "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"]
+SUPPLIES = {"tx": 1.0, "rx": 1.0, "stx": 1 / 16, "srx": 1 / 16}
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def pwl(times, values, ohm, name, node):
+    """A bench driver: piecewise-linear source with EDGE transitions behind a source resistance."""
+    points = [(0.0, values[0])]
+    for when, value in zip(times, values[1:]):
+        if value != points[-1][1]:
+            points += [(when, points[-1][1]), (when + EDGE, value)]
+    text = " ".join(f"{t:.5e} {v}" for t, v in points)
+    return f"V{name} {name}_source 0 pwl({text})\nR{name} {name}_source {node} {ohm}\n"
+
+
+def serialiser_data(bits, vdd):
+    """Sources for d0..d7 that put bits[8w + i] in slot i of word w."""
+    words = len(bits) // 8
+    lines = []
+    for i in range(8):
+        changes = [T0 + WORD * w + (-2.4e-9 if i < 4 else 0.1e-9) for w in range(1, words)]
+        levels = [vdd * int(bits[8 * w + i]) for w in range(words)]
+        lines.append(pwl(changes, levels, SOURCE_OHM, f"d{i}", f"d{i}"))
+    return "".join(lines)
+
+
+def code_sources(schedule, vdd):
+    """p0..p5 from a list of (start time, code)."""
+    lines = []
+    for bit in range(6):
+        levels = [vdd * ((code >> bit) & 1) for _, code in schedule]
+        lines.append(pwl([start for start, _ in schedule[1:]], levels, LEVEL_OHM, f"p{bit}", f"p{bit}"))
+    return "".join(lines)
+
+
+def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, trim=16):
+    lines = [f"lane at {os.environ.get('SIGNOFF_CORNER', 'hand')}",
+             f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in
+              ("cells/levels/transmitter.spice", "cells/levels/receiver.spice", "cells/levels/strobe.spice",
+               "cells/levels/slice.spice", "channel/coil_pair.spice", "benches/sources.spice")]
+    lines += ["* SUPPLIES"] + [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+    lines += ["* CLOCKS", "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 bench_phases",
+              "xtxclock txclk txclk90 0 bench_txclock", "xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases"]
+    lines += ["* DATA AND CODES", serialiser_data(bits, vdd), code_sources(schedule, vdd)]
+    for name, level in [("enable", vdd), ("code0", vdd), ("code1", 0), ("slip", 0)] + \
+            [(f"t{path}{bit}", vdd * ((trim >> bit) & 1)) for path in "ab" for bit in range(5)]:
+        lines.append(f"x{name} {name} 0 bench_level level={level}")
+    lines += ["* LOADS OF THE RECEIVE LOGIC"] + [f"Cload_{net} {net} 0 5f" for net in
+                                                 ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "wclk", "strobe")]
+    lines += ["* SLICE",
+              "xslice d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1",
+              "+ q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 slip",
+              f"+ wclk da0 da1 da2 da3 db0 db1 db2 db3 strobe vdd_tx vdd_rx vdd_stx vdd_srx 0 slice k={coupling}"]
+    saved = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i(vsupply_{name})" for name in SUPPLIES)
+    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 1p {stop:.5e} 0 5p",
+              f"write lane.raw {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or any(word in text for word in ("Error", "error:", "Timestep too small", "aborted")):
+        raise LaneError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    (folder / "lane.raw").rename(folder / f"{name}.raw")
+    return raw.read(folder / f"{name}.raw"), seconds
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where signal crosses level in one direction, by linear interpolation."""
+    above = signal > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decisions(vectors, vdd, path):
+    """(window open, window close, differential at the comparator input at its clock edge) of one path."""
+    time = vectors["time"]
+    node = "v(xslice.xreceiver.{}_" + path + ")"
+    opens = crossings(time, vectors[node.format("intg")], vdd / 2, True)
+    closes = crossings(time, vectors[node.format("intg")], vdd / 2, False)
+    clocks = crossings(time, vectors[node.format("cmp")], vdd / 2, True)
+    differential = vectors[node.format("samp")] - vectors[node.format("samn")]
+    found = []
+    for start in opens:
+        later = closes[closes > start]
+        clock = clocks[clocks > start]
+        if later.size and clock.size:
+            found.append((start, later[0], float(np.interp(clock[0], time, differential))))
+    return found
+
+
+def search(vectors, bits, schedule, vdd):
+    """Smallest signed swing at each code, and the centre of the widest run of codes that pass."""
+    time = vectors["time"]
+    pulses = crossings(time, vectors["v(xslice.xtransmitter.pulse)"], vdd / 2, True)
+    if pulses.size < 8:
+        raise LaneError("the transmit pulse never ran in the search")
+    margin = {}
+    for index, (start, code) in enumerate(schedule):
+        stop = schedule[index + 1][0] if index + 1 < len(schedule) else time[-1]
+        worst = None
+        for path in "ab":
+            for opened, closed, swing in decisions(vectors, vdd, path):
+                if not (start + SEARCH_SETTLE < opened and closed < stop):
+                    continue
+                # the bit of a window is the pulse whose start lies nearest its centre, a quarter
+                # window earlier to allow for the channel and preamp
+                centre = (opened + closed) / 2 - (closed - opened) / 4
+                pulse = pulses[np.argmin(np.abs(pulses - centre))]
+                slot = int(np.floor((pulse - T0) / UI))
+                if not 0 <= slot < len(bits):
+                    continue
+                signed = swing * (1 if bits[slot] else -1)
+                worst = signed if worst is None else min(worst, signed)
+        if worst is None:
+            raise LaneError(f"no decision was read at code {code}")
+        margin[code] = worst
+    codes = sorted(margin)
+    passing = [margin[code] > 0.005 for code in codes]
+    best, run = (0, 0), 0
+    for index in range(2 * len(codes)):
+        run = run + 1 if passing[index % len(codes)] else 0
+        run = min(run, len(codes))
+        if run > best[0]:
+            best = (run, index)
+    if best[0] == 0:
+        raise LaneError("no code passed the phase search: " + ", ".join(f"{c}: {1e3 * m:.1f} mV" for c, m in margin.items()))
+    first = best[1] - best[0] + 1
+    centre = codes[((first + best[1]) // 2) % len(codes)]
+    if best[0] % 2 == 0:
+        centre += SEARCH_STEP // 2
+    return centre % 64, margin
+
+
+def received_bits(vectors, vdd, order):
+    time = vectors["time"]
+    edges = crossings(time, vectors["v(wclk)"], vdd / 2, True)
+    if edges.size < SETTLE_WORDS + 4:
+        raise LaneError(f"the word clock gave {edges.size} edges")
+    samples = edges[:-1] + 0.75 * np.diff(edges)
+    first, second = ("a", "b") if order == 0 else ("b", "a")
+    words = []
+    for when in samples:
+        word = []
+        for bit in range(4):
+            for path in (first, second):
+                word.append(int(np.interp(when, time, vectors[f"v(d{path}{bit})"]) > vdd / 2))
+        words.append(word)
+    return np.array(words, dtype=np.int8).reshape(-1), edges
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, help="phase code; skip the search")
+    parser.add_argument("--coupling", type=float, default=0.3)
+    parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="words compared after the receiver settles")
+    arguments = parser.parse_args()
+
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"lane: ${missing.args[0]} is not set")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    # PHASE SEARCH
+    if arguments.code is None:
+        schedule = [(0.0, 0)] + [(T0 + SEARCH_HOLD * (index + 1), code)
+                                 for index, code in enumerate(range(SEARCH_STEP, 64, SEARCH_STEP))]
+        schedule[0] = (0.0, 0)
+        stop = schedule[-1][0] + SEARCH_HOLD
+        bits = prbs.generate(7, int(np.ceil(stop / WORD)) * 8 + 8)
+        vectors, _ = simulate(folder, "search", deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling))
+        code, margin = search(vectors, bits, schedule, vdd)
+        for each, value in margin.items():
+            print(f"search_margin_mv_code{each} = {1e3 * value:.2f}")
+    else:
+        code = arguments.code
+    print(f"phase_code = {code}")
+
+    # LANE
+    words = SETTLE_WORDS + arguments.words + 2
+    stop = T0 + words * WORD
+    bits = prbs.generate(7, (words + 2) * 8)
+    vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling))
+    simulated_bits = (stop - T0) / UI
+
+    best = None
+    for order in (0, 1):
+        received, edges = received_bits(vectors, vdd, order)
+        skip = 8 * SETTLE_WORDS
+        result = prbs.compare(received, bits, skip=skip)
+        if best is None or result.errors < best[0].errors:
+            best = (result, received, edges, order)
+    result, received, edges, order = best
+    # the checker seeds on seven bits; what follows is compared with the bits sent
+    checked = prbs.check(received[8 * SETTLE_WORDS:])
+    locked = 8 * SETTLE_WORDS + checked.locked_at
+    errors = int(np.count_nonzero(result.error_positions >= locked))
+    compared = received.size - locked
+
+    window = (edges[SETTLE_WORDS], edges[-1])
+    supplies = {name: (vectors["time"], vectors[f"v(vdd_{name})"], vectors[f"i(vsupply_{name})"], weight)
+                for name, weight in SUPPLIES.items()}
+    joules = energy.per_bit(supplies, *window, bits=(window[1] - window[0]) / UI)
+
+    print(f"path_order = {order}")
+    print(f"word_offset_bits = {result.offset}")
+    print(f"checker_errors = {checked.errors}")
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"energy_pj_per_bit = {joules:.3f}")
+    for name in SUPPLIES:
+        part = energy.per_bit({name: supplies[name][:3] + (1.0,)}, *window, bits=(window[1] - window[0]) / UI)
+        print(f"energy_{name}_pj_per_bit = {part:.3f}")
+    print(f"cpu_seconds_per_bit = {seconds / simulated_bits:.3f}")
+    print(f"lane_cpu_seconds = {time.process_time() - started + seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, raw.RawError, ValueError) as error:
+        sys.exit(f"lane: {error}")

@@ -1,0 +1,15 @@
+* Strobe path: a copy of the transmitter holding 01010101 at the fixed 6 mA code, and its receiver
+
+.subckt strobe_transmitter ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk clk90 enable coilp coiln vdd vss
+xtransmitter vss vdd vss vdd vss vdd vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk clk90 enable vss vdd
++ coilp coiln vdd vss transmitter
+.ends strobe_transmitter
+
+.subckt strobe_receiver_path inp inn out vdd vss
+xbias nbias vdd vss bias
+xpreamp inp inn nbias ampp ampn vdd vss preamp
+xlimiter ampp ampn out vdd vss strobe_receiver
+Cw_ampp ampp vss 3f
+Cw_ampn ampn vss 3f
+Cw_nbias nbias vss 2f
+.ends strobe_receiver_path
