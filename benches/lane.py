@@ -24,17 +24,17 @@ EDGE = 40e-12
 SOURCE_OHM = 200
 LEVEL_OHM = 1000
 
-# Search: every fourth code, each held for six clock periods, of which the first two are left out
-SEARCH_STEP = 4
-SEARCH_HOLD = 6 * CLOCK
-SEARCH_SETTLE = 2 * CLOCK
+# Search: every eighth code, each held for five clock periods, of which the first is left out
+SEARCH_STEP = 8
+SEARCH_HOLD = 5 * CLOCK
+SEARCH_SETTLE = CLOCK
+# smallest signed swing at the comparator input that a code must give to pass
+SEARCH_PASS = 0.005
 # Lane run: words to settle, then words compared
 SETTLE_WORDS = 4
 COMPARED_WORDS = 19
 
-VECTORS_SEARCH = ["xslice.xreceiver.intg_a", "xslice.xreceiver.intg_b", "xslice.xreceiver.cmp_a",
-                  "xslice.xreceiver.cmp_b", "xslice.xreceiver.samp_a", "xslice.xreceiver.samn_a",
-                  "xslice.xreceiver.samp_b", "xslice.xreceiver.samn_b", "xslice.xtransmitter.pulse"]
+VECTORS_SEARCH = [f"xreceiver.{name}_{path}" for name in ("intg", "cmp", "samp", "samn") for path in "ab"] + ["xtransmitter.pulse"]
 VECTORS_LANE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
                 "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"]
 SUPPLIES = {"tx": 1.0, "rx": 1.0, "stx": 1 / 16, "srx": 1 / 16}
@@ -74,27 +74,39 @@ def code_sources(schedule, vdd):
     return "".join(lines)
 
 
-def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, trim=16):
+def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=True, trim=16):
+    """The whole slice with its strobe, or (whole=False, for the search) one bit up to its comparators."""
     lines = [f"lane at {os.environ.get('SIGNOFF_CORNER', 'hand')}",
              f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / path}"' for path in
               ("cells/levels/transmitter.spice", "cells/levels/receiver.spice", "cells/levels/strobe.spice",
                "cells/levels/slice.spice", "channel/coil_pair.spice", "benches/sources.spice")]
-    lines += ["* SUPPLIES"] + [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+    supplies = SUPPLIES if whole else {"tx": 1.0, "rx": 1.0}
+    lines += ["* SUPPLIES"] + [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in supplies]
     lines += ["* CLOCKS", "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 bench_phases",
               "xtxclock txclk txclk90 0 bench_txclock", "xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases"]
     lines += ["* DATA AND CODES", serialiser_data(bits, vdd), code_sources(schedule, vdd)]
     for name, level in [("enable", vdd), ("code0", vdd), ("code1", 0), ("slip", 0)] + \
             [(f"t{path}{bit}", vdd * ((trim >> bit) & 1)) for path in "ab" for bit in range(5)]:
         lines.append(f"x{name} {name} 0 bench_level level={level}")
-    lines += ["* LOADS OF THE RECEIVE LOGIC"] + [f"Cload_{net} {net} 0 5f" for net in
-                                                 ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "wclk", "strobe")]
-    lines += ["* SLICE",
-              "xslice d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1",
-              "+ q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 slip",
-              f"+ wclk da0 da1 da2 da3 db0 db1 db2 db3 strobe vdd_tx vdd_rx vdd_stx vdd_srx 0 slice k={coupling}"]
-    saved = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i(vsupply_{name})" for name in SUPPLIES)
-    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 1p {stop:.5e} 0 5p",
+    codes = "q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4"
+    if whole:
+        lines += ["* LOADS OF THE RECEIVE LOGIC"] + [f"Cload_{net} {net} 0 5f" for net in
+                                                     ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "wclk", "strobe")]
+        lines += ["* SLICE",
+                  "xslice d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1",
+                  f"+ {codes} slip",
+                  f"+ wclk da0 da1 da2 da3 db0 db1 db2 db3 strobe vdd_tx vdd_rx vdd_stx vdd_srx 0 slice k={coupling}"]
+    else:
+        lines += ["* ONE BIT TO ITS COMPARATORS",
+                  "xtransmitter d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1",
+                  "+ coilp coiln vdd_tx 0 transmitter",
+                  f"xpair coilp coiln rxp rxn 0 coil_pair k={coupling}",
+                  f"xreceiver rxp rxn {codes} sclk dec_a dec_b vdd_rx 0 receiver_decisions",
+                  "* the clock divider's input and the deserialisers' data inputs",
+                  "Cload_sclk sclk 0 10f", "Cload_dec_a dec_a 0 5f", "Cload_dec_b dec_b 0 5f"]
+    saved = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i(vsupply_{name})" for name in supplies)
+    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 5p {stop:.5e}",
               f"write lane.raw {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -123,7 +135,7 @@ def crossings(time, signal, level, rising=True):
 def decisions(vectors, vdd, path):
     """(window open, window close, differential at the comparator input at its clock edge) of one path."""
     time = vectors["time"]
-    node = "v(xslice.xreceiver.{}_" + path + ")"
+    node = "v(xreceiver.{}_" + path + ")"
     opens = crossings(time, vectors[node.format("intg")], vdd / 2, True)
     closes = crossings(time, vectors[node.format("intg")], vdd / 2, False)
     clocks = crossings(time, vectors[node.format("cmp")], vdd / 2, True)
@@ -137,13 +149,13 @@ def decisions(vectors, vdd, path):
     return found
 
 
-def search(vectors, bits, schedule, vdd):
-    """Smallest signed swing at each code, and the centre of the widest run of codes that pass."""
+def margins(vectors, bits, schedule, vdd):
+    """Smallest swing at the comparator input, signed by the bit sent, for each code of the schedule."""
     time = vectors["time"]
-    pulses = crossings(time, vectors["v(xslice.xtransmitter.pulse)"], vdd / 2, True)
+    pulses = crossings(time, vectors["v(xtransmitter.pulse)"], vdd / 2, True)
     if pulses.size < 8:
         raise LaneError("the transmit pulse never ran in the search")
-    margin = {}
+    found = {}
     for index, (start, code) in enumerate(schedule):
         stop = schedule[index + 1][0] if index + 1 < len(schedule) else time[-1]
         worst = None
@@ -151,33 +163,48 @@ def search(vectors, bits, schedule, vdd):
             for opened, closed, swing in decisions(vectors, vdd, path):
                 if not (start + SEARCH_SETTLE < opened and closed < stop):
                     continue
-                # the bit of a window is the pulse whose start lies nearest its centre, a quarter
-                # window earlier to allow for the channel and preamp
+                # The bit of a window is the pulse that starts nearest its centre, taken a quarter
+                # window early to allow for the channel and the preamp.
                 centre = (opened + closed) / 2 - (closed - opened) / 4
                 pulse = pulses[np.argmin(np.abs(pulses - centre))]
                 slot = int(np.floor((pulse - T0) / UI))
-                if not 0 <= slot < len(bits):
-                    continue
-                signed = swing * (1 if bits[slot] else -1)
-                worst = signed if worst is None else min(worst, signed)
+                if 0 <= slot < len(bits):
+                    signed = swing * (1 if bits[slot] else -1)
+                    worst = signed if worst is None else min(worst, signed)
         if worst is None:
             raise LaneError(f"no decision was read at code {code}")
-        margin[code] = worst
+        found[code] = worst
+    return found
+
+
+def centre_code(margin):
+    """Centre of the widest run of passing codes, its edges placed by linear interpolation of the
+    margin between the sampled codes. The codes wrap at 64."""
     codes = sorted(margin)
-    passing = [margin[code] > 0.005 for code in codes]
-    best, run = (0, 0), 0
-    for index in range(2 * len(codes)):
-        run = run + 1 if passing[index % len(codes)] else 0
-        run = min(run, len(codes))
-        if run > best[0]:
-            best = (run, index)
-    if best[0] == 0:
+    step = 64 // len(codes)
+    if codes != list(range(codes[0], 64, step)):
+        raise ValueError("the search codes must be evenly spaced over the 64 codes")
+    values = [margin[code] - SEARCH_PASS for code in codes]
+    if max(values) <= 0:
         raise LaneError("no code passed the phase search: " + ", ".join(f"{c}: {1e3 * m:.1f} mV" for c, m in margin.items()))
-    first = best[1] - best[0] + 1
-    centre = codes[((first + best[1]) // 2) % len(codes)]
-    if best[0] % 2 == 0:
-        centre += SEARCH_STEP // 2
-    return centre % 64, margin
+    if min(values) > 0:
+        raise LaneError("every code passed the phase search, so no window edge was found")
+    count = len(codes)
+    best = None
+    for first in range(count):
+        if values[first] <= 0 or values[first - 1] > 0:
+            continue
+        last = first
+        while values[(last + 1) % count] > 0:
+            last += 1
+        # edges between the failing and the passing neighbours
+        rising = codes[first] - step * values[first] / (values[first] - values[first - 1])
+        falling = codes[last % count] + step * values[last % count] / (values[last % count] - values[(last + 1) % count])
+        if falling < rising:
+            falling += 64
+        if best is None or falling - rising > best[1] - best[0]:
+            best = (rising, falling)
+    return int(round((best[0] + best[1]) / 2)) % 64, best[1] - best[0]
 
 
 def received_bits(vectors, vdd, order):
@@ -214,15 +241,16 @@ def main():
 
     # PHASE SEARCH
     if arguments.code is None:
-        schedule = [(0.0, 0)] + [(T0 + SEARCH_HOLD * (index + 1), code)
-                                 for index, code in enumerate(range(SEARCH_STEP, 64, SEARCH_STEP))]
-        schedule[0] = (0.0, 0)
+        schedule = [(0.0 if code == 0 else T0 + SEARCH_HOLD * (code // SEARCH_STEP), code) for code in range(0, 64, SEARCH_STEP)]
         stop = schedule[-1][0] + SEARCH_HOLD
         bits = prbs.generate(7, int(np.ceil(stop / WORD)) * 8 + 8)
-        vectors, _ = simulate(folder, "search", deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling))
-        code, margin = search(vectors, bits, schedule, vdd)
+        text = deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling, whole=False)
+        vectors, _ = simulate(folder, "search", text)
+        margin = margins(vectors, bits, schedule, vdd)
         for each, value in margin.items():
             print(f"search_margin_mv_code{each} = {1e3 * value:.2f}")
+        code, width = centre_code(margin)
+        print(f"search_window_codes = {width:.1f}")
     else:
         code = arguments.code
     print(f"phase_code = {code}")

@@ -34,6 +34,13 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     assert 8 * 8 - 7 <= figures["bits_compared"] <= 10 * 8 - 7
 
 
+def test_behavioural_search_finds_a_passing_code(tmp_path):
+    done, figures = run_lane(tmp_path / "search", CELLS.read_text(), "--words", "4")
+    assert done.returncode == 0, done.stderr
+    assert figures["search_window_codes"] > 8
+    assert figures["bit_errors"] == 0
+
+
 def test_swapped_comparator_inputs_are_counted_as_errors(tmp_path):
     # deliberate test bug: the comparator decides on inn against inp, so every bit is inverted
     text = CELLS.read_text().replace("tanh(2000*(v(inp) - v(inn)))", "tanh(2000*(v(inn) - v(inp)))")

@@ -1,7 +1,25 @@
-* Data receiver of one bit: preamp, two interleaved integrating paths, clocks and deserialisers
+* Data receiver of one bit: the decision paths, then the deserialisers on their sampling clock
 
 .subckt receiver inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 slip wclk da0 da1 da2 da3 db0 db1 db2 db3 vdd vss
+xdecisions inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4
++ sclk dec_a dec_b vdd vss receiver_decisions
+xdivider sclk slip en0 en1 en2 en3 wclk vdd vss clock_divider
+xdeserialiser_a dec_a en0 en1 en2 en3 wclk da0 da1 da2 da3 vdd vss deserialiser
+xdeserialiser_b dec_b en0 en1 en2 en3 wclk db0 db1 db2 db3 vdd vss deserialiser
+
+* ROUTES BETWEEN CELLS
+* the enables and the word clock run about 40 um to both deserialisers
+Cw_en0 en0 vss 4f
+Cw_en1 en1 vss 4f
+Cw_en2 en2 vss 4f
+Cw_en3 en3 vss 4f
+Cw_wclk wclk vss 4f
+.ends receiver
+
+* The receiver up to its two comparators, with the sampling clock out to the divider
+.subckt receiver_decisions inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5
++ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 sclk dec_a dec_b vdd vss
 
 * FRONT END
 xbias nbias vdd vss bias
@@ -20,11 +38,6 @@ xtrim_a ta0 ta1 ta2 ta3 ta4 trimp_a trimn_a vdd vss trim_dac
 xintegrator_b ampp ampn nbias intg_b pchgb_b track_b samp_b samn_b vdd vss integrator
 xcomparator_b samp_b samn_b cmp_b trimp_b trimn_b dec_b decb_b vdd vss comparator
 xtrim_b tb0 tb1 tb2 tb3 tb4 trimp_b trimn_b vdd vss trim_dac
-
-* WORDS
-xdivider sclk slip en0 en1 en2 en3 wclk vdd vss clock_divider
-xdeserialiser_a dec_a en0 en1 en2 en3 wclk da0 da1 da2 da3 vdd vss deserialiser
-xdeserialiser_b dec_b en0 en1 en2 en3 wclk db0 db1 db2 db3 vdd vss deserialiser
 
 * ROUTES BETWEEN CELLS
 * preamp to both integrators and the sampling clock to three cells run about 60 um each
@@ -47,9 +60,4 @@ Cw_samp_b samp_b vss 1f
 Cw_samn_b samn_b vss 1f
 Cw_dec_a dec_a vss 3f
 Cw_dec_b dec_b vss 3f
-Cw_en0 en0 vss 4f
-Cw_en1 en1 vss 4f
-Cw_en2 en2 vss 4f
-Cw_en3 en3 vss 4f
-Cw_wclk wclk vss 4f
-.ends receiver
+.ends receiver_decisions
