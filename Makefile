@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all lane test plots signoff clean
+.PHONY: all build lane test plots signoff clean
 
-all: test
+all: build test
+
+build:
+	$(PYTHON) -m compileall -q model benches
 
 lane:
 	signoff sim signoff/agocoil.toml lane --corner $(CORNER)

@@ -1,0 +1,136 @@
+driver bench: serialiser, pulse generator and coil driver at code 1 into the far-die coil pair
+.include sources.spice
+.include ../cells/serialiser.spice
+.include ../cells/pulse_generator.spice
+.include ../cells/coil_driver.spice
+.include ../cells/levels/transmitter.spice
+.include ../channel/coil_pair.spice
+
+* PLACEMENTS
+* Each copy has its own sources. The transmit clock of the early copy is late, and that of the late
+* copy early, so that at typical the data edge comes 75 ps after the end of the previous pulse
+* (early) or 75 ps before the start of the next one (late). Phases and data keep the same timing in
+* all copies, so their breakpoints are shared.
+.param margin=75p
+.param early={ui/4-margin}
+.param late={margin-ui/4}
+
+* PHASES AND DATA
+* The phases run from t = 0 as if they had been running for a word, so the serialiser is in
+* steady state at t0. Square waves on d0..d7 with the nibble timing of the 2:1 stage give the
+* words 11010001 and 01110110 (slot 0 first) from t0 on.
+
+* STATIC INPUTS
+xenable enable 0 bench_level level={vdd}
+xcode0 code0 0 bench_level level={vdd}
+xcode1 code1 0 bench_level level=0
+
+* EARLY COPY
+xph0_early ph0_early 0 bench_clock delay={t0-5n} period=5n
+xph1_early ph1_early 0 bench_clock delay={t0+1*ui-5n} period=5n
+xph2_early ph2_early 0 bench_clock delay={t0+2*ui-5n} period=5n
+xph3_early ph3_early 0 bench_clock delay={t0+3*ui-5n} period=5n
+xph4_early ph4_early 0 bench_clock delay={t0+4*ui-5n} period=5n
+xph5_early ph5_early 0 bench_clock delay={t0+5*ui-5n} period=5n
+xph6_early ph6_early 0 bench_clock delay={t0+6*ui-5n} period=5n
+xph7_early ph7_early 0 bench_clock delay={t0+7*ui-5n} period=5n
+xd0_early d0_early 0 bench_clock delay={t0-2.4n} period=10n
+xd1_early d1_early 0 bench_clock delay={t0-2.4n} period=20n
+xd2_early d2_early 0 bench_clock delay={t0+5n-2.4n} period=10n
+xd3_early d3_early 0 bench_clock delay={t0-2.4n} period=20n
+xd4_early d4_early 0 bench_clock delay={t0+10n+0.1n} period=20n
+xd5_early d5_early 0 bench_clock delay={t0+5n+0.1n} period=20n
+xd6_early d6_early 0 bench_clock delay={t0+5n+0.1n} period=10n
+xd7_early d7_early 0 bench_clock delay={t0+0.1n} period=10n
+xclk_early clk_early 0 bench_clock delay={t0+txclk_delay+early}
+xclk90_early clk90_early 0 bench_clock delay={t0+txclk_delay+ui/2+early}
+Vsupply_early vdd_early 0 {vdd}
+xtx_early d0_early d1_early d2_early d3_early d4_early d5_early d6_early d7_early
++ ph0_early ph1_early ph2_early ph3_early ph4_early ph5_early ph6_early ph7_early
++ clk_early clk90_early enable code0 code1 coilp_early coiln_early vdd_early 0 transmitter
+xpair_early coilp_early coiln_early rxp_early rxn_early 0 coil_pair k=0.3
+xload_p1_early rxp_early 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_p2_early rxp_early 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n1_early rxn_early 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n2_early rxn_early 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* NOMINAL COPY
+xph0_nominal ph0_nominal 0 bench_clock delay={t0-5n} period=5n
+xph1_nominal ph1_nominal 0 bench_clock delay={t0+1*ui-5n} period=5n
+xph2_nominal ph2_nominal 0 bench_clock delay={t0+2*ui-5n} period=5n
+xph3_nominal ph3_nominal 0 bench_clock delay={t0+3*ui-5n} period=5n
+xph4_nominal ph4_nominal 0 bench_clock delay={t0+4*ui-5n} period=5n
+xph5_nominal ph5_nominal 0 bench_clock delay={t0+5*ui-5n} period=5n
+xph6_nominal ph6_nominal 0 bench_clock delay={t0+6*ui-5n} period=5n
+xph7_nominal ph7_nominal 0 bench_clock delay={t0+7*ui-5n} period=5n
+xd0_nominal d0_nominal 0 bench_clock delay={t0-2.4n} period=10n
+xd1_nominal d1_nominal 0 bench_clock delay={t0-2.4n} period=20n
+xd2_nominal d2_nominal 0 bench_clock delay={t0+5n-2.4n} period=10n
+xd3_nominal d3_nominal 0 bench_clock delay={t0-2.4n} period=20n
+xd4_nominal d4_nominal 0 bench_clock delay={t0+10n+0.1n} period=20n
+xd5_nominal d5_nominal 0 bench_clock delay={t0+5n+0.1n} period=20n
+xd6_nominal d6_nominal 0 bench_clock delay={t0+5n+0.1n} period=10n
+xd7_nominal d7_nominal 0 bench_clock delay={t0+0.1n} period=10n
+xtxclock_nominal clk_nominal clk90_nominal 0 bench_txclock
+Vsupply_nominal vdd_nominal 0 {vdd}
+xtx_nominal d0_nominal d1_nominal d2_nominal d3_nominal d4_nominal d5_nominal d6_nominal d7_nominal
++ ph0_nominal ph1_nominal ph2_nominal ph3_nominal ph4_nominal ph5_nominal ph6_nominal ph7_nominal
++ clk_nominal clk90_nominal enable code0 code1 coilp_nominal coiln_nominal vdd_nominal 0 transmitter
+xpair_nominal coilp_nominal coiln_nominal rxp_nominal rxn_nominal 0 coil_pair k=0.3
+xload_p1_nominal rxp_nominal 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_p2_nominal rxp_nominal 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n1_nominal rxn_nominal 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n2_nominal rxn_nominal 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* LATE COPY
+xph0_late ph0_late 0 bench_clock delay={t0-5n} period=5n
+xph1_late ph1_late 0 bench_clock delay={t0+1*ui-5n} period=5n
+xph2_late ph2_late 0 bench_clock delay={t0+2*ui-5n} period=5n
+xph3_late ph3_late 0 bench_clock delay={t0+3*ui-5n} period=5n
+xph4_late ph4_late 0 bench_clock delay={t0+4*ui-5n} period=5n
+xph5_late ph5_late 0 bench_clock delay={t0+5*ui-5n} period=5n
+xph6_late ph6_late 0 bench_clock delay={t0+6*ui-5n} period=5n
+xph7_late ph7_late 0 bench_clock delay={t0+7*ui-5n} period=5n
+xd0_late d0_late 0 bench_clock delay={t0-2.4n} period=10n
+xd1_late d1_late 0 bench_clock delay={t0-2.4n} period=20n
+xd2_late d2_late 0 bench_clock delay={t0+5n-2.4n} period=10n
+xd3_late d3_late 0 bench_clock delay={t0-2.4n} period=20n
+xd4_late d4_late 0 bench_clock delay={t0+10n+0.1n} period=20n
+xd5_late d5_late 0 bench_clock delay={t0+5n+0.1n} period=20n
+xd6_late d6_late 0 bench_clock delay={t0+5n+0.1n} period=10n
+xd7_late d7_late 0 bench_clock delay={t0+0.1n} period=10n
+xclk_late clk_late 0 bench_clock delay={t0+txclk_delay+late}
+xclk90_late clk90_late 0 bench_clock delay={t0+txclk_delay+ui/2+late}
+Vsupply_late vdd_late 0 {vdd}
+xtx_late d0_late d1_late d2_late d3_late d4_late d5_late d6_late d7_late
++ ph0_late ph1_late ph2_late ph3_late ph4_late ph5_late ph6_late ph7_late
++ clk_late clk90_late enable code0 code1 coilp_late coiln_late vdd_late 0 transmitter
+xpair_late coilp_late coiln_late rxp_late rxn_late 0 coil_pair k=0.3
+xload_p1_late rxp_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_p2_late rxp_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n1_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n2_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+.control
+set num_threads=1
+save l.xpair_early.ltx#branch l.xpair_nominal.ltx#branch l.xpair_late.ltx#branch
++ xtx_early.pulse xtx_nominal.pulse xtx_late.pulse xtx_early.data xtx_nominal.data xtx_late.data
++ clk_nominal ph0_nominal vdd_nominal vsupply_nominal#branch
+tran 1p 12.2n 0 5p
+let coil_early = l.xpair_early.ltx#branch
+let coil_nominal = l.xpair_nominal.ltx#branch
+let coil_late = l.xpair_late.ltx#branch
+let pulse_early = v(xtx_early.pulse)
+let pulse_nominal = v(xtx_nominal.pulse)
+let pulse_late = v(xtx_late.pulse)
+let data_early = v(xtx_early.data)
+let data_nominal = v(xtx_nominal.data)
+let data_late = v(xtx_late.data)
+let clk = v(clk_nominal)
+let ph0_nominal = v(ph0_nominal)
+let vdd_nominal = v(vdd_nominal)
+let supply_nominal = -vsupply_nominal#branch
+write driver.raw coil_early coil_nominal coil_late pulse_early pulse_nominal pulse_late
++ data_early data_nominal data_late clk ph0_nominal vdd_nominal supply_nominal
+.endc
+.end

@@ -1,0 +1,185 @@
+* PULL-UP LEGS OF 1 MA AND 2 MA
+* The pfet runs saturated as a current source while the far terminal is held low by the sink.
+* go carries pulse and data together, and the nand adds the leg's enable.
+.subckt coil_driver_leg go enable out vdd vss
+Xnand_p1 gate go vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weaker than the stack, keeps the current pulse half a UI wide
+Xnand_p2 gate enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, as the go pfet
+Xnand_n1 gate go nand_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two in series into 12 fF, 30 ps
+Xnand_n2 nand_mid enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two in series into 12 fF, 30 ps
+Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.9 nf=2 ad=0.8555 as=1.711 pd=6.48 ps=12.96 $ 1 mA into the winding at typical
+Cwgate gate vss 1f
+Cwnand_mid nand_mid vss 0.5f
+.ends coil_driver_leg
+
+.subckt coil_driver_leg2 go enable out vdd vss
+Xnand_p1 gate go vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the 1 mA leg
+Xnand_p2 gate enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the 1 mA leg
+Xnand_n1 gate go nand_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the 1 mA leg
+Xnand_n2 nand_mid enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the 1 mA leg
+Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.8 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44 $ 2 mA into the winding at typical
+Cwgate gate vss 1.5f
+Cwnand_mid nand_mid vss 0.5f
+.ends coil_driver_leg2
+
+.subckt coil_driver data pulse pulseb code0 code1 coilp coiln vdd vss
+
+* PULSE BUFFERS
+* Three stages to pulse_n give the latch 75 ps of set-up with room to spare. The sinks take
+* pulseb after two stages and after four, so a sink turns on two gate delays before its sources
+* and off with them. A sink that switches well clear of the current kicks the winding through its
+* gate capacitance.
+Xpulse_p1 pulse_1 pulse vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of two, small load on the route
+Xpulse_n1 pulse_1 pulse vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ fanout of two, small load on the route
+Xpulse_p2 pulse_2 pulse_1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of two
+Xpulse_n2 pulse_2 pulse_1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ fanout of two
+Xpulse_p3 pulse_n pulse_2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two go gates and the latch clock, 35 fF
+Xpulse_n3 pulse_n pulse_2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two go gates and the latch clock, 35 fF
+Xpulseb_p1 pulseb_1 pulseb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pulse buffer
+Xpulseb_n1 pulseb_1 pulseb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as the pulse buffer
+Xpulseb_p2 sink_early pulseb_1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two sink gates and the delay line, 30 fF
+Xpulseb_n2 sink_early pulseb_1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two sink gates and the delay line, 30 fF
+Xpulseb_p3 pulseb_3 sink_early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fanout of two
+Xpulseb_n3 pulseb_3 sink_early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of two
+Xpulseb_p4 sink_late pulseb_3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two sink gates, 20 fF
+Xpulseb_n4 sink_late pulseb_3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sink gates, 20 fF
+Cwpulse_1 pulse_1 vss 0.7f
+Cwpulse_2 pulse_2 vss 0.7f
+Cwpulse_n pulse_n vss 3f
+Cwpulseb_1 pulseb_1 vss 0.7f
+Cwsink_early sink_early vss 2f
+Cwpulseb_3 pulseb_3 vss 0.5f
+Cwsink_late sink_late vss 2f
+
+* LATCH CLOCK
+* The latch closes two gate delays after pulse_n falls and opens a gate delay after the sources
+* turn off, when sink_late already holds the sinks' gates, so new data never meets a leg that
+* still conducts.
+Xclock_p1 clock pulse_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of two, small load on pulse_n
+Xclock_n1 clock pulse_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout of two, small load on pulse_n
+Xclock_p2 open clock vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two latch nfets and the last stage, 20 fF
+Xclock_n2 open clock vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two latch nfets and the last stage, 20 fF
+Xclock_p3 closed open vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two latch pfets, 20 fF
+Xclock_n3 closed open vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two latch pfets, 20 fF
+Cwclock clock vss 0.5f
+Cwopen open vss 1.5f
+Cwclosed closed vss 1.5f
+
+* DATA LATCH
+* Both rails are written by their own clocked inverter, so held and stored change together one
+* gate after the latch opens. Each drives a go gate and a sink gate.
+Xinvert_p data_n data vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 fF of latch input
+Xinvert_n data_n data vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 15 fF of latch input
+Xstored_p1 stored_p data vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 30 fF, 45 ps
+Xstored_p2 stored closed stored_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 30 fF, 45 ps
+Xstored_n2 stored open stored_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series into 30 fF, 45 ps
+Xstored_n1 stored_n data vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series into 30 fF, 45 ps
+Xheld_p1 held_p data_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stored rail
+Xheld_p2 held closed held_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stored rail
+Xheld_n2 held open held_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stored rail
+Xheld_n1 held_n data_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stored rail
+Xkeep_stored_p1 keep_stored_p held vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ keeper only
+Xkeep_stored_p2 stored open keep_stored_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ keeper only
+Xkeep_stored_n2 stored closed keep_stored_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xkeep_stored_n1 keep_stored_n held vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xkeep_held_p1 keep_held_p stored vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ keeper only
+Xkeep_held_p2 held open keep_held_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ keeper only
+Xkeep_held_n2 held closed keep_held_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Xkeep_held_n1 keep_held_n stored vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
+Cwdata data vss 1f
+Cwdata_n data_n vss 1f
+Cwstored_p stored_p vss 0.5f
+Cwstored_n stored_n vss 0.5f
+Cwheld_p held_p vss 0.5f
+Cwheld_n held_n vss 0.5f
+Cwstored stored vss 3f
+Cwheld held vss 3f
+Cwkeep_stored_p keep_stored_p vss 0.5f
+Cwkeep_stored_n keep_stored_n vss 0.5f
+Cwkeep_held_p keep_held_p vss 0.5f
+Cwkeep_held_n keep_held_n vss 0.5f
+
+* CODE DECODE
+* Legs: a (1 mA) always, b (1 mA) with code0, c (2 mA) with code1, d (2 mA) with both.
+Xcode0_p1 code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode0_n1 code0_n code0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode0_p2 enable_b code0_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode0_n2 enable_b code0_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode1_p1 code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode1_n1 code1_n code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode1_p2 enable_c code1_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xcode1_n2 enable_c code1_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_p1 both_n code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_p2 both_n code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_n1 both_n code0 both_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_n2 both_mid code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_p3 enable_d both_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xboth_n3 enable_d both_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Cwcode0 code0 vss 1f
+Cwcode1 code1 vss 1f
+Cwcode0_n code0_n vss 0.5f
+Cwcode1_n code1_n vss 0.5f
+Cwboth_n both_n vss 0.5f
+Cwboth_mid both_mid vss 0.5f
+Cwenable_b enable_b vss 2f
+Cwenable_c enable_c vss 2f
+Cwenable_d enable_d vss 2f
+
+* GO, PULSE AND DATA TOGETHER
+Xgo_one_p1 go_one_up pulse_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into four nand gates, 30 fF
+Xgo_one_p2 go_one stored go_one_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into four nand gates, 30 fF
+Xgo_one_n1 go_one pulse_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ single pull-down, ends go
+Xgo_one_n2 go_one stored vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ single pull-down, ends go
+Xgo_zero_p1 go_zero_up pulse_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as go_one
+Xgo_zero_p2 go_zero held go_zero_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as go_one
+Xgo_zero_n1 go_zero pulse_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as go_one
+Xgo_zero_n2 go_zero held vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as go_one
+Cwgo_one_up go_one_up vss 0.5f
+Cwgo_zero_up go_zero_up vss 0.5f
+Cwgo_one go_one vss 2f
+Cwgo_zero go_zero vss 2f
+
+* SOURCES INTO COILP, DATA 1
+Xone_a go_one vdd coilp vdd vss coil_driver_leg
+Xone_b go_one enable_b coilp vdd vss coil_driver_leg
+Xone_c go_one enable_c coilp vdd vss coil_driver_leg2
+Xone_d go_one enable_d coilp vdd vss coil_driver_leg2
+
+* SOURCES INTO COILN, DATA 0
+Xzero_a go_zero vdd coiln vdd vss coil_driver_leg
+Xzero_b go_zero enable_b coiln vdd vss coil_driver_leg
+Xzero_c go_zero enable_c coiln vdd vss coil_driver_leg2
+Xzero_d go_zero enable_d coiln vdd vss coil_driver_leg2
+
+* SINKS
+* The gate is on while the data selects the sink and either sink_early or sink_late is low.
+Xsink_one_p1 sink_one_up stored vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two in series into 30 fF, turns the sink on in 40 ps
+Xsink_one_p2 sink_one sink_early sink_one_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two in series into 30 fF, turns the sink on in 40 ps
+Xsink_one_p3 sink_one sink_late sink_one_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the sink on to the late edge, half the early pfet
+Xsink_one_n1 sink_one sink_early sink_one_down vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, turns the sink off in 60 ps
+Xsink_one_n2 sink_one_down sink_late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, turns the sink off in 60 ps
+Xsink_one_n3 sink_one stored vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off for the other bit
+Xsink_one coiln sink_one vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 55 ohm, keeps the sources saturated at 6 mA
+Xsink_zero_p1 sink_zero_up held vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the data 1 sink
+Xsink_zero_p2 sink_zero sink_early sink_zero_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the data 1 sink
+Xsink_zero_p3 sink_zero sink_late sink_zero_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the data 1 sink
+Xsink_zero_n1 sink_zero sink_early sink_zero_down vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the data 1 sink
+Xsink_zero_n2 sink_zero_down sink_late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the data 1 sink
+Xsink_zero_n3 sink_zero held vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the data 1 sink
+Xsink_zero coilp sink_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as the data 1 sink
+Cwsink_one_up sink_one_up vss 0.5f
+Cwsink_one_down sink_one_down vss 0.5f
+Cwsink_one sink_one vss 1.5f
+Cwsink_zero_up sink_zero_up vss 0.5f
+Cwsink_zero_down sink_zero_down vss 0.5f
+Cwsink_zero sink_zero vss 1.5f
+
+* BIAS AND DAMPING
+* Between pulses every switch is off and the bias resistors return both terminals to vss. The
+* shunt sets the damping of the winding, because bias resistors low enough to damp it would
+* take current from every pulse.
+Xbias_p coilp vss vss sky130_fd_pr__res_high_po w=0.69 l=3.1 $ 2 kohm, common mode back to vss within the quiet half
+Xbias_n coiln vss vss sky130_fd_pr__res_high_po w=0.69 l=3.1 $ 2 kohm, common mode back to vss within the quiet half
+Xshunt coilp coiln vss sky130_fd_pr__res_high_po w=5.73 l=1.35 $ 150 ohm across the winding, ringing under 10 % in a quarter UI
+Cwcoilp coilp vss 3f
+Cwcoiln coiln vss 3f
+.ends coil_driver

@@ -1,0 +1,206 @@
+Transmitter
+===========
+
+The transmitter of one bit is three leaf cells joined in ``cells/levels/transmitter.spice``: the
+8:1 serialiser, the pulse generator and the complementary coil driver. Every cell is a first-cut
+schematic with estimated wire loads. Nothing of it is drawn.
+
+Serialiser
+----------
+
+Each slot has a latch and a mux branch. The latch of ``d_i`` is open while ``ph_i`` is low and
+closes at the start of slot i, so it holds the bit through its slot however late the 2:1 stage
+changes ``d_i``. Slot i is selected while ``ph_i`` is high and ``ph_i+1`` low. Because ``ph_i+4``
+is the complement of ``ph_i``, the select gates take only buffered bench phases (a nand of
+``ph_i`` and ``ph_i+5`` for the pfet side, a nor of ``ph_i+4`` and ``ph_i+1`` for the nfet side),
+and each branch is a two-high tristate inverter onto the shared node ``xq``. The select devices
+sit next to ``xq``, so ``xq`` carries the inner node of the selected branch only.
+
+Pulse generator
+---------------
+
+``pulse = clk xor clk90`` and ``pulseb`` is its xnor, each an AOI of the true and complement
+phases of both clocks. Both pulses of a clock period take the same path through the gate, since
+every output edge is set by the device next to the output while its partner is already on. The
+true and complement of each clock come from a phase splitter: an inverter on one side, an
+always-on pass gate on the other, and a long, narrow cross-coupled pair that pulls the two into
+one crossing. ``enable`` gates both clocks at the input nand, which holds ``pulse`` low and
+``pulseb`` high.
+
+Coil driver
+-----------
+
+The driver follows the complementary switching transmitter of "High-Speed Inductive Link Using
+a Complementary Switching Transmitter and an Integrating Receiver" (section III.1). The pull-ups
+are pfet current sources gated by the pulse and the data together, and the pull-downs are nfet
+sinks gated the same way, so between pulses every switch is off and a data transition moves no
+current. The legs are enabled by the code as below, which gives peak currents of 1, 2, 3 and
+6 mA.
+
+=====  =======  ==================
+Leg    Current  Enabled by
+=====  =======  ==================
+a      1 mA     always
+b      1 mA     code0
+c      2 mA     code1
+d      2 mA     code0 and code1
+=====  =======  ==================
+
+- The buffered pulse and the latched data meet in one nor per direction (``go_one``,
+  ``go_zero``), and a two-input nand per leg adds the enable and drives the source gate. A source
+  turns on and off five gate delays after the pulse edge.
+- The sinks take ``pulseb`` after two and after four gate delays. Each sink turns on two gate
+  delays before its sources and off with them.
+- The data latch has two rails, each written by its own clocked inverter, so ``held`` and
+  ``stored`` change one gate after the latch opens. The latch closes two gate delays after the
+  buffered pulse rises and opens one gate delay after the sources turn off.
+- Two 2 kohm ``res_high_po`` bias resistors return both terminals to vss between pulses. A 150 ohm
+  ``res_high_po`` shunt across the winding sets its damping. Bias resistors low enough to damp
+  the winding would take about 40 % of the current of every pulse to vss, so they only set the DC
+  level.
+
+The pre-distortion of the paper is set here by the shunt. At 150 ohm the current settles with a
+small overshoot, and its ringing a quarter UI after an edge is at most 4.5 % of the peak (slow).
+The value that gives the widest model window is not known yet, because the receiver cells and
+the model do not exist.
+
+Timing and loads at the boundaries
+----------------------------------
+
+====================  ====================================================================
+Boundary              Assumed
+====================  ====================================================================
+d0..d7, ph0..ph7      bench sources, 40 ps edges behind 200 ohm, nibble timing of
+                      ``doc/blocks.rst``
+serialiser to driver  ``data`` route 5.5 fF, driver latch input about 15 fF
+clk, clk90, enable    bench sources, ``txclk_delay`` = 62 ps
+pulse, pulseb         route 3.5 fF each, driver input about 9 fF each
+code0, code1          static, 1 kohm bench level
+coilp, coiln          coil pair of ``channel/coil_pair.spice`` plus 4 fF of route each
+receive winding       101 ohm of ``res_high_po`` (two 50 ohm halves to vss) in place of the
+                      preamp's input damping
+====================  ====================================================================
+
+``txclk_delay`` is set at typical so that the pulse rises 156 ps after the serialiser edge. With
+it kept, the serialiser edge leads the pulse by 164 ps at slow and 142 ps at fast, because the
+pulse generator and the serialiser have nearly the same depth.
+
+Driver bench
+------------
+
+``benches/driver.sp`` runs three transmitters at code 1 into their own coil pairs at k = 0.3.
+Their phases and data are the same. The transmit clock of the late copy is moved 81 ps early and
+that of the early copy 81 ps late, so at typical the data edge comes 75 ps before the pulse
+(set-up) or 75 ps after the end of the previous pulse (hold). The words are 11010001 and
+01110110, and ``model/glitch.py`` judges every pulse that starts after 2 ns and whose quiet time
+ends inside the run (15 a copy). The deck holds about 1300 transistors over 12.2 ns. About a
+minute of each run goes to expanding the subcircuits before the transient starts.
+
+The post script reads the current of the transmit inductor, not the terminal current, and finds
+the half-height edges of each current pulse. A pulse's next edge is taken to start an eighth of a
+UI before its half-height crossing.
+
+=====================  ==============================================================================
+Figure                 Definition
+=====================  ==============================================================================
+glitch_pct             largest current from a quarter UI after a falling edge to the start of the next
+                       rising edge, where the two bits differ, as a share of the median peak (worst
+                       copy, with each copy's own figure printed too)
+ring_pct               largest excursion from a quarter UI after any edge to the start of the next,
+                       from the level before the fall on a plateau and from zero between pulses
+peak_ma, width_ps      median peak and median width at half height of the current, nominal copy
+pulse_min_ps, _max_ps  shortest and longest pulse at the generator output, nominal copy
+bit_errors             pulses whose current has the wrong sign against the serialiser output
+ph_to_q_ps             ``ph0`` rising to a ``q`` edge in slot 0
+clk_to_pulse_ps        ``clk`` edge to the rise of ``pulse``
+q_to_pulse_ps          ``q`` edge to the rise of the next ``pulse`` (the lead set by ``txclk_delay``)
+energy_pj_per_bit      supply energy of the nominal transmitter over two words, per bit
+=====================  ==============================================================================
+
+Results
+-------
+
+Schematic, driver bench, code 1, k = 0.3. Runs of ``signoff sim signoff/agocoil.toml driver`` at
+each corner, about 4.5 minutes each.
+
+=======================  =============  =============  =============
+Figure                   typical        slow           fast
+=======================  =============  =============  =============
+glitch_pct               2.2            2.2            1.8
+ring_pct                 2.7            4.5            1.8
+peak_ma                  1.99           1.65           2.32
+width_ps                 296            300            310
+pulse generator, ps      307.8 - 310.4  316.6 - 317.4  312.4 - 313.4
+bit_errors (of 45)       0              0              0
+ph_to_q_ps               292            378            236
+clk_to_pulse_ps          386            482            316
+q_to_pulse_ps            156            164            142
+set-up, late copy, ps    75             82             61
+hold, early copy, ps     78             63             88
+energy_pj_per_bit        3.10           2.70           3.68
+=======================  =============  =============  =============
+
+Set-up is the lead of the data edge over the pulse in the late copy, and hold the time from the
+end of the previous pulse to the data edge in the early copy, both at the driver's inputs and
+worked out from ``q_to_pulse_ps`` and the pulse width. The energy is that of the whole
+transmitter from its own supply, serialiser and clock buffers included. The peak current falls
+17 % at slow and rises 16 % at fast, which the receiver must allow for.
+
+Design failures met
+-------------------
+
+- The first phase splitter had a cross-coupled pair as strong as its drivers. The clock edges
+  fought the pair for up to 150 ps, the falling clock edge came 110 ps later than the rising one,
+  and the pulses alternated 296 and 290 ps wide at uneven spacing. The pair is now long and
+  narrow, a quarter of the drive, and the splitter inverter and pass gate were sized together at
+  all three corners.
+- Without output buffers the xor drove the route itself, and its slow loaded edges moved the
+  width from 310 ps at typical to 330 ps at slow. Two inverters were put back, and the ratio of
+  the first sets the width.
+- The first serialiser put three-high clock stacks on ``xq``. Half of the branches then hung
+  their inner nodes on ``xq`` (about 100 fF), and ``ph`` to ``q`` took 380 ps. Per-slot select
+  gates with two-high branches cut it to 290 ps.
+- The bench phases start low, so ``ph_i+4`` is not the complement of ``ph_i`` in the first word
+  and slots 0 to 2 were never selected. The phases now run from t = 0 as if they had run for a
+  word.
+- In the first driver the latch opened 250 ps after the pulse fell and needed 190 ps more to
+  pass data through heavy fan-out, so an isolated 0 after a 1 came out as a 1.1 mA pulse of the
+  wrong sign. The fix has three parts: the gates that drive the sources are two stages from the
+  latch, the latch has two rails, and its clock is one gate behind the sources.
+- The sinks were first driven through a weak pull-down to keep them on past the sources. At slow
+  their gates fell over 200 ps, the rising sink resistance lifted the terminals and put a
+  0.1 mA bump at the end of each pulse. Sinks timed two gate delays clear of the sources on both
+  sides instead kicked the winding through their gate capacitance in the quiet time (6.5 % at
+  slow). The sinks now turn on early and off with the sources.
+- The quadratic turn-on of the pfet sources made the current pulse 30 to 45 ps narrower than
+  the pulse. The nand that drives each source now has a stronger stack than its pull-up, which
+  brings the width to 296 to 310 ps.
+- With the first 190 ohm shunt the ringing read 6.7 to 8.8 % at slow against 4.6 % at typical,
+  because the high-resistance corner at 105 C raises the shunt. It is now 150 ohm.
+- The first ringing measure ended a sixteenth of a UI before the next half-height crossing, and
+  at slow the next edge had already started there, which read as 11 % of ringing. The edge is
+  now taken to start an eighth of a UI before its crossing, and each pulse uses its own edges.
+- The plain BPM fault keeps the current above half its peak between pulses at slow, so no
+  half-height edge was found and the post script stopped. Where no edge is found, the driver
+  delay now comes from the steepest rise and fall of the current.
+
+Fault
+-----
+
+``tests/faults/driver_data_gated_pullups.patch`` gates the sources by the data alone (the go
+gates see vss in place of ``pulse_n``) and leaves the sinks gated by the pulse, as in a plain
+bi-phase driver. The source on the data side then stays on between pulses, and about 0.5 mA
+flows through the winding into the bias resistors and reverses at every data transition. Applied
+to a copy of the project, it takes ``glitch_pct`` of the driver bench from 2.2, 2.2 and 1.8 % to
+66, 95 and 62 % at typical, slow and fast, so the coil_glitch row fails at every corner.
+
+What was not run
+----------------
+
+- Codes 0, 2 and 3 are not in a committed bench, which runs code 1 only. A scratch run of the
+  nominal copy at typical, outside signoff, gave peaks of 0.96, 2.97 and 5.58 mA. Code 3 is 7 %
+  short of 6 mA, because at 6 mA the terminals rise to about 0.4 V and the short-channel
+  sources lose current. The same scratch deck gives 1.96 mA at code 1, against 1.99 mA in the
+  signoff run.
+- The near-die coupling (k = 0.85) and a load by the real preamp were not run.
+- No mismatch run was made.

@@ -1,0 +1,224 @@
+"""Coil current of the driver bench: glitch at data transitions, ringing, peak and width of the pulses."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import raw
+
+UI = 625e-12
+PLACEMENTS = ("early", "nominal", "late")
+# Pulses before this time are left out, while the latches and the bias resistors settle from the
+# operating point.
+SETTLE = 2e-9
+# The ringing after an edge is judged from a quarter UI after its half-height crossing on. The next
+# edge is taken to start an eighth of a UI before its own crossing, which covers a 10 to 90 %
+# transition of 150 ps at the slow corner.
+RING_START = UI / 4
+EDGE_GUARD = UI / 8
+
+
+class GlitchError(RuntimeError):
+    pass
+
+
+def crossings(time, signal, level, rising):
+    """Times where signal crosses level upward (rising) or downward, linearly interpolated."""
+    above = signal > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[(signal[index + 1] > signal[index]) == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def logic_edges(time, signal, rising):
+    """Edges of a logic signal at the middle of its swing."""
+    low, high = np.min(signal), np.max(signal)
+    if high - low < 0.5:
+        raise GlitchError("logic signal with no swing")
+    return crossings(time, signal, (low + high) / 2, rising)
+
+
+def find(vectors, name):
+    """A vector by its bare name, as ngspice may write it with v() or i() around it."""
+    for candidate in (name, f"v({name})", f"i({name})"):
+        if candidate in vectors:
+            return vectors[candidate]
+    return raw.vector(vectors, name)
+
+
+def value_at(time, signal, when):
+    return np.interp(when, time, signal)
+
+
+def window_max(time, signal, start, stop):
+    """Largest magnitude of signal between start and stop, interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    values = np.concatenate((np.abs(signal[inside]), np.abs(value_at(time, signal, [start, stop]))))
+    return float(np.max(values))
+
+
+def pulses(time, pulse):
+    """(rise, fall) of every pulse after SETTLE whose current and the quiet time after it lie in the run."""
+    rises = logic_edges(time, pulse, True)
+    falls = logic_edges(time, pulse, False)
+    pairs = []
+    for rise in rises[(rises > SETTLE) & (rises + 1.5 * UI < time[-1])]:
+        later = falls[falls > rise]
+        if len(later):
+            pairs.append((rise, later[0]))
+    if len(pairs) < 3:
+        raise GlitchError(f"only {len(pairs)} pulses after {SETTLE * 1e9:.0f} ns")
+    return np.array(pairs)
+
+
+def steepest(time, coil, edges, bits):
+    """Driver delays from the pulse edges to the steepest rise and fall of the current, for a current
+    that never returns below half its peak. Only pulses whose neighbour carries the same bit are
+    used, so the search window holds no current reversal."""
+    slope = np.gradient(coil, time)
+    sign = np.where(bits, 1.0, -1.0)
+    same = np.concatenate(([False], bits[1:] == bits[:-1]))
+    if not np.any(same):
+        same[:] = True
+    delays_on, delays_off = [], []
+    for k in np.flatnonzero(same):
+        rise, fall = edges[k]
+        inside = (time >= rise) & (time < rise + UI)
+        delays_on.append(time[inside][np.argmax(sign[k] * slope[inside])] - rise)
+        inside = (time >= fall) & (time < fall + UI)
+        delays_off.append(time[inside][np.argmax(-sign[k] * slope[inside])] - fall)
+    return float(np.median(delays_on)), float(np.median(delays_off))
+
+
+def placement(time, coil, pulse, data):
+    """Figures of one copy of the transmitter; currents in A, times in s."""
+    edges = pulses(time, pulse)
+    low, high = np.min(data), np.max(data)
+    if high - low < 0.5:
+        raise GlitchError("the serialiser output never changes")
+    bits = value_at(time, data, edges.mean(axis=1)) > (low + high) / 2
+
+    # peak of each current pulse, within one UI from the rise of the pulse that starts it
+    peaks = np.array([window_max(time, coil, rise, rise + UI) for rise, _ in edges])
+    peak = float(np.median(peaks))
+    if peak <= 0:
+        raise GlitchError("no coil current")
+
+    # half-height edges of each current pulse; where one is missing, the median delay of the driver
+    # from the pulse edges stands in for it
+    starts = np.full(len(edges), np.nan)
+    ends = np.full(len(edges), np.nan)
+    for k, (rise, fall) in enumerate(edges):
+        inside = (time >= rise) & (time <= rise + UI)
+        sign = np.sign(coil[inside][np.argmax(np.abs(coil[inside]))])
+        up = crossings(time[inside], sign * coil[inside], peak / 2, True)
+        if len(up):
+            down = crossings(time[inside], sign * coil[inside], peak / 2, False)
+            down = down[down > up[0]]
+            starts[k] = up[0] - rise
+            if len(down):
+                ends[k] = down[0] - fall
+    if np.all(np.isnan(starts)) or np.all(np.isnan(ends)):
+        delay_on, delay_off = steepest(time, coil, edges, bits)
+    else:
+        delay_on, delay_off = np.nanmedian(starts), np.nanmedian(ends)
+    on = edges[:, 0] + np.where(np.isnan(starts), delay_on, starts)
+    off = edges[:, 1] + np.where(np.isnan(ends), delay_off, ends)
+
+    # sign of the current in the middle of each pulse against the bit the serialiser sent
+    middle = value_at(time, coil, (on + off) / 2)
+    errors = int(np.sum((middle > 0) != bits))
+
+    # ringing after each edge, and glitch between pulses whose bits differ
+    ring, glitch = 0.0, 0.0
+    for k in range(len(edges)):
+        plateau = value_at(time, coil, off[k] - EDGE_GUARD)
+        inside = (time > on[k] + RING_START) & (time < off[k] - EDGE_GUARD)
+        if np.any(inside):
+            ring = max(ring, float(np.max(np.abs(coil[inside] - plateau))))
+        if k + 1 < len(edges):
+            quiet = window_max(time, coil, off[k] + RING_START, on[k + 1] - EDGE_GUARD)
+            ring = max(ring, quiet)
+            if bits[k] != bits[k + 1]:
+                glitch = max(glitch, quiet)
+    if not np.any(bits[1:] != bits[:-1]):
+        raise GlitchError("the data has no transition")
+
+    widths = edges[:, 1] - edges[:, 0]
+    return {"glitch": glitch / peak, "ring": ring / peak, "peak": peak, "width": float(np.median(off - on)),
+            "errors": errors, "pulses": len(edges), "shortest": float(np.min(widths)), "longest": float(np.max(widths))}
+
+
+def timing(time, data, pulse, clock, phase0):
+    """Delays of the nominal copy: ph0 to the serialiser output, clk to the pulse, and the lead of the
+    serialiser edge over the pulse that the transmit clock delay is set for."""
+    data_edges = np.sort(np.concatenate((logic_edges(time, data, True), logic_edges(time, data, False))))
+    rises = logic_edges(time, pulse, True)
+    rises = rises[rises > SETTLE]
+    clock_edges = np.sort(np.concatenate((logic_edges(time, clock, True), logic_edges(time, clock, False))))
+    phase_rises = logic_edges(time, phase0, True)
+    slot0 = [edge - start for start in phase_rises for edge in data_edges if 0 < edge - start < UI]
+    launch = [rise - clock_edges[clock_edges < rise][-1] for rise in rises if np.any(clock_edges < rise)]
+    lead = [rise - data_edges[data_edges < rise][-1] for rise in rises
+            if np.any((data_edges < rise) & (data_edges > rise - UI / 2))]
+    if not slot0 or not launch or not lead:
+        raise GlitchError("too few edges to time the serialiser and the pulse generator")
+    return float(np.median(slot0)), float(np.median(launch)), float(np.median(lead))
+
+
+def energy_per_bit(time, supply, voltage, pulse):
+    """Supply energy of one copy per bit, over whole words from the first pulse after SETTLE."""
+    start = pulses(time, pulse)[0, 0]
+    words = int((time[-1] - start) // (8 * UI))
+    if words < 1:
+        raise GlitchError("less than a word to measure the energy over")
+    inside = (time >= start) & (time <= start + words * 8 * UI)
+    return float(np.trapezoid(supply[inside] * voltage[inside], time[inside])) / (8 * words)
+
+
+def measure(vectors):
+    """Worst figures over the three placements, and the energy and delays of the nominal copy."""
+    time = find(vectors, "time")
+    results = {name: placement(time, find(vectors, f"coil_{name}"), find(vectors, f"pulse_{name}"),
+                               find(vectors, f"data_{name}")) for name in PLACEMENTS}
+    ph_to_q, clk_to_pulse, q_to_pulse = timing(time, find(vectors, "data_nominal"),
+                                               find(vectors, "pulse_nominal"), find(vectors, "clk"),
+                                               find(vectors, "ph0_nominal"))
+    energy = energy_per_bit(time, find(vectors, "supply_nominal"), find(vectors, "vdd_nominal"),
+                            find(vectors, "pulse_nominal"))
+    figures = {"glitch_pct": 100 * max(result["glitch"] for result in results.values())}
+    figures.update({f"glitch_{name}_pct": 100 * results[name]["glitch"] for name in PLACEMENTS})
+    figures.update({
+        "ring_pct": 100 * max(result["ring"] for result in results.values()),
+        "peak_ma": 1e3 * results["nominal"]["peak"],
+        "width_ps": 1e12 * results["nominal"]["width"],
+        "pulse_min_ps": 1e12 * results["nominal"]["shortest"],
+        "pulse_max_ps": 1e12 * results["nominal"]["longest"],
+        "bit_errors": sum(result["errors"] for result in results.values()),
+        "bits_checked": sum(result["pulses"] for result in results.values()),
+        "ph_to_q_ps": 1e12 * ph_to_q,
+        "clk_to_pulse_ps": 1e12 * clk_to_pulse,
+        "q_to_pulse_ps": 1e12 * q_to_pulse,
+        "energy_pj_per_bit": 1e12 * energy,
+    })
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(raw.read(folder / "driver.raw"))
+    except (raw.RawError, GlitchError, ValueError) as error:
+        print(f"glitch: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
