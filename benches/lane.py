@@ -262,19 +262,18 @@ def main():
     vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling))
     simulated_bits = (stop - T0) / UI
 
+    # The checker seeds on the seven bits after the settling words; the bits after those are
+    # aligned to the bits sent and compared, in the path order that gives fewer errors.
     best = None
     for order in (0, 1):
         received, edges = received_bits(vectors, vdd, order)
-        skip = 8 * SETTLE_WORDS
-        result = prbs.compare(received, bits, skip=skip)
+        checked = prbs.check(received[8 * SETTLE_WORDS:])
+        locked = 8 * SETTLE_WORDS + checked.locked_at
+        result = prbs.compare(received, bits, skip=locked)
         if best is None or result.errors < best[0].errors:
-            best = (result, received, edges, order)
-    result, received, edges, order = best
-    # the checker seeds on seven bits; what follows is compared with the bits sent
-    checked = prbs.check(received[8 * SETTLE_WORDS:])
-    locked = 8 * SETTLE_WORDS + checked.locked_at
-    errors = int(np.count_nonzero(result.error_positions >= locked))
-    compared = received.size - locked
+            best = (result, checked, edges, order)
+    result, checked, edges, order = best
+    errors, compared = result.errors, result.compared
 
     window = (edges[SETTLE_WORDS], edges[-1])
     supplies = {name: (vectors["time"], vectors[f"v(vdd_{name})"], vectors[f"i(vsupply_{name})"], weight)

@@ -1,0 +1,143 @@
+"""Clock divider and deserialiser figures from the raw file of benches/divider.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import raw
+from model.interpolator import MeasureError, crossings
+
+PERIOD = 1.25e-9          # clk
+WORD = 4 * PERIOD         # wclk without a slip
+TOLERANCE = 0.3e-9        # a word clock edge further than this from the expected time is a wrong shift
+START = 12e-9             # power-up, including a slip the synchroniser may make from its start state
+EN_SETTLE = 0.5e-9        # enables are read this long after a rising edge of clk
+BIT_RATE = 1.6e9
+
+
+def slips(time, slip, wclk, level):
+    """Word clock shift, in clk periods, after each rising edge of slip, and the edges of slip."""
+    starts = crossings(time, slip, level, True)
+    starts = starts[starts > START]
+    if len(starts) == 0:
+        raise MeasureError("slip never rises after the start")
+    edges = crossings(time, wclk, level, True)
+    edges = edges[edges > START - WORD]
+    if len(edges) < 2:
+        raise MeasureError("the word clock does not run")
+    shifts = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else time[-1]
+        before = edges[edges <= start]
+        after = edges[(edges > start) & (edges <= stop)]
+        if len(before) == 0 or len(after) == 0:
+            shifts.append(np.nan)
+            continue
+        # edges expected on the old grid from the last edge before the slip
+        last = after[-1]
+        expected = before[-1] + np.round((last - before[-1]) / WORD) * WORD
+        gaps = np.diff(np.concatenate(([before[-1]], after)))
+        if np.any(gaps < WORD - TOLERANCE) or np.any(gaps > WORD + PERIOD + TOLERANCE):
+            shifts.append(np.nan)
+            continue
+        shifts.append((last - expected) / PERIOD)
+    return np.array(shifts), starts
+
+
+def enable_errors(time, clock, enables, wclk, level):
+    """Clock periods where the enables are not one-hot in order 0..3, or wclk is not en0 | en1."""
+    rises = crossings(time, clock, level, True)
+    rises = rises[(rises > START) & (rises + EN_SETTLE < time[-1])]
+    samples = [np.interp(rises + EN_SETTLE, time, signal) > level for signal in enables]
+    word = np.interp(rises + EN_SETTLE, time, wclk) > level
+    state = np.array(samples).T
+    errors = int(np.sum(state.sum(axis=1) != 1))
+    active = np.argmax(state, axis=1)
+    moves = (np.diff(active) % 4)
+    errors += int(np.sum(moves > 1))
+    errors += int(np.sum(word != (state[:, 0] | state[:, 1])))
+    return errors
+
+
+def deserialiser_errors(time, din, outputs, enables, wclk, level):
+    """Bits of each word, read mid-word, that differ from din at the closing edge of their enable."""
+    edges = crossings(time, wclk, level, True)
+    edges = edges[edges > START]
+    closing = [crossings(time, enable, level, False) for enable in enables]
+    errors, compared = 0, 0
+    for previous, edge, following in zip(edges, edges[1:], edges[2:]):
+        read = edge + (following - edge) / 2
+        for slot, (falls, output) in enumerate(zip(closing, outputs)):
+            inside = falls[(falls > previous + PERIOD / 2) & (falls <= edge + PERIOD / 2)]
+            compared += 1
+            if len(inside) == 0:
+                # the enable never closed in this word, so the slot holds nothing known
+                errors += 1
+                continue
+            sample = np.interp(inside[-1], time, din)
+            if abs(sample - level) < 0.3 * level:
+                # din was moving while the latch closed
+                errors += 1
+            else:
+                errors += int((sample > level) != (np.interp(read, time, output) > level))
+    if compared == 0:
+        raise MeasureError("no complete word after the start")
+    return errors, compared
+
+
+def measure(vectors):
+    time = raw.vector(vectors, "time").real
+    supply = float(np.median(raw.vector(vectors, "vdd").real))
+    if not 1.0 < supply < 2.5:
+        raise MeasureError(f"supply of {supply} V is not a 1.8 V corner")
+    level = supply / 2
+    wclk = raw.vector(vectors, "wclk").real
+    enables = [raw.vector(vectors, f"en{slot}").real for slot in range(4)]
+
+    shifts, starts = slips(time, raw.vector(vectors, "slip").real, wclk, level)
+    slip_errors = int(np.sum(~(np.abs(shifts - 1) < TOLERANCE / PERIOD)))
+
+    bit_errors, compared = 0, 0
+    for path in ("a", "b"):
+        outputs = [raw.vector(vectors, f"q{path}{slot}").real for slot in range(4)]
+        errors, count = deserialiser_errors(time, raw.vector(vectors, f"din{path}").real, outputs, enables, wclk,
+                                            level)
+        bit_errors += errors
+        compared += count
+
+    power = {}
+    late = time >= START
+    for name in ("vdivider", "vdeserialisers"):
+        branch = raw.vector(vectors, f"i({name})").real
+        average = np.trapezoid(branch[late], time[late]) / (time[late][-1] - time[late][0])
+        if average <= 0:
+            raise MeasureError(f"supply current through {name} is {average} A")
+        power[name] = average * supply
+
+    return {
+        "slip_errors": slip_errors,
+        "slips": len(starts),
+        "deserialiser_errors": bit_errors,
+        "deserialiser_bits": compared,
+        "enable_errors": enable_errors(time, raw.vector(vectors, "clk").real, enables, wclk, level),
+        "divider_pj_per_bit": power["vdivider"] / BIT_RATE * 1e12,
+        "deserialisers_pj_per_bit": power["vdeserialisers"] / BIT_RATE * 1e12,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(raw.read(folder / "divider.raw"))
+    except (raw.RawError, MeasureError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

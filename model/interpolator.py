@@ -1,0 +1,156 @@
+"""Phase interpolator figures from the raw file of benches/interpolator.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import raw
+
+CODES = 64
+PERIOD = 1.25e-9
+WINDOW = 1.27e-9      # measuring window, one period and a margin, at the end of each code
+GUARD = 0.05e-9       # the code bits start to move this long before a change
+SETTLE_MIN = 2.4e-9   # shortest settling left out after a change
+MIN_SEGMENT = 0.5e-9  # shorter runs of one code are bits passing their threshold one by one
+BIT_RATE = 1.6e9
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, values, level, rising):
+    """Times where values cross level upwards (rising) or downwards, linearly interpolated."""
+    above = values > level
+    index = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def wrap(value, period=PERIOD):
+    """Value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def code_segments(time, bits, level):
+    """(code, start, end) for each run of one code, runs shorter than MIN_SEGMENT merged away."""
+    code = np.zeros(len(time), dtype=int)
+    for weight, bit in enumerate(bits):
+        code += (bit > level).astype(int) << weight
+    change = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(time) - 1]))
+    segments = []
+    for start, end in zip(starts, ends):
+        if time[end] - time[start] < MIN_SEGMENT:
+            continue
+        if segments and segments[-1][0] == code[start]:
+            segments[-1] = (code[start], segments[-1][1], time[end])
+        else:
+            segments.append((int(code[start]), time[start], time[end]))
+    return segments
+
+
+def last_edge(edges, start, stop, what):
+    """The last edge in the window; rising and falling edges alternate, so the last of each are adjacent."""
+    inside = edges[(edges >= start) & (edges < stop)]
+    if len(inside) == 0 or len(inside) > 2:
+        raise MeasureError(f"{len(inside)} {what} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return inside[-1]
+
+
+def measure(vectors):
+    """Figures of the interpolator and the window generator from the bench's vectors."""
+    time = raw.vector(vectors, "time").real
+    supply = float(np.median(raw.vector(vectors, "vdd").real))
+    if not 1.0 < supply < 2.5:
+        raise MeasureError(f"supply of {supply} V is not a 1.8 V corner")
+    level = supply / 2
+    bits = [raw.vector(vectors, f"p{b}").real for b in range(6)]
+    segments = code_segments(time, bits, level)
+    order = [code for code, _, _ in segments]
+    if order != list(range(CODES)) + [0]:
+        raise MeasureError(f"codes ran {order}, expected 0 to 63 and 0 again")
+
+    reference = crossings(time, raw.vector(vectors, "q0").real, level, True)
+    if len(reference) < 2:
+        raise MeasureError("no rising edges on q0")
+    edges = {}
+    for name in ("clk", "clk90", "intg_a", "intg_b", "cmp_a"):
+        signal = raw.vector(vectors, name).real
+        edges[name] = (crossings(time, signal, level, True), crossings(time, signal, level, False))
+
+    phase, quadrature, duty, window, delay_window, delay_compare = [], [], [], [], [], []
+    for index, (code, start, end) in enumerate(segments):
+        stop = end - GUARD
+        begin = stop - WINDOW
+        if index > 0 and begin - start < SETTLE_MIN:
+            raise MeasureError(f"code {code} is held {(end - start) * 1e9:.2f} ns, too short to settle")
+        found = {}
+        for name, (rises, falls) in edges.items():
+            found[name] = (last_edge(rises, begin, stop, f"rising edges of {name}"),
+                           last_edge(falls, begin, stop, f"falling edges of {name}"))
+        rise, fall = found["clk"]
+        earlier = reference[reference <= rise]
+        if len(earlier) == 0:
+            raise MeasureError(f"no q0 edge before the clk edge of code {code}")
+        phase.append(rise - earlier[-1])
+        quadrature.append(wrap(found["clk90"][0] - rise - PERIOD / 4))
+        for name in ("clk", "clk90"):
+            up, down = found[name]
+            duty.append(((down - up) % PERIOD) / PERIOD * 100)
+        for name in ("intg_a", "intg_b"):
+            up, down = found[name]
+            window.append((down - up) % PERIOD)
+        delay_window.append((found["intg_a"][0] - rise) % PERIOD)
+        delay_compare.append((found["cmp_a"][0] - found["clk90"][0]) % PERIOD)
+
+    phase = np.array(phase)
+    steps = wrap(np.diff(phase))
+    step = steps.mean()
+    if step <= 0:
+        raise MeasureError(f"mean step of {step * 1e12:.2f} ps: the phase does not advance with the code")
+    dnl = steps / step - 1
+    inl = np.concatenate(([0.0], np.cumsum(steps)[:-1])) / step - np.arange(CODES)
+
+    current = {}
+    late = time >= segments[1][1]
+    for name in ("vinterpolator", "vwindow", "vdivider"):
+        branch = raw.vector(vectors, f"i({name})").real
+        current[name] = np.trapezoid(branch[late], time[late]) / (time[late][-1] - time[late][0])
+        if current[name] <= 0:
+            raise MeasureError(f"supply current through {name} is {current[name]} A")
+
+    return {
+        "step_ps": step * 1e12,
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "quadrature_error_ps": float(np.max(np.abs(quadrature))) * 1e12,
+        "duty_error_pct": float(np.max(np.abs(np.array(duty) - 50))),
+        "monotonic": int(np.all(steps > 0)),
+        "interpolator_delay_ps": phase[0] * 1e12,
+        "window_error_ps": float(np.max(np.abs(np.array(window) - PERIOD / 4))) * 1e12,
+        "window_delay_ps": float(np.mean(delay_window)) * 1e12,
+        "compare_delay_ps": float(np.mean(delay_compare)) * 1e12,
+        "interpolator_pj_per_bit": current["vinterpolator"] * supply / BIT_RATE * 1e12,
+        "window_pj_per_bit": current["vwindow"] * supply / BIT_RATE * 1e12,
+        "divider_pj_per_bit": current["vdivider"] * supply / BIT_RATE * 1e12,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(raw.read(folder / "interpolator.raw"))
+    except (raw.RawError, MeasureError) as error:
+        print(f"interpolator: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

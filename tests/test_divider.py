@@ -1,0 +1,165 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import divider, raw
+from tests.rawfiles import SUPPLY, clock, write
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1.25e-9
+T0 = 1e-9
+DELAY = 200e-12      # clk to the enables and the word clock
+SLIPS = [20.1e-9, 45.45e-9, 70.8e-9, 96.2e-9, 120.625e-9, 145.02e-9, 170.1e-9]
+WIDTHS = [5e-9, 10e-9, 5e-9, 10e-9, 5e-9, 10e-9, 30e-9]
+STOP = 215e-9
+DIN_DELAY = {"a": 462e-12, "b": 1237e-12}
+DIN_PERIOD = {"a": 6, "b": 10}    # bits, half high and half low
+
+
+def bench(slipped=None, swap=None, invert=(), current=1e-3):
+    """Vectors of the divider bench; slipped maps a slip to the clk cycles it holds the count."""
+    slipped = slipped or {}
+    time = np.arange(0.0, STOP, 5e-12)
+    cycles = np.arange(int(STOP / PERIOD) + 1)
+    edges = T0 + cycles * PERIOD
+    vectors = {"time": time, "v(vdd)": np.full_like(time, SUPPLY)}
+    vectors["v(clk)"] = clock(time, edges, edges + PERIOD / 2)
+    vectors["v(slip)"] = clock(time, SLIPS, [start + width for start, width in zip(SLIPS, WIDTHS)])
+
+    # slot of each clk cycle: the count holds one cycle (or as many as given) three cycles after a slip
+    holds = {}
+    for index, start in enumerate(SLIPS):
+        cycle = int(np.ceil((start - T0) / PERIOD)) + 2
+        holds[cycle] = slipped.get(index, 1)
+    slot, slots = 0, []
+    for cycle in cycles:
+        slots.append(slot)
+        if holds.get(cycle, 0) > 0:
+            holds[cycle + 1] = holds.pop(cycle) - 1
+            continue
+        slot = (slot + 1) % 4
+    slots = np.array(slots)
+    for index in range(4):
+        active = slots == index
+        start = edges[active & ~np.roll(active, 1)] + DELAY
+        end = edges[~active & np.roll(active, 1)] + DELAY
+        vectors[f"v(en{index})"] = clock(time, start, end)
+    word = (slots == 0) | (slots == 1)
+    vectors["v(wclk)"] = clock(time, edges[word & ~np.roll(word, 1)] + DELAY, edges[~word & np.roll(word, 1)] + DELAY)
+
+    # din and the retimed words: q_i holds din of the cycle in which en_i closed, from the word clock edge on
+    for path in ("a", "b"):
+        length = DIN_PERIOD[path]
+        bit = lambda n: int((n % length) < length // 2)
+        changes = edges + DIN_DELAY[path]
+        levels = np.array([bit(n) for n in range(len(changes))])
+        vectors[f"v(din{path})"] = clock(time, changes[(levels == 1) & (np.roll(levels, 1) == 0)],
+                                        changes[(levels == 0) & (np.roll(levels, 1) == 1)])
+        word_edges = edges[word & ~np.roll(word, 1)] + DELAY
+        outputs = {index: [] for index in range(4)}
+        for edge in word_edges:
+            for index in range(4):
+                closes = edges[(slots == index) & (np.roll(slots, -1) != index)] + PERIOD + DELAY
+                closes = closes[closes <= edge + PERIOD / 2]
+                value = np.interp(closes[-1], time, vectors[f"v(din{path})"]) > SUPPLY / 2 if len(closes) else 0
+                outputs[index].append((edge + 100e-12, int(value)))
+        for index in range(4):
+            source = swap.get(index, index) if swap and path == "a" else index
+            rises = [t for (t, v), (_, previous) in zip(outputs[source], [(0, 0)] + outputs[source][:-1])
+                     if v and not previous]
+            falls = [t for (t, v), (_, previous) in zip(outputs[source], [(0, 0)] + outputs[source][:-1])
+                     if previous and not v]
+            signal = clock(time, rises, falls)
+            if (path, index) in invert:
+                signal = SUPPLY - signal
+            vectors[f"v(q{path}{index})"] = signal
+    vectors["i(vdivider)"] = np.full_like(time, current)
+    vectors["i(vdeserialisers)"] = np.full_like(time, current / 2)
+    return vectors
+
+
+@pytest.fixture(scope="module")
+def good():
+    return divider.measure(bench())
+
+
+def test_good_divider_and_deserialisers(good):
+    assert good["slip_errors"] == 0
+    assert good["slips"] == 7
+    assert good["deserialiser_errors"] == 0
+    assert good["deserialiser_bits"] > 250
+    assert good["enable_errors"] == 0
+
+
+def test_energy_from_each_supply(good):
+    assert good["divider_pj_per_bit"] == pytest.approx(1.125, rel=1e-3)
+    assert good["deserialisers_pj_per_bit"] == pytest.approx(0.5625, rel=1e-3)
+
+
+@pytest.mark.parametrize("slipped, errors", [({2: 0}, 1), ({2: 2}, 1), ({1: 0, 5: 2}, 2), ({6: 2}, 1)])
+def test_missed_and_doubled_slips_are_counted(slipped, errors):
+    figures = divider.measure(bench(slipped=slipped))
+    assert figures["slip_errors"] == errors
+
+
+def test_swapped_bits_are_counted():
+    figures = divider.measure(bench(swap={1: 2, 2: 1}))
+    assert figures["deserialiser_errors"] > 20
+
+
+def test_inverted_output_is_counted():
+    figures = divider.measure(bench(invert={("b", 3)}))
+    assert figures["deserialiser_errors"] > 20
+
+
+def test_negative_supply_current_is_refused():
+    with pytest.raises(divider.MeasureError, match="supply current"):
+        divider.measure(bench(current=-1e-3))
+
+
+def test_stopped_word_clock_is_refused():
+    vectors = bench()
+    vectors["v(wclk)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(divider.MeasureError):
+        divider.measure(vectors)
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, "-m", "model.divider"], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_post_prints_figures_from_a_raw_file(tmp_path):
+    write(tmp_path / "divider.raw", bench(slipped={3: 0}))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["slip_errors"] == "1"
+    assert figures["deserialiser_errors"] == "0"
+    assert raw.read(tmp_path / "divider.raw")["v(wclk)"].size > 0
+
+
+def test_post_fails_without_a_raw_file(tmp_path):
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no such raw file" in done.stderr
+
+
+def test_post_fails_on_a_garbled_raw_file(tmp_path):
+    (tmp_path / "divider.raw").write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\n")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("slot", [1, 3])
+def test_enable_stuck_high_is_counted(slot):
+    vectors = bench()
+    vectors[f"v(en{slot})"] = np.full_like(vectors["time"], SUPPLY)
+    figures = divider.measure(vectors)
+    assert figures["enable_errors"] > 100
+    assert figures["deserialiser_errors"] > 0
