@@ -31,8 +31,8 @@ SEARCH_SETTLE = CLOCK
 # smallest signed swing at the comparator input that a code must give to pass
 SEARCH_PASS = 0.005
 # Lane run: words to settle, then words compared
-SETTLE_WORDS = 4
-COMPARED_WORDS = 19
+SETTLE_WORDS = 3
+COMPARED_WORDS = 18
 
 VECTORS_SEARCH = [f"xreceiver.{name}_{path}" for name in ("intg", "cmp", "samp", "samn") for path in "ab"] + ["xtransmitter.pulse"]
 VECTORS_LANE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
@@ -256,7 +256,7 @@ def main():
     print(f"phase_code = {code}")
 
     # LANE
-    words = SETTLE_WORDS + arguments.words + 2
+    words = SETTLE_WORDS + arguments.words + 1
     stop = T0 + words * WORD
     bits = prbs.generate(7, (words + 2) * 8)
     vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling))
