@@ -115,7 +115,7 @@ xload_n2_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 set num_threads=1
 save l.xpair_early.ltx#branch l.xpair_nominal.ltx#branch l.xpair_late.ltx#branch
 + xtx_early.pulse xtx_nominal.pulse xtx_late.pulse xtx_early.data xtx_nominal.data xtx_late.data
-+ clk_nominal ph0_nominal vdd_nominal vsupply_nominal#branch
++ clk_early clk_nominal clk_late ph0_nominal vdd_nominal vsupply_nominal#branch
 tran 1p 12.2n 0 5p
 let coil_early = l.xpair_early.ltx#branch
 let coil_nominal = l.xpair_nominal.ltx#branch
@@ -126,11 +126,13 @@ let pulse_late = v(xtx_late.pulse)
 let data_early = v(xtx_early.data)
 let data_nominal = v(xtx_nominal.data)
 let data_late = v(xtx_late.data)
-let clk = v(clk_nominal)
+let clk_early = v(clk_early)
+let clk_nominal = v(clk_nominal)
+let clk_late = v(clk_late)
 let ph0_nominal = v(ph0_nominal)
 let vdd_nominal = v(vdd_nominal)
 let supply_nominal = -vsupply_nominal#branch
 write driver.raw coil_early coil_nominal coil_late pulse_early pulse_nominal pulse_late
-+ data_early data_nominal data_late clk ph0_nominal vdd_nominal supply_nominal
++ data_early data_nominal data_late clk_early clk_nominal clk_late ph0_nominal vdd_nominal supply_nominal
 .endc
 .end

@@ -2,7 +2,7 @@
 
 .param t0=1n
 .param ui=625p
-.param txclk_delay=62p
+.param txclk_delay=91p
 
 * CLOCK SOURCE
 * A source with 40 ps edges behind the 200 ohm output of a small driver

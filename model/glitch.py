@@ -1,4 +1,4 @@
-"""Coil current of the driver bench: glitch at data transitions, ringing, peak and width of the pulses."""
+"""Coil current of the driver bench: glitch at data transitions, ringing, peak, width and spacing of the pulses."""
 
 import os
 import sys
@@ -93,7 +93,7 @@ def steepest(time, coil, edges, bits):
     return float(np.median(delays_on)), float(np.median(delays_off))
 
 
-def placement(time, coil, pulse, data):
+def placement(time, coil, pulse, data, clock):
     """Figures of one copy of the transmitter; currents in A, times in s."""
     edges = pulses(time, pulse)
     low, high = np.min(data), np.max(data)
@@ -111,9 +111,11 @@ def placement(time, coil, pulse, data):
     # from the pulse edges stands in for it
     starts = np.full(len(edges), np.nan)
     ends = np.full(len(edges), np.nan)
+    steepest_rise = np.zeros(len(edges))
     for k, (rise, fall) in enumerate(edges):
         inside = (time >= rise) & (time <= rise + UI)
         sign = np.sign(coil[inside][np.argmax(np.abs(coil[inside]))])
+        steepest_rise[k] = time[inside][np.argmax(sign * np.gradient(coil[inside], time[inside]))]
         up = crossings(time[inside], sign * coil[inside], peak / 2, True)
         if len(up):
             down = crossings(time[inside], sign * coil[inside], peak / 2, False)
@@ -147,9 +149,20 @@ def placement(time, coil, pulse, data):
     if not np.any(bits[1:] != bits[:-1]):
         raise GlitchError("the data has no transition")
 
+    # pulse starts against the half-UI grid, and data 1 against data 0 from the clock edge that
+    # launched each pulse; a current that never drops below half height starts at its steepest rise
+    spacing = float(np.max(np.abs(np.diff(edges[:, 0]) - UI)))
+    clock_edges = np.sort(np.concatenate((logic_edges(time, clock, True), logic_edges(time, clock, False))))
+    if clock_edges[0] >= edges[0, 0]:
+        raise GlitchError("a pulse starts before the first clock edge")
+    launch = clock_edges[np.searchsorted(clock_edges, edges[:, 0]) - 1]
+    delay = np.where(np.isnan(starts), steepest_rise - edges[:, 0], starts) + edges[:, 0] - launch
+    skew = max(np.max(delay[bits]) - np.min(delay[~bits]), np.max(delay[~bits]) - np.min(delay[bits]))
+
     widths = edges[:, 1] - edges[:, 0]
     return {"glitch": glitch / peak, "ring": ring / peak, "peak": peak, "width": float(np.median(off - on)),
-            "errors": errors, "pulses": len(edges), "shortest": float(np.min(widths)), "longest": float(np.max(widths))}
+            "errors": errors, "pulses": len(edges), "shortest": float(np.min(widths)), "longest": float(np.max(widths)),
+            "spacing": spacing, "skew": float(skew)}
 
 
 def timing(time, data, pulse, clock, phase0):
@@ -183,9 +196,9 @@ def measure(vectors):
     """Worst figures over the three placements, and the energy and delays of the nominal copy."""
     time = find(vectors, "time")
     results = {name: placement(time, find(vectors, f"coil_{name}"), find(vectors, f"pulse_{name}"),
-                               find(vectors, f"data_{name}")) for name in PLACEMENTS}
+                               find(vectors, f"data_{name}"), find(vectors, f"clk_{name}")) for name in PLACEMENTS}
     ph_to_q, clk_to_pulse, q_to_pulse = timing(time, find(vectors, "data_nominal"),
-                                               find(vectors, "pulse_nominal"), find(vectors, "clk"),
+                                               find(vectors, "pulse_nominal"), find(vectors, "clk_nominal"),
                                                find(vectors, "ph0_nominal"))
     energy = energy_per_bit(time, find(vectors, "supply_nominal"), find(vectors, "vdd_nominal"),
                             find(vectors, "pulse_nominal"))
@@ -197,6 +210,8 @@ def measure(vectors):
         "width_ps": 1e12 * results["nominal"]["width"],
         "pulse_min_ps": 1e12 * results["nominal"]["shortest"],
         "pulse_max_ps": 1e12 * results["nominal"]["longest"],
+        "spacing_error_ps": 1e12 * max(result["spacing"] for result in results.values()),
+        "skew_ps": 1e12 * max(result["skew"] for result in results.values()),
         "bit_errors": sum(result["errors"] for result in results.values()),
         "bits_checked": sum(result["pulses"] for result in results.values()),
         "ph_to_q_ps": 1e12 * ph_to_q,

@@ -20,12 +20,25 @@ Pulse generator
 ---------------
 
 ``pulse = clk xor clk90`` and ``pulseb`` is its xnor, each an AOI of the true and complement
-phases of both clocks. Both pulses of a clock period take the same path through the gate, since
-every output edge is set by the device next to the output while its partner is already on. The
-true and complement of each clock come from a phase splitter: an inverter on one side, an
-always-on pass gate on the other, and a long, narrow cross-coupled pair that pulls the two into
-one crossing. ``enable`` gates both clocks at the input nand, which holds ``pulse`` low and
-``pulseb`` high.
+phases of both clocks. Every output edge is set by the device next to the output while its
+partner is already on, and each edge answers to one splitter output only. A pulse starts on the
+fall of ``clk_comp`` (rising ``clk``) or of ``clk_true`` (falling ``clk``) and ends on the rise of
+``clk90_true`` or ``clk90_comp``. The pulses sit on the half-UI grid only if the splitter gives
+both clock edges the same delay.
+
+Each clock passes the input nand and an inverter, and then splits into an inverter and an
+always-on pass gate, each followed by an output inverter (``true`` behind the inverter, ``comp``
+behind the pass gate). On the way to a pulse start, both clock edges meet one nfet edge and one
+pfet edge before the split, the pass gate passes a rise mainly through its pfet as the inverter
+pulls up through its own, and both paths end in the same output nfet. A corner that moves nfets
+against pfets therefore moves both starts alike. The sizes of the splitter were set together at
+all three corners, and there is no cross-coupled pair. Every device of the cell has a single
+finger.
+
+The first output buffer has a weak nfet on purpose. The xor output is about 35 ps wider than half
+a UI at typical, and the buffer delays the start of the pulse against its end to bring the width
+to 309 to 316 ps over the corners. ``enable`` gates both clocks at the input nand, which holds
+``pulse`` low and ``pulseb`` high.
 
 Coil driver
 -----------
@@ -73,7 +86,7 @@ Boundary              Assumed
 d0..d7, ph0..ph7      bench sources, 40 ps edges behind 200 ohm, nibble timing of
                       ``doc/blocks.rst``
 serialiser to driver  ``data`` route 5.5 fF, driver latch input about 15 fF
-clk, clk90, enable    bench sources, ``txclk_delay`` = 62 ps
+clk, clk90, enable    bench sources, ``txclk_delay`` = 91 ps
 pulse, pulseb         route 3.5 fF each, driver input about 9 fF each
 code0, code1          static, 1 kohm bench level
 coilp, coiln          coil pair of ``channel/coil_pair.spice`` plus 4 fF of route each
@@ -82,8 +95,10 @@ receive winding       101 ohm of ``res_high_po`` (two 50 ohm halves to vss) in p
 ====================  ====================================================================
 
 ``txclk_delay`` is set at typical so that the pulse rises 156 ps after the serialiser edge. With
-it kept, the serialiser edge leads the pulse by 164 ps at slow and 142 ps at fast, because the
-pulse generator and the serialiser have nearly the same depth.
+it kept, the serialiser edge leads the pulse by 192 ps at slow and 136 ps at fast. The pulse
+generator slows more than the serialiser at slow (478 against 356 ps from ``clk``, where the
+serialiser goes from 292 to 378 ps). About half of the difference is in the weak nfet of its first
+output buffer.
 
 Driver bench
 ------------
@@ -98,7 +113,9 @@ minute of each run goes to expanding the subcircuits before the transient starts
 
 The post script reads the current of the transmit inductor, not the terminal current, and finds
 the half-height edges of each current pulse. A pulse's next edge is taken to start an eighth of a
-UI before its half-height crossing.
+UI before its half-height crossing. Each copy writes its own ``clk``, and the skew of a copy is
+timed from the edges of that clock. A current that never falls below half height is timed at its
+steepest rise instead.
 
 =====================  ==============================================================================
 Figure                 Definition
@@ -110,12 +127,20 @@ ring_pct               largest excursion from a quarter UI after any edge to the
                        from the level before the fall on a plateau and from zero between pulses
 peak_ma, width_ps      median peak and median width at half height of the current, nominal copy
 pulse_min_ps, _max_ps  shortest and longest pulse at the generator output, nominal copy
+spacing_error_ps       largest error of the time between successive pulse starts at the generator output
+                       against 625 ps (worst copy)
+skew_ps                largest difference between a data-1 and a data-0 pulse in the delay from the ``clk``
+                       edge that launched it to the half-height start of its current (worst copy)
 bit_errors             pulses whose current has the wrong sign against the serialiser output
 ph_to_q_ps             ``ph0`` rising to a ``q`` edge in slot 0
 clk_to_pulse_ps        ``clk`` edge to the rise of ``pulse``
 q_to_pulse_ps          ``q`` edge to the rise of the next ``pulse`` (the lead set by ``txclk_delay``)
 energy_pj_per_bit      supply energy of the nominal transmitter over two words, per bit
 =====================  ==============================================================================
+
+We want ``spacing_error_ps`` within 5 ps and ``skew_ps`` within 10 ps at every corner, since both
+move a pulse against the receive window as jitter would. Neither is a goal in
+``signoff/agocoil.toml`` yet.
 
 Results
 -------
@@ -126,34 +151,61 @@ each corner, about 4.5 minutes each.
 =======================  =============  =============  =============
 Figure                   typical        slow           fast
 =======================  =============  =============  =============
-glitch_pct               2.2            2.2            1.8
-ring_pct                 2.7            4.5            1.8
+glitch_pct               1.8            2.2            1.5
+ring_pct                 2.7            4.4            1.7
 peak_ma                  1.99           1.65           2.32
-width_ps                 296            300            310
-pulse generator, ps      307.8 - 310.4  316.6 - 317.4  312.4 - 313.4
-bit_errors (of 45)       0              0              0
+width_ps                 296            296            311
+pulse generator, ps      309.1 - 310.4  314.5 - 315.5  314.9 - 315.5
+spacing_error_ps         1.0            0.6            0.9
+skew_ps                  4.6            3.9            3.9
+bit_errors               0 of 45        0 of 45        0 of 44
 ph_to_q_ps               292            378            236
-clk_to_pulse_ps          386            482            316
-q_to_pulse_ps            156            164            142
-set-up, late copy, ps    75             82             61
-hold, early copy, ps     78             63             88
-energy_pj_per_bit        3.10           2.70           3.68
+clk_to_pulse_ps          356            478            276
+q_to_pulse_ps            156            192            136
+set-up, late copy, ps    75             111            55
+hold, early copy, ps     77             36             92
+energy_pj_per_bit        3.09           2.69           3.67
 =======================  =============  =============  =============
 
-Set-up is the lead of the data edge over the pulse in the late copy, and hold the time from the
-end of the previous pulse to the data edge in the early copy, both at the driver's inputs and
-worked out from ``q_to_pulse_ps`` and the pulse width. The energy is that of the whole
-transmitter from its own supply, serialiser and clock buffers included. The peak current falls
-17 % at slow and rises 16 % at fast, which the receiver must allow for.
+Set-up is the lead of the data edge over the pulse in the late copy, and hold the time from the end
+of the previous pulse to the data edge in the early copy, both at the driver's inputs and worked
+out from ``q_to_pulse_ps`` and the longest pulse. Both are close to 75 ps only at typical, where
+``txclk_delay`` is set. At slow the early copy has 36 ps of hold and at fast the late copy has
+55 ps of set-up, and both copies still run with no bit error and a glitch under 2.3 %. The data
+latch of the driver is closed while the pulse is high, so a data edge that comes soon after a pulse
+waits at the latch until the sources are off. The skew comes from the late copy, where the current
+of a pulse that follows a data transition starts up to 4.6 ps earlier than that of a repeated bit.
+In the other copies it is about 2 ps or less. The energy is that of the whole transmitter from its
+own supply, serialiser and clock buffers included. The peak current falls 17 % at slow and rises
+16 % at fast, which the receiver must allow for.
 
 Design failures met
 -------------------
 
 - The first phase splitter had a cross-coupled pair as strong as its drivers. The clock edges
   fought the pair for up to 150 ps, the falling clock edge came 110 ps later than the rising one,
-  and the pulses alternated 296 and 290 ps wide at uneven spacing. The pair is now long and
-  narrow, a quarter of the drive, and the splitter inverter and pass gate were sized together at
-  all three corners.
+  and the pulses alternated 296 and 290 ps wide at uneven spacing. A long, narrow pair at a
+  quarter of the drive evened the widths but not the spacing (next item).
+- The pulses were then evenly wide but not evenly spaced. In a lane run at typical the pulse
+  starts came alternately 681.3 and 568.7 ps apart, and the strobe receiver saw the same as a
+  duty of 54 to 55 %. In the splitter a rising clock edge ran through the nand nfets, the pfet of
+  the splitter inverter and the output nfet, and a falling edge through the nand pfet, the pass
+  gate and the output nfet. The pulse of a falling ``clk`` edge came 56 ps later at typical and
+  57 ps later at fast (driver bench), and 40 ps later at slow (scratch run). Both widths of a pair
+  were in their goals, because ``clk90`` passes the same splitter. The median ``clk_to_pulse_ps``
+  and ``q_to_pulse_ps`` showed the pulses of a falling edge only, so the late copy had about
+  20 ps of set-up, not 75 ps, on the pulses of a rising edge. Resizing that splitter nulled the
+  error at one corner only, because its two paths held different numbers of nfet and pfet edges
+  (with a wider nand pfet, 3 ps at typical and 33 ps at slow). The clock now passes an inverter
+  after the nand, so both paths hold the same mix, the pair is gone, and the sizes were set at
+  all three corners together. The driver bench prints ``spacing_error_ps``, now 1 ps or less at
+  every corner.
+- In the PDK models a two-finger pfet of 3.5 to 4 um drives far less than a single finger of the
+  same width at fast (122 against 182 uA/um for 4 um, 81 against 178 uA/um for 3.5 um, at full
+  gate drive and half the supply across it), and only 8 to 10 % less at typical. While the
+  splitter was sized, a wider nand pfet therefore gave a slower edge at fast. The pulse generator
+  now has single-finger devices only. The driver keeps two-finger pfets with 2.5 to 5 um fingers
+  in its buffers, which lose up to 17 % at fast in the same way, and was measured with them.
 - Without output buffers the xor drove the route itself, and its slow loaded edges moved the
   width from 310 ps at typical to 330 ps at slow. Two inverters were put back, and the ratio of
   the first sets the width.
@@ -191,8 +243,9 @@ Fault
 gates see vss in place of ``pulse_n``) and leaves the sinks gated by the pulse, as in a plain
 bi-phase driver. The source on the data side then stays on between pulses, and about 0.5 mA
 flows through the winding into the bias resistors and reverses at every data transition. Applied
-to a copy of the project, it takes ``glitch_pct`` of the driver bench from 2.2, 2.2 and 1.8 % to
-66, 95 and 62 % at typical, slow and fast, so the coil_glitch row fails at every corner.
+to a copy of the project, it takes ``glitch_pct`` of the driver bench from 1.8, 2.2 and 1.5 % to
+31, 89 and 32 % at typical, slow and fast, so the coil_glitch row fails at every corner. The
+same runs read ``skew_ps`` of 38, 39 and 34 ps.
 
 What was not run
 ----------------
@@ -203,4 +256,9 @@ What was not run
   sources lose current. The same scratch deck gives 1.96 mA at code 1, against 1.99 mA in the
   signoff run.
 - The near-die coupling (k = 0.85) and a load by the real preamp were not run.
-- No mismatch run was made.
+- No mismatch run was made, so the spacing error that mismatch adds to the splitters is not
+  known.
+- The lane and frontend benches were not rerun with the new pulse generator and ``txclk_delay``
+  of 91 ps. The strobe bench was run with them in a copy of the project at all three corners, and
+  the duty of the recovered clock came to 50.5 to 51.0 % at both couplings, against 54 to 55 %
+  before.
