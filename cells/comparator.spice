@@ -1,0 +1,71 @@
+.subckt comparator inp inn clk trimp trimn out outb vdd vss
+
+* CLOCK BUFFER
+XB1 clk_b clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt: the decision misses 300 ps at slow with the standard device; 7 fF on the window generator
+XB2 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2:1 for equal edges
+XB3 clk_d clk_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the slow corner like XB1; drives the tail and the reset gates
+XB4 clk_d clk_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2:1 for equal edges
+
+* SELF-TIMED RESET
+XE1 armed clk_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ re-arms the 70 fF of armed within 100 ps of the clock falling at slow
+XE2 armed setb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ either decided output disarms for the rest of the clock phase, 70 fF in 50 ps
+XE3 armed resetb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to XE2
+XE4 armed_k armed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper inverter, minimum size
+XE5 armed_k armed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 for equal edges
+XE6 armed armed_k vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, loses to XE1
+XE7 armed armed_k vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, loses to XE2 and XE3
+
+* STRONGARM
+XM1 trimp inp source vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for the slow corner; W L sets 6 mV of offset sigma
+XM2 trimn inn source vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM1
+XMT source clk_d tail_m vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ clocked tail, discharges the integrating nodes in 40 ps
+XMA tail_m armed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ cuts the tail once decided, wide so the stack costs little speed
+XM3 latn latp trimp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: regeneration at slow is 35 ps faster
+XM4 latp latn trimn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM3
+XM5 latn latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerative PMOS, as wide as XM3
+XM6 latp latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM5
+
+* RESET AND EQUALISERS
+XR1 trimp armed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ early reset in about 150 ps, so its kick into the hold caps falls inside the integrator precharge
+XR2 trimn armed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to XR1
+XRE1 trimp armed trimn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equalises the integrating nodes in the early reset
+XR3 latn armed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ early reset of the outputs
+XR4 latp armed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XR3
+XRE2 latn armed latp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises the outputs in the early reset
+XP1 trimp clk_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reset while clk is low, little load on clk_d
+XP2 trimn clk_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP1
+XPE1 trimp clk_d trimn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equaliser while clk is low
+XP3 latn clk_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the outputs high while clk is low
+XP4 latp clk_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP3
+XPE2 latn clk_d latp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equaliser while clk is low
+
+* SR LATCH
+XS1 setb latp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverts latp for the pull-down of out
+XS2 setb latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 for equal edges
+XS3 resetb latn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XS1
+XS4 resetb latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XS2
+XS5 out latn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out rises one stage after latn falls, 17 fF of deserialiser input and route
+XS6 out setb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out falls two stages after latp falls, wider to win against XS5 in the common-mode dip
+XS7 outb latp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XS5
+XS8 outb resetb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XS6
+XK1 out outb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper holds the result while the StrongARM resets
+XK2 out outb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XK3 outb out vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XK4 outb out vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+
+* WIRING
+Cw1 clk_b vss 1.5f
+Cw2 clk_d vss 3f
+Cw3 armed vss 2f $ runs to the tail switch and six reset gates
+Cw4 armed_k vss 0.5f
+Cw5 source vss 1f
+Cw6 tail_m vss 0.5f
+Cw7 trimp vss 1.5f $ includes the stub to the trim DAC
+Cw8 trimn vss 1.5f
+Cw9 latp vss 1f
+Cw10 latn vss 1f
+Cw11 setb vss 1f
+Cw12 resetb vss 1f
+Cw13 out vss 2f
+Cw14 outb vss 2f
+.ends comparator

@@ -1,0 +1,187 @@
+Receive front end
+=================
+
+The receive front end of one bit is five leaf cells: the bias reference, the preamp, two
+integrators with their samplers, two StrongARM comparators and their trim DACs. It follows the
+integrating receiver of "High-Speed Inductive Link Using a Complementary Switching Transmitter and
+an Integrating Receiver" (section III.2): a resistively loaded preamp, gm-C integrators precharged
+to vdd with equalisers, a sampler whose capacitors precharge with the integrator, and a StrongARM
+comparator with equalised precharge. Every cell is a first-cut schematic with estimated wire
+loads. Nothing of it is drawn.
+
+Bias
+----
+
+A beta multiplier (ratio 4, 4.7 kohm ``res_high_po``) sets 20 uA, and a copy of it feeds the
+``nbias`` diode (L = 0.5 um, W = 2 um), so ``nbias`` carries 10 uA per um at typical. The current
+follows 1/R, which holds gm of the matched devices nearly constant over the corners. A weak pfet
+keeps the start-up node high while the core is off, and an nfet from the pfet gates into the nfet
+gates injects current until the core runs. About 300 fF of gate holds ``nbias`` against the
+switching of its consumers.
+
+Preamp
+------
+
+An nfet pair (24 um, L = 0.15 um) with 1.2 mA of tail and 1 kohm ``res_high_po`` loads. Two 51 ohm
+halves from ``inp`` and ``inn`` to a common-mode node damp the receive winding to a Q of about 0.7
+and bias the pair's gates. A ``res_xhigh_po`` divider puts that node at 0.66 vdd. Large inputs
+compress the output and leave no tail: at the slow corner a 0.28 V lobe (near-die coupling, 7 mA)
+gave 0.67 V at the output, back at rest within 150 ps of the lobe, and the decisions that followed
+were right.
+
+Integrator and sampler
+----------------------
+
+- The preamp is AC coupled (100 fF MIM, 51 kohm to a 0.67 vdd divider) into each integrator. A
+  DC-coupled preamp would bring its own offset to the comparator 11 times larger, which no trim
+  range of 5 bits covers with a useful step. The pulses of BPM have no DC, so nothing is lost.
+- The pair (6 um, L = 0.35 um) runs from a 120 uA tail that never turns off. Integrate switches
+  (cascodes on ``intg``) take its current from the integrating nodes during the window, and dump
+  switches take it to vdd outside it.
+- The sampler is a 4 um pfet onto 10 fF of MOS capacitor and the comparator gate. It holds one
+  inverter after ``track`` falls, ahead of the integrate switches and of the comparator clock.
+- The integrating nodes precharge from the start of the hold (``track`` low) until a three-stage
+  chain ends the precharge, 190 ps after the fall of ``pchgb`` at typical. The hold caps precharge
+  from the fall of ``pchgb`` until the same chain edge, straight from vdd and through the sampler.
+  Equalisers sit across both pairs of nodes. Dummy pfets with source and drain on the nodes turn
+  on one stage after the release and take back its channel charge.
+
+Comparator
+----------
+
+A StrongARM with an lvt input pair and lvt cross-coupled nfets, reset and equalised on both the
+integrating nodes (``trimp``, ``trimn``) and the outputs. In the SR latch ``latn`` pulls ``out``
+up through a pfet and ``latp`` pulls it down through an inverter and an nfet; ``outb`` is the
+mirror image, and a weak keeper holds both. ``out`` is 1 when ``inp`` is above ``inn``.
+
+The comparator resets itself: once either output has decided, ``armed`` falls, turns the tail off
+and resets all four nodes, and it is set again while ``clk`` is low. Its reset kick into the hold caps
+then falls inside the integrator's precharge. When the input is too small to decide before
+``clk`` falls, the reset falls back to the clock edge.
+
+Trim DAC
+--------
+
+Each bit has an nfet varactor on ``trimn`` driven from ``tb`` and one on ``trimp`` driven from
+``td``, so the bit moves a unit of 0.32 fF between the two nodes. A varactor adds its channel
+while its plate is low, and the bits weigh 1, 2, 4, 8 and 16 units. A half-step unit, always on at
+``trimp`` with an always-off twin at ``trimn``, makes code 16 balance. A higher code loads
+``trimn``, which slows the inn side, so ``out = 1`` grows more likely.
+
+The offset sigma that the trim must cover is about 18 mV at the comparator input: 8.0 mV of the
+comparator (16 mismatch samples at typical, read from a slow input ramp with 3 mV resolution) and
+an estimated 16 mV of the integrator pair, 5.2 mV at its gates from its area times its DC gain of
+3.1 to the hold caps. Three sigma is about 54 mV.
+
+==========  ==============  ==================  ================================
+Corner      Step near 16    Code 0 to code 31   Threshold at code 16, up / down
+==========  ==============  ==================  ================================
+typical     6.0 mV          +88 to -79 mV       +1 / -3 mV
+slow        6.0 mV          +78 to -73 mV       -1 / -2 mV
+fast        7.0 mV          +104 to -91 mV      +3 / -6 mV
+==========  ==============  ==================  ================================
+
+These come from a comparator with its trim DAC and a rising input ramp of 2 mV a decision (1 mV
+at code 16, where a falling ramp gives the second threshold). The difference of the two
+thresholds is the comparator's memory of its last decision (see the open points).
+
+Frontend bench
+--------------
+
+``benches/frontend.sp`` runs the transmitter cells, the coil pair at k = 0.3 and the 4 mA code,
+the preamp, both integrators, both comparators with their trim DACs at code 16, the window
+generator and, as loads, both deserialisers. Two ``bench_clock`` sources in quadrature stand in
+for the phase interpolator. The control section tries six receive clock delays on the first two
+bits, keeps the one whose smaller signed swing is largest, and runs 24 bits (11010001 01110100
+10011010) at it. ``model/frontend.py`` reads the run:
+
+- ``integrated_mv``: hold-cap differential at the rise of ``cmp``, signed by the bit, smallest of
+  all 24 decisions. The bit of a window is the serialiser slot that holds its opening plus 60 ps.
+- ``precharge_margin_ps``: time from the last instant that a pair (hold caps, integrating nodes)
+  is out of 1 mV differential or 20 mV of vdd in common mode, to the rise of ``intg``, smallest
+  over windows whose precharge follows a decision on the pattern.
+- ``latency_ui``: from the start of a slot at the serialiser output to the change of ``out``, over
+  decisions that change it.
+- ``bit_errors`` and ``bits_compared``: ``out`` one UI after the decision against the bit sent.
+
+Results of ``signoff sim`` with the frontend bench, schematic with estimated wire loads:
+
+==========  ===========  ===============  ============  ==========  ===========
+Corner      Delay (ps)   integrated_mv    margin (ps)   latency     bit errors
+==========  ===========  ===============  ============  ==========  ===========
+typical     260          80.3             300           1.40 UI     0 of 24
+slow        320          53.6             193           1.62 UI     0 of 24
+fast        140          102.6            227           1.14 UI     0 of 24
+==========  ===========  ===============  ============  ==========  ===========
+
+The delay is that of the receive clock after the transmit clock, chosen by the search.
+
+Other figures, from smaller runs of the same cells at each corner:
+
+==========================================  ============  ============  ============
+Figure                                      typical       slow          fast
+==========================================  ============  ============  ============
+``nbias`` (``benches/bias.sp``)             0.814 V       0.816 V       0.812 V
+current of the diode                        10.06 uA/um   10.26 uA/um   11.12 uA/um
+preamp gain, loaded by both integrators     12.5 dB       13.5 dB       12.4 dB
+preamp bandwidth                            4.0 GHz       3.1 GHz       5.3 GHz
+integrator gm/C, from its gates             12.7 per ns   11.8 per ns   14.1 per ns
+lobe settling L at the integrator input     133 ps        142 ps        137 ps
+comparator delay from 5 mV                  245-270 ps    310-345 ps    210 ps
+==========================================  ============  ============  ============
+
+gm/C is the change of the integrating-node differential over a window divided by the integral of
+the gate differential, with a stand-in transmitter (the gm/C at slow and fast comes from plain
+ngspice runs; typical is in the signoff mode). The AC coupling passes 0.84 of the preamp output
+at 1 GHz. L is the time from 5 % to 95 % of the area of a leading lobe of the frontend run.
+The bias starts at every corner: ``nbias`` reaches 90 % of its value 36 to 43 ns into a 10 ns
+ramp, and before the end of a 10 us ramp.
+
+Loads and timing at the cell boundaries
+---------------------------------------
+
+=====================  ===============================================================
+Port                   Load
+=====================  ===============================================================
+``intg``               12 fF at mid-swing (one inverter, 2/4 um)
+``pchgb``              9 fF (one inverter, 1.5/3 um)
+``track``              9 fF (one inverter, 1.5/3 um)
+``cmp`` (``clk``)      10 fF (one inverter, 2.5 um lvt / 5 um)
+``nbias``              0.33 pF of the preamp tail and 33 fF of each integrator tail
+preamp outputs         two AC-coupled integrator inputs, about 20 fF each
+``out``                sized for 17 fF; the deserialiser input and route are about 6 fF
+=====================  ===============================================================
+
+- The window starts when ``intg`` rises at the integrator. The integrate switches close about
+  55 ps later and open about 60 ps after ``intg`` falls, and the sampler holds 48 ps after
+  ``track`` falls, so the hold caps see a window of about 305 ps.
+- The comparator decides 245 to 270 ps after ``cmp`` rises at typical from 5 mV, 310 to 345 ps
+  at slow (265 to 285 ps from 50 mV), and 210 ps at fast.
+
+Open points
+-----------
+
+- The lobe settling time L at the integrator input, from 5 % to 95 % of the lobe area, is 130 to
+  140 ps at the three corners against the 60 to 90 ps of the window budget. At the receive
+  terminals it is already 100 to 115 ps with the present coil driver; the preamp (3.1 to 5.3 GHz)
+  adds about 30 ps.
+- Path B decides at 937 ps plus the comparator delay, and the divider closes its enables at
+  1250 ps. At slow the comparator needs 310 to 345 ps from 5 mV, so a small input on path B can
+  still be resolving at that edge.
+- Pulses started by the rise and by the fall of the transmit clock arrive 567 and 683 ps apart at
+  the receiver, so one path always sits about 29 ps off its best phase.
+- At slow the window generator raises ``intg`` 258 to 276 ps after ``pchgb``, not 312 ps.
+- The receive cells take 6.0 mW at typical (3.7 pJ per bit at 1.6 Gb/s): preamp 2.17 mW, bias
+  0.10 mW, each integrator 0.97 mW, each comparator 0.87 mW, the trim DACs none. The plan gives
+  integrators, samplers, comparators and trim 1.5 pJ per bit; these take 2.3.
+- The comparator remembers its last decision: its threshold moves by 1 mV (slow), 4 mV (typical)
+  and 9 mV (fast) between a rising and a falling input ramp, so at fast a 5 mV input of the other
+  sign than the last decision is lost. The pfets of the SR latch load ``latn`` and ``latp``
+  according to the state of ``out`` and ``outb``; with their gates moved off those nodes the memory
+  goes. A NOR latch behind two equal inverters removes it but costs 100 ps on a rising ``out`` at
+  slow, so it is not in.
+- After a window with no pulse (the trim with the transmitter silent, or the start of a run) the
+  comparator cannot decide early, its reset comes at the fall of ``cmp``, and the next window
+  opens up to 60 mV high in common mode.
+- The bench takes about 8 minutes a corner on a loaded machine; the netlist expansion alone is
+  40 s, and the transmitter cells take about half of each time step.

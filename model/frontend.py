@@ -1,0 +1,166 @@
+"""Figures of the frontend bench: integrated swing, precharge margin, link latency and bit errors."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import raw
+
+UI = 625e-12
+BITS = 24
+PATHS = ("a", "b")
+# Precharge is done once the differential is under 1 mV and the common mode within 20 mV of vdd.
+DIFF_LIMIT = 1e-3
+COMMON_LIMIT = 20e-3
+# A window takes the pulse that starts just after it opens, and the driver latches the serialiser
+# output at that pulse, so the bit of a window is the slot that holds its opening plus this much.
+BIT_PICK = 60e-12
+# The latched output is read one UI after the decision, well past the comparator delay.
+READ_DELAY = UI
+
+
+class FrontendError(RuntimeError):
+    pass
+
+
+def crossings(time, signal, level, rising):
+    """Times where signal crosses level upward (rising) or downward, linearly interpolated."""
+    above = signal > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[(signal[index + 1] > signal[index]) == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def logic_edges(time, signal, level, rising, name):
+    if np.max(signal) < level or np.min(signal) > level:
+        raise FrontendError(f"{name} never crosses {level:.2f} V")
+    return crossings(time, signal, level, rising)
+
+
+def slots(time, ph0, data, level):
+    """Start of each of the BITS slots and the bit sent in it.
+
+    Slot 0 starts at the first rising edge of ph0 plus the serialiser delay, which is read from the
+    edges of the serialiser output as their mean position within a UI."""
+    start = logic_edges(time, ph0, level, True, "ph0")[0]
+    edges = np.concatenate((crossings(time, data, level, True), crossings(time, data, level, False)))
+    if len(edges) == 0:
+        raise FrontendError("the serialiser output never changes")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - start) / UI)))
+    starts = start + (angle % (2 * np.pi)) / (2 * np.pi) * UI + UI * np.arange(BITS)
+    if starts[-1] + UI > time[-1]:
+        raise FrontendError(f"the run ends at {time[-1] * 1e9:.2f} ns, before slot {BITS - 1} does")
+    bits = np.interp(starts + UI / 2, time, data) > level
+    return starts, bits
+
+
+def decisions(time, vectors, level, starts, bits):
+    """One record for each decision of each path on a bit of the pattern."""
+    records = []
+    for path in PATHS:
+        opens = logic_edges(time, raw.vector(vectors, f"intg_{path}"), level, True, f"intg_{path}")
+        decides = logic_edges(time, raw.vector(vectors, f"cmp_{path}"), level, True, f"cmp_{path}")
+        held = raw.vector(vectors, f"hold_p_{path}") - raw.vector(vectors, f"hold_n_{path}")
+        out = raw.vector(vectors, f"out_{path}")
+        out_edges = np.concatenate((crossings(time, out, level, True), crossings(time, out, level, False)))
+        for decide in decides:
+            earlier = opens[opens < decide]
+            if len(earlier) == 0:
+                continue
+            slot = slot_of(earlier[-1], starts)
+            if not 0 <= slot < BITS:
+                continue
+            read = decide + READ_DELAY
+            if read > time[-1]:
+                raise FrontendError(f"the run ends before the output of bit {slot} can be read")
+            sign = 1.0 if bits[slot] else -1.0
+            toggle = out_edges[(out_edges > decide) & (out_edges <= read)]
+            records.append({
+                "path": path,
+                "slot": slot,
+                "swing": sign * float(np.interp(decide, time, held)),
+                "correct": bool(np.interp(read, time, out) > level) == bool(bits[slot]),
+                "latency": (toggle[0] - starts[slot]) / UI if len(toggle) else None,
+            })
+    found = sorted(record["slot"] for record in records)
+    if found != list(range(BITS)):
+        missing = sorted(set(range(BITS)) - set(found))
+        raise FrontendError(f"bits {missing} have no decision, or a bit has two ({len(found)} decisions)")
+    return records
+
+
+def slot_of(window, starts):
+    return int(np.floor((window + BIT_PICK - starts[0]) / UI))
+
+
+def precharge_margins(time, vectors, level, starts):
+    """Time from precharge done to the next window, for every window whose precharge follows a
+    decision on a bit of the pattern. Windows before the first pulse leave the comparator without
+    a decision, so it resets late, and the precharge after them is not that of traffic."""
+    vdd = raw.vector(vectors, "vdd")
+    margins = []
+    for path in PATHS:
+        opens = logic_edges(time, raw.vector(vectors, f"intg_{path}"), level, True, f"intg_{path}")
+        precharges = logic_edges(time, raw.vector(vectors, f"pchgb_{path}"), level, False, f"pchgb_{path}")
+        for plus, minus in ((f"hold_p_{path}", f"hold_n_{path}"), (f"int_p_{path}", f"int_n_{path}")):
+            positive, negative = raw.vector(vectors, plus), raw.vector(vectors, minus)
+            busy = ((np.abs(positive - negative) >= DIFF_LIMIT)
+                    | (np.abs((positive + negative) / 2 - vdd) >= COMMON_LIMIT))
+            for window in opens:
+                earlier = precharges[precharges < window]
+                before = opens[opens < window]
+                if len(earlier) == 0 or len(before) == 0 or before[-1] > earlier[-1]:
+                    continue
+                if not 0 <= slot_of(before[-1], starts) < BITS:
+                    continue
+                inside = np.flatnonzero((time >= earlier[-1]) & (time <= window))
+                late = inside[busy[inside]]
+                if len(late) == 0:
+                    done = earlier[-1]
+                elif late[-1] + 1 > inside[-1]:
+                    done = window
+                else:
+                    done = time[late[-1] + 1]
+                margins.append(window - done)
+    if not margins:
+        raise FrontendError("no window follows a precharge after a decision on the pattern")
+    return margins
+
+
+def measure(folder):
+    vectors = raw.read(Path(folder) / "frontend.raw")
+    time = vectors.get("time")
+    if time is None or len(time) < 2:
+        raise FrontendError("the raw file has no time axis")
+    level = float(np.median(raw.vector(vectors, "vdd"))) / 2
+    starts, bits = slots(time, raw.vector(vectors, "ph0"), raw.vector(vectors, "data"), level)
+    records = decisions(time, vectors, level, starts, bits)
+    latencies = [record["latency"] for record in records if record["latency"] is not None]
+    if not latencies:
+        raise FrontendError("no comparator output changes, so the latency can't be read")
+    return {
+        "integrated_mv": 1e3 * min(record["swing"] for record in records),
+        "precharge_margin_ps": 1e12 * min(precharge_margins(time, vectors, level, starts)),
+        "latency_ui": max(latencies),
+        "bit_errors": sum(not record["correct"] for record in records),
+        "bits_compared": len(records),
+    }
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(folder)
+    except (FrontendError, raw.RawError) as error:
+        print(f"frontend: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

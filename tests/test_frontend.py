@@ -1,0 +1,225 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import frontend, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+T0 = 1e-9
+UI = 625e-12
+SERIALISER_DELAY = 300e-12
+WINDOW_AFTER_SLOT = 100e-12
+STEP = 2e-12
+PATTERN = "110100010111010010011010"
+
+# SYNTHETIC RUN
+# An ideal front end with a known answer: path A takes the even bits and path B the odd ones, every
+# window opens 100 ps into its slot, the held differential ramps to the given swing over the window,
+# precharge ends in one step a given time after pchgb falls, and the output follows the decision
+# after a given delay.
+
+
+def square(time, start, stop):
+    return ((time >= start) & (time < stop)).astype(float)
+
+
+def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wrong=(), drop=(), stop=18e-9):
+    swings = dict(swings or {})
+    settle = {"a": 200e-12, "b": 300e-12, **(settle or {})}
+    settle_int = {"a": 150e-12, "b": 150e-12, **(settle_int or {})}
+    delays = {"a": 250e-12, "b": 250e-12, **(delays or {})}
+    time = np.arange(0.0, stop, STEP)
+    vectors = {"time": time, "vdd": np.full_like(time, VDD)}
+    vectors["ph0"] = VDD * sum(square(time, T0 + n * 5e-9, T0 + n * 5e-9 + 2.5e-9) for n in range(4))
+    slot_start = T0 + SERIALISER_DELAY + UI * np.arange(len(PATTERN))
+    data = np.zeros_like(time)
+    for slot, bit in enumerate(PATTERN):
+        data += VDD * int(bit) * square(time, slot_start[slot], slot_start[slot] + UI)
+    vectors["data"] = data
+
+    for path, first in (("a", 0), ("b", 1)):
+        intg, cmp, pchgb = np.zeros_like(time), np.zeros_like(time), np.full_like(time, VDD)
+        held, common = np.zeros_like(time), np.full_like(time, VDD)
+        held_int, common_int = np.zeros_like(time), np.full_like(time, VDD)
+        out = np.zeros_like(time)
+        level = 0.0
+        # one window before the pattern, so that the first counted window follows a precharge
+        for slot in range(first - 2, len(PATTERN) + 1, 2):
+            open_ = T0 + SERIALISER_DELAY + slot * UI + WINDOW_AFTER_SLOT
+            intg += VDD * square(time, open_, open_ + UI / 2)
+            cmp += VDD * square(time, open_ + UI / 2, open_ + 3 * UI / 2)
+            pchgb -= VDD * square(time, open_ + UI, open_ + 3 * UI / 2)
+            if not 0 <= slot < len(PATTERN):
+                continue
+            sign = 1 if PATTERN[slot] == "1" else -1
+            value = sign * swings.get(slot, 0.05)
+            if slot in wrong:
+                value = -value
+            ramp = np.clip((time - open_) / (UI / 2), 0, 1)
+            live = square(time, open_, open_ + UI + settle[path])
+            held += live * value * ramp
+            common -= live * 0.3 * ramp
+            live_int = square(time, open_, open_ + UI + settle_int[path])
+            held_int += live_int * value * ramp
+            common_int -= live_int * 0.3 * ramp
+            decided = (value > 0) if slot not in drop else (level > 0)
+            out = np.where(time >= open_ + UI / 2 + delays[path], VDD * decided, out)
+            level = VDD * decided
+        vectors.update({f"intg_{path}": intg, f"cmp_{path}": cmp, f"pchgb_{path}": pchgb, f"out_{path}": out,
+                        f"hold_p_{path}": common + held / 2, f"hold_n_{path}": common - held / 2,
+                        f"int_p_{path}": common_int + held_int / 2, f"int_n_{path}": common_int - held_int / 2})
+    write_raw(folder / "frontend.raw", vectors)
+    return folder
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: frontend test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype(np.float64)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def latency(delay):
+    return (WINDOW_AFTER_SLOT + UI / 2 + delay) / UI
+
+
+# KNOWN ANSWERS
+
+
+def test_known_answer(tmp_path):
+    figures = frontend.measure(make_run(tmp_path, swings={7: 0.037}, delays={"b": 300e-12}))
+    assert figures["integrated_mv"] == pytest.approx(37, abs=0.3)
+    assert figures["precharge_margin_ps"] == pytest.approx(UI * 1e12 - 300, abs=5)
+    assert figures["latency_ui"] == pytest.approx(latency(300e-12), abs=0.01)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] == 24
+
+
+@pytest.mark.parametrize("small, slow", [(6, "a"), (7, "b")])
+def test_worst_is_taken_from_either_path(tmp_path, small, slow):
+    figures = frontend.measure(make_run(tmp_path, swings={small: 0.021},
+                                        settle={slow: 410e-12}, delays={slow: 340e-12}))
+    assert figures["integrated_mv"] == pytest.approx(21, abs=0.3)
+    assert figures["precharge_margin_ps"] == pytest.approx(UI * 1e12 - 410, abs=5)
+    assert figures["latency_ui"] == pytest.approx(latency(340e-12), abs=0.01)
+
+
+@pytest.mark.parametrize("hold, integrating", [(380e-12, 100e-12), (100e-12, 380e-12)])
+def test_worst_of_hold_and_integrating_nodes(tmp_path, hold, integrating):
+    folder = make_run(tmp_path, settle={"a": hold, "b": 100e-12}, settle_int={"a": integrating, "b": 100e-12})
+    assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(UI * 1e12 - 380, abs=5)
+
+
+def test_wrong_bit_is_negative_and_counted(tmp_path):
+    figures = frontend.measure(make_run(tmp_path, wrong=(10,)))
+    assert figures["integrated_mv"] == pytest.approx(-50, abs=0.5)
+    assert figures["bit_errors"] == 1
+
+
+def test_missed_output_change_is_an_error(tmp_path):
+    # bit 5 is 0 and follows a 1 on path B; the output keeps the 1
+    figures = frontend.measure(make_run(tmp_path, drop=(5,)))
+    assert figures["bit_errors"] == 1
+    assert figures["integrated_mv"] == pytest.approx(50, abs=0.5)
+
+
+def late_tail(folder, peak, common, windows=None):
+    """Add to path A's hold caps, before every window (or the listed ones), a tail falling linearly
+    from peak to zero between 200 and 100 ps ahead of the window, in common mode or as a
+    differential."""
+    vectors = raw.read(folder / "frontend.raw")
+    time = vectors["time"]
+    tail = np.zeros_like(time)
+    opens = frontend.crossings(time, vectors["intg_a"], VDD / 2, True)
+    for index, open_ in enumerate(opens):
+        if windows is not None and index not in windows:
+            continue
+        tail += peak * np.clip((open_ - 100e-12 - time) / 100e-12, 0, 1) * (time >= open_ - 200e-12)
+    if common:
+        vectors["hold_p_a"] = vectors["hold_p_a"] - tail
+        vectors["hold_n_a"] = vectors["hold_n_a"] - tail
+    else:
+        vectors["hold_p_a"] = vectors["hold_p_a"] + tail
+    write_raw(folder / "frontend.raw", vectors)
+    return folder
+
+
+def test_common_mode_limit_is_20_mv(tmp_path):
+    # 40 mV falling to zero crosses 20 mV 150 ps ahead of the window
+    folder = late_tail(make_run(tmp_path), 0.04, common=True)
+    assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(150, abs=5)
+
+
+def test_differential_limit_is_1_mv(tmp_path):
+    # 3 mV falling to zero crosses 1 mV 133 ps ahead of the window
+    folder = late_tail(make_run(tmp_path), 0.003, common=False)
+    assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(133, abs=5)
+
+
+def test_precharge_after_a_decision_off_the_pattern_is_left_out(tmp_path):
+    # path A opens for slot -2, then slot 0, then slot 2: the precharge ahead of slot 0 follows no
+    # decision on the pattern, the one ahead of slot 2 does
+    folder = late_tail(make_run(tmp_path), 0.04, common=True, windows=(1,))
+    assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(UI * 1e12 - 300, abs=5)
+    folder = late_tail(make_run(tmp_path), 0.04, common=True, windows=(2,))
+    assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(150, abs=5)
+
+
+# BROKEN INPUT
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="no such raw file"):
+        frontend.measure(tmp_path)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = make_run(tmp_path) / "frontend.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(raw.RawError):
+        frontend.measure(tmp_path)
+
+
+def test_missing_vector_fails(tmp_path):
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    del vectors["int_n_b"]
+    write_raw(folder / "frontend.raw", vectors)
+    with pytest.raises(raw.RawError, match="int_n_b"):
+        frontend.measure(folder)
+
+
+def test_silent_serialiser_fails(tmp_path):
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    vectors["data"] = np.zeros_like(vectors["time"])
+    write_raw(folder / "frontend.raw", vectors)
+    with pytest.raises(frontend.FrontendError, match="serialiser"):
+        frontend.measure(folder)
+
+
+def test_short_run_fails(tmp_path):
+    with pytest.raises(frontend.FrontendError):
+        frontend.measure(make_run(tmp_path, stop=12e-9))
+
+
+def test_main_prints_figures_and_fails_cleanly(tmp_path):
+    make_run(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "model.frontend", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names == ["integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared"]
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    done = subprocess.run([sys.executable, "-m", "model.frontend", str(empty)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "frontend:" in done.stderr and done.stdout == ""
