@@ -12,7 +12,9 @@ CODES = 64
 PERIOD = 1.25e-9
 WINDOW = 1.27e-9      # measuring window, one period and a margin, at the end of each code
 GUARD = 0.05e-9       # the code bits start to move this long before a change
-SETTLE_MIN = 2.4e-9   # shortest settling left out after a change
+SETTLE_FINE = 1.8e-9     # shortest settling left out after a change of p0 and p1 alone
+SETTLE_HALF = 2.6e-9     # after a change of p2, which moves half the weight
+SETTLE_OCTANT = 3.1e-9   # after a change across an octant boundary, which selects new phases
 MIN_SEGMENT = 0.5e-9  # shorter runs of one code are bits passing their threshold one by one
 BIT_RATE = 1.6e9
 
@@ -86,8 +88,12 @@ def measure(vectors):
     for index, (code, start, end) in enumerate(segments):
         stop = end - GUARD
         begin = stop - WINDOW
-        if index > 0 and begin - start < SETTLE_MIN:
-            raise MeasureError(f"code {code} is held {(end - start) * 1e9:.2f} ns, too short to settle")
+        if index > 0:
+            previous = segments[index - 1][0]
+            settle = (SETTLE_OCTANT if code // 8 != previous // 8 else SETTLE_HALF if code // 4 != previous // 4
+                      else SETTLE_FINE)
+            if begin - start < settle:
+                raise MeasureError(f"code {code} is held {(end - start) * 1e9:.2f} ns, too short to settle")
         found = {}
         for name, (rises, falls) in edges.items():
             found[name] = (last_edge(rises, begin, stop, f"rising edges of {name}"),
