@@ -167,38 +167,6 @@ clk90 comes 6 to 9 ps early at every code, because clk also drives the divider a
 about 5 fF more than clk90. The window error contains that offset: intg_a is 12 to 17 ps short and
 intg_b 1 to 3 ps short, so the window generator itself adds -9 to +8 ps.
 
-Design notes
-------------
-
-Failures met while designing, with their cause and fix:
-
-- Two cores, one per output, tuned for equal rise and fall at typical (0.6 % duty error), gave
-  3.1 % at slow. The rise and fall of the slow mixing node differ, and the pfet to nfet ratio
-  moves by about 30 % over the corners. Four cores, each pair half a period apart, fixed it.
-- Blending a core with the inverse of the core half a period away through two shorted inverters
-  removed only about half of that error, because the two inputs of the blend are 40 to 100 ps
-  apart and the blend is not linear over that range. Cross-coupling the restored nodes of the pair
-  with keepers stronger than the restoring inverters replaced the blend.
-- Taking the complement cores' buses by inverting the true cores' buses, to share the phase
-  selects, broke the symmetry of the pair (duty cycle 53 %). Each core has its own selects.
-- nfets of 0.42 um width change their drive against pfets far more over the corners than wider
-  ones (fall to rise ratio 0.66 at fast, 1.36 at slow, against 0.43 to 0.64 at 0.84 um). Timing
-  paths use 0.64 um and wider.
-- Several multi-finger sizes (nf of 2 and 4) have no valid model at some corners: ngspice stops
-  with a negative Vsat or Dsub. Every device has nf = 1, and weights are parallel devices, because
-  a single wide device did not scale the current either (a weight of 4 gave 4.17 to 4.51).
-- Select drivers of unequal strength (an and-or-invert gate on one polarity, an inverter on the
-  other) let the switching units pull the enable lines by different amounts; the odd and even
-  paths then differed by 30 ps at slow. All selects now come from equal inverters.
-- The weight lines carry about 280 fF of long-channel gates. With small drivers the phase kept
-  moving for more than 2 ns after a code change. Stronger drivers and a longer hold fixed it.
-- The window generator had two precharge outputs whose gate output net had another name than the
-  output inverter's input, so the output floated. ngspice reported a singular matrix at that node
-  in the operating point; the names were fixed.
-- A Johnson counter decoded after its flip-flops put 420 to 500 ps between clk and the closing of
-  the enables, so path A had changed before its latch closed (16 of 296 bits wrong). The enables
-  are now flip-flop outputs of a self-correcting one-hot ring.
-
 Open points
 -----------
 

@@ -159,38 +159,6 @@ which is the skew between rising and falling edges, reached 67 ps at slow and k 
 28 ps) and 24 ps at fast and k = 0.85. Most of it comes from the mirrors of the converter, whose
 slew depends on their match. The committed bench has no mismatch run.
 
-Design failures met
--------------------
-
-- The first latch had diode and cross-coupled PMOS loads. After each lobe the off side rose
-  almost to vdd and took up to 300 ps to come back, and the mirror-loaded converter behind it
-  could not pull its output below 0.5 V. Edges came 200 to 400 ps after the lobe, and the far die
-  at slow missed every edge. The latch now has resistor loads and an NMOS cross-coupled pair,
-  which limit its swing.
-- With one mirror in the converter the rising edge went through the mirror and the falling edge
-  did not. The duty cycle read 55 to 60 % and the delay spread 60 to 130 ps. The converter now
-  has a mirror on each side, which brought them to 51 to 52 % and 14 to 20 ps.
-- A hold current of 44 uA into 2 kohm gave a loop gain below one, so the latch did not latch and
-  the trip points seen (+24, -10 mV) were the offset of the converter. The hold tail and the
-  loads were raised until the latch held about 150 mV.
-- An input pair of 8/0.15 um gave an offset sigma of 10 mV against trip points of 23 mV, and one
-  of 12 samples kept only 0.8 mV of hysteresis on one side. The input pair is now 16/0.3 um and
-  the cross-coupled pair 8/0.2 um.
-- DC coupled, 4 of 12 mismatch samples at slow and k = 0.3 missed every edge, because the
-  preamp draft's output offset (15 to 30 mV) was as large as the hysteresis. The inputs are now
-  AC coupled.
-- The latch's 150 mV did not switch the converter pair fully, so its output slew followed the
-  mismatch of the mirrors, and the delay spread reached 75 ps in mismatch samples. The limiting
-  gain stage was added. Larger mirrors (L = 0.3 um) slowed the converter so much that the spread
-  grew to 147 ps, and an AC-coupled self-biased inverter in place of the converter took 200 ps a
-  stage, so both were dropped.
-- The post script first took the UI as the median pulse spacing. With pulses alternately 683
-  and 567 ps apart the median is one of the two, and the spacing check failed on a good run. It
-  now takes the mean spacing and accepts a deviation of a quarter UI.
-- The post script first required alternating signs from the first pulse. The serialiser sends
-  zeros for its first word, so the measured span now starts four pulses after the signs start to
-  alternate, and a train that does not alternate within a word fails.
-
 What was not run
 ----------------
 

@@ -179,63 +179,6 @@ In the other copies it is about 2 ps or less. The energy is that of the whole tr
 own supply, serialiser and clock buffers included. The peak current falls 17 % at slow and rises
 16 % at fast, which the receiver must allow for.
 
-Design failures met
--------------------
-
-- The first phase splitter had a cross-coupled pair as strong as its drivers. The clock edges
-  fought the pair for up to 150 ps, the falling clock edge came 110 ps later than the rising one,
-  and the pulses alternated 296 and 290 ps wide at uneven spacing. A long, narrow pair at a
-  quarter of the drive evened the widths but not the spacing (next item).
-- The pulses were then evenly wide but not evenly spaced. In a lane run at typical the pulse
-  starts came alternately 681.3 and 568.7 ps apart, and the strobe receiver saw the same as a
-  duty of 54 to 55 %. In the splitter a rising clock edge ran through the nand nfets, the pfet of
-  the splitter inverter and the output nfet, and a falling edge through the nand pfet, the pass
-  gate and the output nfet. The pulse of a falling ``clk`` edge came 56 ps later at typical and
-  57 ps later at fast (driver bench), and 40 ps later at slow (scratch run). Both widths of a pair
-  were in their goals, because ``clk90`` passes the same splitter. The median ``clk_to_pulse_ps``
-  and ``q_to_pulse_ps`` showed the pulses of a falling edge only, so the late copy had about
-  20 ps of set-up, not 75 ps, on the pulses of a rising edge. Resizing that splitter nulled the
-  error at one corner only, because its two paths held different numbers of nfet and pfet edges
-  (with a wider nand pfet, 3 ps at typical and 33 ps at slow). The clock now passes an inverter
-  after the nand, so both paths hold the same mix, the pair is gone, and the sizes were set at
-  all three corners together. The driver bench prints ``spacing_error_ps``, now 1 ps or less at
-  every corner.
-- In the PDK models a two-finger pfet of 3.5 to 4 um drives far less than a single finger of the
-  same width at fast (122 against 182 uA/um for 4 um, 81 against 178 uA/um for 3.5 um, at full
-  gate drive and half the supply across it), and only 8 to 10 % less at typical. While the
-  splitter was sized, a wider nand pfet therefore gave a slower edge at fast. The pulse generator
-  now has single-finger devices only. The driver keeps two-finger pfets with 2.5 to 5 um fingers
-  in its buffers, which lose up to 17 % at fast in the same way, and was measured with them.
-- Without output buffers the xor drove the route itself, and its slow loaded edges moved the
-  width from 310 ps at typical to 330 ps at slow. Two inverters were put back, and the ratio of
-  the first sets the width.
-- The first serialiser put three-high clock stacks on ``xq``. Half of the branches then hung
-  their inner nodes on ``xq`` (about 100 fF), and ``ph`` to ``q`` took 380 ps. Per-slot select
-  gates with two-high branches cut it to 290 ps.
-- The bench phases start low, so ``ph_i+4`` is not the complement of ``ph_i`` in the first word
-  and slots 0 to 2 were never selected. The phases now run from t = 0 as if they had run for a
-  word.
-- In the first driver the latch opened 250 ps after the pulse fell and needed 190 ps more to
-  pass data through heavy fan-out, so an isolated 0 after a 1 came out as a 1.1 mA pulse of the
-  wrong sign. The fix has three parts: the gates that drive the sources are two stages from the
-  latch, the latch has two rails, and its clock is one gate behind the sources.
-- The sinks were first driven through a weak pull-down to keep them on past the sources. At slow
-  their gates fell over 200 ps, the rising sink resistance lifted the terminals and put a
-  0.1 mA bump at the end of each pulse. Sinks timed two gate delays clear of the sources on both
-  sides instead kicked the winding through their gate capacitance in the quiet time (6.5 % at
-  slow). The sinks now turn on early and off with the sources.
-- The quadratic turn-on of the pfet sources made the current pulse 30 to 45 ps narrower than
-  the pulse. The nand that drives each source now has a stronger stack than its pull-up, which
-  brings the width to 296 to 310 ps.
-- With the first 190 ohm shunt the ringing read 6.7 to 8.8 % at slow against 4.6 % at typical,
-  because the high-resistance corner at 105 C raises the shunt. It is now 150 ohm.
-- The first ringing measure ended a sixteenth of a UI before the next half-height crossing, and
-  at slow the next edge had already started there, which read as 11 % of ringing. The edge is
-  now taken to start an eighth of a UI before its crossing, and each pulse uses its own edges.
-- The plain BPM fault keeps the current above half its peak between pulses at slow, so no
-  half-height edge was found and the post script stopped. Where no edge is found, the driver
-  delay now comes from the steepest rise and fall of the current.
-
 Fault
 -----
 

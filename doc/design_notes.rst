@@ -1,0 +1,167 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and its fix, grouped by block. The notes on
+each block describe the design as it stands.
+
+Transmitter
+-----------
+
+- The first phase splitter had a cross-coupled pair as strong as its drivers. The clock edges
+  fought the pair for up to 150 ps, the falling clock edge came 110 ps later than the rising one,
+  and the pulses alternated 296 and 290 ps wide at uneven spacing. A long, narrow pair at a
+  quarter of the drive evened the widths but not the spacing (next item).
+- The pulses were then evenly wide but not evenly spaced. In a lane run at typical the pulse
+  starts came alternately 681.3 and 568.7 ps apart, and the strobe receiver saw the same as a
+  duty of 54 to 55 %. In the splitter a rising clock edge ran through the nand nfets, the pfet of
+  the splitter inverter and the output nfet, and a falling edge through the nand pfet, the pass
+  gate and the output nfet. The pulse of a falling ``clk`` edge came 56 ps later at typical and
+  57 ps later at fast (driver bench), and 40 ps later at slow (scratch run). Both widths of a pair
+  were in their goals, because ``clk90`` passes the same splitter. The median ``clk_to_pulse_ps``
+  and ``q_to_pulse_ps`` showed the pulses of a falling edge only, so the late copy had about
+  20 ps of set-up, not 75 ps, on the pulses of a rising edge. Resizing that splitter nulled the
+  error at one corner only, because its two paths held different numbers of nfet and pfet edges
+  (with a wider nand pfet, 3 ps at typical and 33 ps at slow). The clock now passes an inverter
+  after the nand, so both paths hold the same mix, the pair is gone, and the sizes were set at
+  all three corners together. The driver bench prints ``spacing_error_ps``, now 1 ps or less at
+  every corner.
+- In the PDK models a two-finger pfet of 3.5 to 4 um drives far less than a single finger of the
+  same width at fast (122 against 182 uA/um for 4 um, 81 against 178 uA/um for 3.5 um, at full
+  gate drive and half the supply across it), and only 8 to 10 % less at typical. While the
+  splitter was sized, a wider nand pfet therefore gave a slower edge at fast. The pulse generator
+  now has single-finger devices only. The driver keeps two-finger pfets with 2.5 to 5 um fingers
+  in its buffers, which lose up to 17 % at fast in the same way, and was measured with them.
+- Without output buffers the xor drove the route itself, and its slow loaded edges moved the
+  width from 310 ps at typical to 330 ps at slow. Two inverters were put back, and the ratio of
+  the first sets the width.
+- The first serialiser put three-high clock stacks on ``xq``. Half of the branches then hung
+  their inner nodes on ``xq`` (about 100 fF), and ``ph`` to ``q`` took 380 ps. Per-slot select
+  gates with two-high branches cut it to 290 ps.
+- The bench phases start low, so ``ph_i+4`` is not the complement of ``ph_i`` in the first word
+  and slots 0 to 2 were never selected. The phases now run from t = 0 as if they had run for a
+  word.
+- In the first driver the latch opened 250 ps after the pulse fell and needed 190 ps more to
+  pass data through heavy fan-out, so an isolated 0 after a 1 came out as a 1.1 mA pulse of the
+  wrong sign. The fix has three parts: the gates that drive the sources are two stages from the
+  latch, the latch has two rails, and its clock is one gate behind the sources.
+- The sinks were first driven through a weak pull-down to keep them on past the sources. At slow
+  their gates fell over 200 ps, the rising sink resistance lifted the terminals and put a
+  0.1 mA bump at the end of each pulse. Sinks timed two gate delays clear of the sources on both
+  sides instead kicked the winding through their gate capacitance in the quiet time (6.5 % at
+  slow). The sinks now turn on early and off with the sources.
+- The quadratic turn-on of the pfet sources made the current pulse 30 to 45 ps narrower than
+  the pulse. The nand that drives each source now has a stronger stack than its pull-up, which
+  brings the width to 296 to 310 ps.
+- With the first 190 ohm shunt the ringing read 6.7 to 8.8 % at slow against 4.6 % at typical,
+  because the high-resistance corner at 105 C raises the shunt. It is now 150 ohm.
+- The first ringing measure ended a sixteenth of a UI before the next half-height crossing, and
+  at slow the next edge had already started there, which read as 11 % of ringing. The edge is
+  now taken to start an eighth of a UI before its crossing, and each pulse uses its own edges.
+- The plain BPM fault keeps the current above half its peak between pulses at slow, so no
+  half-height edge was found and the post script stopped. Where no edge is found, the driver
+  delay now comes from the steepest rise and fall of the current.
+
+Strobe path
+-----------
+
+- The first latch had diode and cross-coupled PMOS loads. After each lobe the off side rose
+  almost to vdd and took up to 300 ps to come back, and the mirror-loaded converter behind it
+  could not pull its output below 0.5 V. Edges came 200 to 400 ps after the lobe, and the far die
+  at slow missed every edge. The latch now has resistor loads and an NMOS cross-coupled pair,
+  which limit its swing.
+- With one mirror in the converter the rising edge went through the mirror and the falling edge
+  did not. The duty cycle read 55 to 60 % and the delay spread 60 to 130 ps. The converter now
+  has a mirror on each side, which brought them to 51 to 52 % and 14 to 20 ps.
+- A hold current of 44 uA into 2 kohm gave a loop gain below one, so the latch did not latch and
+  the trip points seen (+24, -10 mV) were the offset of the converter. The hold tail and the
+  loads were raised until the latch held about 150 mV.
+- An input pair of 8/0.15 um gave an offset sigma of 10 mV against trip points of 23 mV, and one
+  of 12 samples kept only 0.8 mV of hysteresis on one side. The input pair is now 16/0.3 um and
+  the cross-coupled pair 8/0.2 um.
+- DC coupled, 4 of 12 mismatch samples at slow and k = 0.3 missed every edge, because the
+  preamp draft's output offset (15 to 30 mV) was as large as the hysteresis. The inputs are now
+  AC coupled.
+- The latch's 150 mV did not switch the converter pair fully, so its output slew followed the
+  mismatch of the mirrors, and the delay spread reached 75 ps in mismatch samples. The limiting
+  gain stage was added. Larger mirrors (L = 0.3 um) slowed the converter so much that the spread
+  grew to 147 ps, and an AC-coupled self-biased inverter in place of the converter took 200 ps a
+  stage, so both were dropped.
+- The post script first took the UI as the median pulse spacing. With pulses alternately 683
+  and 567 ps apart the median is one of the two, and the spacing check failed on a good run. It
+  now takes the mean spacing and accepts a deviation of a quarter UI.
+- The post script first required alternating signs from the first pulse. The serialiser sends
+  zeros for its first word, so the measured span now starts four pulses after the signs start to
+  alternate, and a train that does not alternate within a word fails.
+
+Receive clocking
+----------------
+
+- Two cores, one per output, tuned for equal rise and fall at typical (0.6 % duty error), gave
+  3.1 % at slow. The rise and fall of the slow mixing node differ, and the pfet to nfet ratio
+  moves by about 30 % over the corners. Four cores, each pair half a period apart, fixed it.
+- Blending a core with the inverse of the core half a period away through two shorted inverters
+  removed only about half of that error, because the two inputs of the blend are 40 to 100 ps
+  apart and the blend is not linear over that range. Cross-coupling the restored nodes of the pair
+  with keepers stronger than the restoring inverters replaced the blend.
+- Taking the complement cores' buses by inverting the true cores' buses, to share the phase
+  selects, broke the symmetry of the pair (duty cycle 53 %). Each core has its own selects.
+- nfets of 0.42 um width change their drive against pfets far more over the corners than wider
+  ones (fall to rise ratio 0.66 at fast, 1.36 at slow, against 0.43 to 0.64 at 0.84 um). Timing
+  paths use 0.64 um and wider.
+- Several multi-finger sizes (nf of 2 and 4) have no valid model at some corners: ngspice stops
+  with a negative Vsat or Dsub. Every device has nf = 1, and weights are parallel devices, because
+  a single wide device did not scale the current either (a weight of 4 gave 4.17 to 4.51).
+- Select drivers of unequal strength (an and-or-invert gate on one polarity, an inverter on the
+  other) let the switching units pull the enable lines by different amounts; the odd and even
+  paths then differed by 30 ps at slow. All selects now come from equal inverters.
+- The weight lines carry about 280 fF of long-channel gates. With small drivers the phase kept
+  moving for more than 2 ns after a code change. Stronger drivers and a longer hold fixed it.
+- The window generator had two precharge outputs whose gate output net had another name than the
+  output inverter's input, so the output floated. ngspice reported a singular matrix at that node
+  in the operating point; the names were fixed.
+- A Johnson counter decoded after its flip-flops put 420 to 500 ps between clk and the closing of
+  the enables, so path A had changed before its latch closed (16 of 296 bits wrong). The enables
+  are now flip-flop outputs of a self-correcting one-hot ring.
+
+Receive front end
+-----------------
+
+- A switched tail let the pair keep conducting after the window while its source charged up, so
+  the trailing lobe was integrated during the hold, and the floating integrating nodes picked up
+  5 mV of trailing lobe through the pair's gate-drain capacitance before the next window. The
+  tail now never turns off and cascode switches steer its current into the nodes or to vdd.
+- The first sampler (2 um pfet, 20 fF) lagged the integrating node by about 40 ps and caught 75 %
+  of the swing. It is now 4 um onto 10 fF.
+- A 2 um ``pfet_01v8`` is 1.8 kohm at full drive, so the first precharge left 40 mV at the end of
+  its 312 ps. The precharge pfets are 4 um, with equalisers, and the integrating nodes start
+  during the hold.
+- The release of the precharge pfets lifted both pairs by 100 to 130 mV in common mode. Dummies
+  take that back. A dummy driven ahead of the release was refilled through the still-open pfet,
+  so the dummies now turn on one stage after it. With the window generator's edge of about 100 ps
+  at slow, a release at the rise of ``pchgb`` came too late, so a three-stage chain from the fall
+  of ``pchgb`` now sets a sharp release edge 190 ps into the precharge.
+- The StrongARM's reset at the fall of ``cmp`` comes at the same instant as the end of the
+  integrator's precharge. Its input pair lifts the hold caps by 100 to 300 mV as its channels
+  charge, and dummy input devices on ``clk_d`` cancel the charge but not in time. The comparator
+  now resets itself as soon as it has decided, which puts the kick inside the precharge.
+- The first ``armed`` pull-up (1 um) took 300 ps to reset 70 fF at slow, so the next evaluation
+  started half disarmed. It is 8 um, and the pull-downs are 5 um.
+- The first comparator took 480 ps at slow from 5 mV: three gates of NAND latch after a slow
+  regeneration. The latch now drives ``out`` from one pfet on ``latn``, and lvt devices on the
+  latch, the input pair and the clock buffer take it to 310 to 345 ps.
+- Trim capacitors behind nfet switches load the node only after it has fallen by a threshold, too
+  late for the decision. Varactors on one side only gave 30 mV of offset at code 16 from unequal
+  drivers. Both sides now carry varactors from matched drivers.
+- ``nfet_01v8`` at L = 0.15 um with W = 6 um and two or three fingers fails the model check at the
+  fast corner ("u0 at current temperature is not positive"). No cell uses it.
+- The serialiser takes the complement of ``ph_i`` from ``ph_i+4``, so phases that start at t0 lose
+  the first word. The bench starts the phases one word early.
+- A run spends about 40 s expanding the netlist before its first time step, and ``alterparam``
+  with ``reset`` would repeat that for every candidate of the phase search. The search moves the
+  two clock sources with ``alter`` instead.
+- A beta multiplier has a zero-current operating point. ``benches/bias.sp`` ramps vdd from 0 in
+  10 ns and in 10 us with the preamp and both integrators as loads.
+- The bias resistor set with plain ngspice gave 8.4 uA per um under signoff, which runs ngspice
+  with ``ngbehavior=hsa``: in that mode devices of several fingers carry up to 23 % more than in
+  plain mode, and the beta multiplier's four-finger device sets its current. The resistor is now
+  set in the signoff mode, and the scratch runs use the same start-up file.
