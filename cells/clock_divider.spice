@@ -3,6 +3,48 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ twice the nfet
 .ends
 
+* CLOCK DELAY
+* Copies of the window generator's gates from its clock input to cmp
+.subckt clock_divider_pass a y vdd vss
+Xn y vdd a vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always on, as the window generator's pass gate
+Xp y vss a vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ always on, as the window generator's pass gate
+.ends
+
+.subckt clock_divider_split a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the window generator's split inverter
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ as the window generator's split inverter
+.ends
+
+.subckt clock_divider_nand2 a b y vdd vss
+Xna s a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the window generator's nand2, stacked pair
+Xnb y b s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the window generator's nand2, stacked pair
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.6 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ as the window generator's nand2
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.6 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ as the window generator's nand2
+Cw1 s vss 0.5f
+.ends
+
+.subckt clock_divider_follow a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the window generator's output inverter
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the window generator's output inverter
+.ends
+
+* Gate loads of the window generator's other gates: its complement inverter on the input clock, and
+* a nand2, two nor2 and a keeper on the split clock
+.subckt clock_divider_complement a vdd vss
+Xn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ nfet gate of the complement inverter
+Xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ pfet gate of the complement inverter
+.ends
+
+.subckt clock_divider_fanout a vdd vss
+Xn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.78 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ their nfet gates, 1.26 + 3 x 0.84 um
+Xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.62 nf=1 ad=3.3698 as=3.3698 pd=23.82 ps=23.82 $ their pfet gates, 2.6 + 2 x 3.36 + 2.3 um
+.ends
+
+.subckt clock_divider_phase a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clkn: five flops and the clkp inverter
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ twice the nfet
+.ends
+
 .subckt clock_divider_clock a y vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the other clock phase for eight pass gates, about 8 fF
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
@@ -85,7 +127,16 @@ Xpb y sel b vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 p
 .subckt clock_divider clk slip en0 en1 en2 en3 wclk vdd vss
 
 * CLOCKS
-xclkin clk clkn vdd vss clock_divider_input
+* The divider's clock follows the comparator clocks through the gates of the window generator, so
+* the enables close after the latest decision of path B and before the next of path A at every corner.
+xclkin clk clkin vdd vss clock_divider_input
+xclkcomplement clkin vdd vss clock_divider_complement
+xclkpass clkin clkpass vdd vss clock_divider_pass
+xclksplit clkpass clksplit vdd vss clock_divider_split
+xclkfanout clksplit vdd vss clock_divider_fanout
+xclknand vdd clksplit clkgate vdd vss clock_divider_nand2
+xclkfollow clkgate clkfollow vdd vss clock_divider_follow
+xclkn clkfollow clkn vdd vss clock_divider_phase
 xclkp clkn clkp vdd vss clock_divider_clock
 
 * SLIP SYNCHRONISER AND EDGE DETECT
@@ -116,6 +167,11 @@ xen3 a bb en3 vdd vss clock_divider_enable
 xwclk b wclk vdd vss clock_divider_output
 
 * WIRING
+Cwclkin clkin vss 1f
+Cwclkpass clkpass vss 0.5f
+Cwclksplit clksplit vss 2.5f
+Cwclkgate clkgate vss 0.7f
+Cwclkfollow clkfollow vss 1f
 Cwclkn clkn vss 2.5f
 Cwclkp clkp vss 2.5f
 Cwslipb slipb vss 0.7f

@@ -16,6 +16,10 @@ START = 12e-9             # power-up, including a slip the synchroniser may make
 EN_SETTLE = 0.5e-9        # enables are read this long after a rising edge of clk
 BIT_RATE = 1.6e9
 
+# A decision is read from din this long after the rising clk edge that ends its cycle, where no
+# comparator delay of the bench at any corner moves it (path B half a period later).
+READ = {"a": 0.27e-9, "b": 0.27e-9 + PERIOD / 2}
+
 
 def slips(time, slip, wclk, level):
     """Word clock shift, in clk periods, after each rising edge of slip, and the edges of slip."""
@@ -61,30 +65,42 @@ def enable_errors(time, clock, enables, wclk, level):
     return errors
 
 
-def deserialiser_errors(time, din, outputs, enables, wclk, level):
-    """Bits of each word, read mid-word, that differ from din at the closing edge of their enable."""
+def deserialiser(time, clock, din, outputs, latches, wclk, level, read):
+    """Word bits against the decision each latch should hold, and the worst set-up and hold at the latches."""
     edges = crossings(time, wclk, level, True)
     edges = edges[edges > START]
-    closing = [crossings(time, enable, level, False) for enable in enables]
-    errors, compared = 0, 0
+    rises = crossings(time, clock, level, True)
+    if len(rises) == 0:
+        raise MeasureError("clk does not run")
+    changes = np.sort(np.concatenate((crossings(time, din, level, True), crossings(time, din, level, False))))
+    closing = [crossings(time, latch, level, False) for latch in latches]
+    errors, compared, setups, holds = 0, 0, [], []
     for previous, edge, following in zip(edges, edges[1:], edges[2:]):
-        read = edge + (following - edge) / 2
-        for slot, (falls, output) in enumerate(zip(closing, outputs)):
+        word = edge + (following - edge) / 2
+        for falls, output in zip(closing, outputs):
             inside = falls[(falls > previous + PERIOD / 2) & (falls <= edge + PERIOD / 2)]
             compared += 1
             if len(inside) == 0:
-                # the enable never closed in this word, so the slot holds nothing known
+                # the latch never closed in this word, so the slot holds nothing known
                 errors += 1
                 continue
-            sample = np.interp(inside[-1], time, din)
-            if abs(sample - level) < 0.3 * level:
-                # din was moving while the latch closed
-                errors += 1
-            else:
-                errors += int((sample > level) != (np.interp(read, time, output) > level))
+            # a latch closing in one clk cycle holds the decision of the cycle before, which may
+            # change after the closing edge (negative set-up) or before it (negative hold)
+            close = inside[-1]
+            sample = rises[rises < close][-1] + read
+            decision = np.interp(sample, time, din) > level
+            errors += int(decision != (np.interp(word, time, output) > level))
+            own = changes[(changes > sample - PERIOD) & (changes <= sample)]
+            if len(own):
+                setups.append(close - own[-1])
+            after = changes[(changes > sample) & (changes <= sample + PERIOD)]
+            if len(after):
+                holds.append(after[0] - close)
     if compared == 0:
         raise MeasureError("no complete word after the start")
-    return errors, compared
+    if not setups or not holds:
+        raise MeasureError("din does not change around the closing latches")
+    return errors, compared, min(setups), min(holds)
 
 
 def measure(vectors):
@@ -99,13 +115,17 @@ def measure(vectors):
     shifts, starts = slips(time, raw.vector(vectors, "slip").real, wclk, level)
     slip_errors = int(np.sum(~(np.abs(shifts - 1) < TOLERANCE / PERIOD)))
 
-    bit_errors, compared = 0, 0
+    clock = raw.vector(vectors, "clk").real
+    bit_errors, compared, margins = 0, 0, {}
     for path in ("a", "b"):
         outputs = [raw.vector(vectors, f"q{path}{slot}").real for slot in range(4)]
-        errors, count = deserialiser_errors(time, raw.vector(vectors, f"din{path}").real, outputs, enables, wclk,
-                                            level)
+        latches = [raw.vector(vectors, f"xpath{path}.en{slot}t").real for slot in range(4)]
+        errors, count, setup, hold = deserialiser(time, clock, raw.vector(vectors, f"din{path}").real, outputs,
+                                                  latches, wclk, level, READ[path])
         bit_errors += errors
         compared += count
+        margins[f"setup_{path}_ps"] = setup * 1e12
+        margins[f"hold_{path}_ps"] = hold * 1e12
 
     power = {}
     late = time >= START
@@ -121,7 +141,8 @@ def measure(vectors):
         "slips": len(starts),
         "deserialiser_errors": bit_errors,
         "deserialiser_bits": compared,
-        "enable_errors": enable_errors(time, raw.vector(vectors, "clk").real, enables, wclk, level),
+        **margins,
+        "enable_errors": enable_errors(time, clock, enables, wclk, level),
         "divider_pj_per_bit": power["vdivider"] / BIT_RATE * 1e12,
         "deserialisers_pj_per_bit": power["vdeserialisers"] / BIT_RATE * 1e12,
     }

@@ -12,16 +12,20 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.25e-9
 T0 = 1e-9
 DELAY = 200e-12      # clk to the enables and the word clock
+LATCH = 30e-12       # enables to the latches inside each deserialiser
 SLIPS = [20.1e-9, 45.45e-9, 70.8e-9, 96.2e-9, 120.625e-9, 145.02e-9, 170.1e-9]
 WIDTHS = [5e-9, 10e-9, 5e-9, 10e-9, 5e-9, 10e-9, 30e-9]
 STOP = 215e-9
-DIN_DELAY = {"a": 462e-12, "b": 1237e-12}
-DIN_PERIOD = {"a": 6, "b": 10}    # bits, half high and half low
+PATTERN = {"a": [1, 1, 0, 1, 0], "b": [1, 1, 1, 0, 0, 1, 0]}
+QUICK = {"a": 750e-12, "b": 1400e-12}    # clk edge of a decision's cycle to its change, even cycles
+LATE = {"a": 900e-12, "b": 1450e-12}     # odd cycles
 
 
-def bench(slipped=None, swap=None, invert=(), current=1e-3):
+def bench(slipped=None, swap=None, invert=(), current=1e-3, quick=None, late=None, delay=DELAY):
     """Vectors of the divider bench; slipped maps a slip to the clk cycles it holds the count."""
     slipped = slipped or {}
+    quick = {**QUICK, **(quick or {})}
+    late = {**LATE, **(late or {})}
     time = np.arange(0.0, STOP, 5e-12)
     cycles = np.arange(int(STOP / PERIOD) + 1)
     edges = T0 + cycles * PERIOD
@@ -44,25 +48,27 @@ def bench(slipped=None, swap=None, invert=(), current=1e-3):
     slots = np.array(slots)
     for index in range(4):
         active = slots == index
-        start = edges[active & ~np.roll(active, 1)] + DELAY
-        end = edges[~active & np.roll(active, 1)] + DELAY
+        start = edges[active & ~np.roll(active, 1)] + delay
+        end = edges[~active & np.roll(active, 1)] + delay
         vectors[f"v(en{index})"] = clock(time, start, end)
+        for path in ("a", "b"):
+            vectors[f"v(xpath{path}.en{index}t)"] = clock(time, start + LATCH, end + LATCH)
     word = (slots == 0) | (slots == 1)
-    vectors["v(wclk)"] = clock(time, edges[word & ~np.roll(word, 1)] + DELAY, edges[~word & np.roll(word, 1)] + DELAY)
+    vectors["v(wclk)"] = clock(time, edges[word & ~np.roll(word, 1)] + delay, edges[~word & np.roll(word, 1)] + delay)
 
-    # din and the retimed words: q_i holds din of the cycle in which en_i closed, from the word clock edge on
+    # din, its decisions alternately quick and late, and the retimed words: q_i holds din at the
+    # closing edge of its latch, from the word clock edge on
     for path in ("a", "b"):
-        length = DIN_PERIOD[path]
-        bit = lambda n: int((n % length) < length // 2)
-        changes = edges + DIN_DELAY[path]
-        levels = np.array([bit(n) for n in range(len(changes))])
+        pattern = PATTERN[path]
+        levels = np.array([pattern[n % len(pattern)] for n in cycles])
+        changes = edges + np.where(cycles % 2 == 0, quick[path], late[path])
         vectors[f"v(din{path})"] = clock(time, changes[(levels == 1) & (np.roll(levels, 1) == 0)],
                                         changes[(levels == 0) & (np.roll(levels, 1) == 1)])
-        word_edges = edges[word & ~np.roll(word, 1)] + DELAY
+        word_edges = edges[word & ~np.roll(word, 1)] + delay
         outputs = {index: [] for index in range(4)}
         for edge in word_edges:
             for index in range(4):
-                closes = edges[(slots == index) & (np.roll(slots, -1) != index)] + PERIOD + DELAY
+                closes = edges[(slots == index) & (np.roll(slots, -1) != index)] + PERIOD + delay + LATCH
                 closes = closes[closes <= edge + PERIOD / 2]
                 value = np.interp(closes[-1], time, vectors[f"v(din{path})"]) > SUPPLY / 2 if len(closes) else 0
                 outputs[index].append((edge + 100e-12, int(value)))
@@ -94,6 +100,40 @@ def test_good_divider_and_deserialisers(good):
     assert good["enable_errors"] == 0
 
 
+def test_setup_and_hold_at_the_latches(good):
+    # latches close 230 ps after a clk edge; path A changes 750 and 900 ps, path B 1400 and 1450 ps
+    # after the edge that starts its cycle
+    assert good["setup_a_ps"] == pytest.approx(580, abs=2)
+    assert good["hold_a_ps"] == pytest.approx(520, abs=2)
+    assert good["setup_b_ps"] == pytest.approx(30, abs=2)
+    assert good["hold_b_ps"] == pytest.approx(1170, abs=2)
+
+
+@pytest.mark.parametrize("quick, late", [({"b": 1380e-12}, {"b": 1440e-12}), ({"b": 1440e-12}, {"b": 1380e-12})])
+def test_worst_setup_in_either_order(quick, late):
+    figures = divider.measure(bench(quick=quick, late=late))
+    assert figures["setup_b_ps"] == pytest.approx(40, abs=2)
+    assert figures["hold_b_ps"] == pytest.approx(1150, abs=2)
+    assert figures["deserialiser_errors"] == 0
+
+
+def test_late_decision_is_counted():
+    # path B's late decisions change 40 ps after their latch closes, which then holds the decision
+    # before: din at the closing edge agrees with the word, the decision does not
+    figures = divider.measure(bench(late={"b": 1520e-12}))
+    assert figures["setup_b_ps"] == pytest.approx(-40, abs=2)
+    assert figures["deserialiser_errors"] > 20
+    assert figures["setup_a_ps"] == pytest.approx(580, abs=2)
+
+
+def test_quick_decision_is_counted():
+    # latches closing 830 ps after the clk edge are passed by path A's quick decisions at 750 ps
+    figures = divider.measure(bench(delay=800e-12))
+    assert figures["hold_a_ps"] == pytest.approx(-80, abs=2)
+    assert figures["deserialiser_errors"] > 20
+    assert figures["setup_b_ps"] == pytest.approx(630, abs=2)
+
+
 def test_energy_from_each_supply(good):
     assert good["divider_pj_per_bit"] == pytest.approx(1.125, rel=1e-3)
     assert good["deserialisers_pj_per_bit"] == pytest.approx(0.5625, rel=1e-3)
@@ -118,6 +158,20 @@ def test_inverted_output_is_counted():
 def test_negative_supply_current_is_refused():
     with pytest.raises(divider.MeasureError, match="supply current"):
         divider.measure(bench(current=-1e-3))
+
+
+def test_missing_latch_enable_is_refused():
+    vectors = bench()
+    del vectors["v(xpathb.en2t)"]
+    with pytest.raises(raw.RawError, match="xpathb.en2t"):
+        divider.measure(vectors)
+
+
+def test_steady_din_is_refused():
+    vectors = bench()
+    vectors["v(dina)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(divider.MeasureError, match="din"):
+        divider.measure(vectors)
 
 
 def test_stopped_word_clock_is_refused():
@@ -159,7 +213,8 @@ def test_post_fails_on_a_garbled_raw_file(tmp_path):
 @pytest.mark.parametrize("slot", [1, 3])
 def test_enable_stuck_high_is_counted(slot):
     vectors = bench()
-    vectors[f"v(en{slot})"] = np.full_like(vectors["time"], SUPPLY)
+    for name in (f"v(en{slot})", f"v(xpatha.en{slot}t)", f"v(xpathb.en{slot}t)"):
+        vectors[name] = np.full_like(vectors["time"], SUPPLY)
     figures = divider.measure(vectors)
     assert figures["enable_errors"] > 100
     assert figures["deserialiser_errors"] > 0
