@@ -36,7 +36,8 @@ COMPARED_WORDS = 18
 
 VECTORS_SEARCH = [f"xreceiver.{name}_{path}" for name in ("intg", "cmp", "samp", "samn") for path in "ab"] + ["xtransmitter.pulse"]
 VECTORS_LANE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
-                "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"]
+                "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"] + \
+               [f"xslice.xreceiver.xdecisions.{name}_{path}" for name in ("samp", "samn", "intg", "cmp") for path in "ab"]
 SUPPLIES = {"tx": 1.0, "rx": 1.0, "stx": 1 / 16, "srx": 1 / 16}
 
 
@@ -86,7 +87,7 @@ def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=Tr
     lines += ["* CLOCKS", "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 bench_phases",
               "xtxclock txclk txclk90 0 bench_txclock", "xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases"]
     lines += ["* DATA AND CODES", serialiser_data(bits, vdd), code_sources(schedule, vdd)]
-    for name, level in [("enable", vdd), ("code0", vdd), ("code1", 0), ("slip", 0)] + \
+    for name, level in [("enable", vdd), ("strobe_enable", vdd), ("code0", vdd), ("code1", 0), ("slip", 0)] + \
             [(f"t{path}{bit}", vdd * ((trim >> bit) & 1)) for path in "ab" for bit in range(5)]:
         lines.append(f"x{name} {name} 0 bench_level level={level}")
     codes = "q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4"
@@ -94,7 +95,7 @@ def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=Tr
         lines += ["* LOADS OF THE RECEIVE LOGIC"] + [f"Cload_{net} {net} 0 5f" for net in
                                                      ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "wclk", "strobe")]
         lines += ["* SLICE",
-                  "xslice d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1",
+                  "xslice d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable strobe_enable code0 code1",
                   f"+ {codes} slip",
                   f"+ wclk da0 da1 da2 da3 db0 db1 db2 db3 strobe vdd_tx vdd_rx vdd_stx vdd_srx 0 slice k={coupling}"]
     else:
@@ -106,7 +107,9 @@ def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=Tr
                   "* the clock divider's input and the deserialisers' data inputs",
                   "Cload_sclk sclk 0 10f", "Cload_dec_a dec_a 0 5f", "Cload_dec_b dec_b 0 5f"]
     saved = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i(vsupply_{name})" for name in supplies)
-    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 5p {stop:.5e}",
+    # A print step of 20 ps lets the time step grow between edges. It halves the run against 5 ps,
+    # and the swings of the search moved by 3 mV of 70.
+    lines += [".control", "set num_threads=1", f"save {saved}", f"tran 20p {stop:.5e}",
               f"write lane.raw {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
