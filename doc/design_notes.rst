@@ -109,8 +109,9 @@ Receive clocking
   ones (fall to rise ratio 0.66 at fast, 1.36 at slow, against 0.43 to 0.64 at 0.84 um). Timing
   paths use 0.64 um and wider.
 - Several multi-finger sizes (nf of 2 and 4) have no valid model at some corners: ngspice stops
-  with a negative Vsat or Dsub. Every device has nf = 1, and weights are parallel devices, because
-  a single wide device did not scale the current either (a weight of 4 gave 4.17 to 4.51).
+  with a negative Vsat or Dsub. Every device has nf = 1. Weights were first parallel devices,
+  because a single wide device of the plain ratio did not scale the current either (a weight of 4
+  gave 4.17 to 4.51); they are now single devices widened until the ratio holds at typical.
 - Select drivers of unequal strength (an and-or-invert gate on one polarity, an inverter on the
   other) let the switching units pull the enable lines by different amounts; the odd and even
   paths then differed by 30 ps at slow. All selects now come from equal inverters.
@@ -121,7 +122,28 @@ Receive clocking
   in the operating point; the names were fixed.
 - A Johnson counter decoded after its flip-flops put 420 to 500 ps between clk and the closing of
   the enables, so path A had changed before its latch closed (16 of 296 bits wrong). The enables
-  are now flip-flop outputs of a self-correcting one-hot ring.
+  were then taken from flip-flop outputs of a self-correcting one-hot ring.
+- The four cross-coupled cores and the one-hot ring above cost 22 to 24 CPU minutes a corner in
+  the interpolator bench and more energy than budgeted. The interpolator now compares the mixing
+  nodes of opposite cores in sense stages with shared tails and a weak latch, the weights of 2 and
+  4 are single widened devices (1.94 to 2.04 and 3.83 to 4.13 times the unit over the corners),
+  the divider decodes a two-bit Johnson counter, and the bench holds each code only as long as its
+  kind of change needs. The bench takes about 8 minutes a corner.
+- Path B's decisions missed their deserialiser latches at every corner once the divider bench
+  took the real decision times (46, 63 and 21 bits wrong at typical, slow and fast). The divider
+  was clocked straight from clk and closed the latches 300 to 430 ps after it, while path B's late
+  decisions come 937.5 ps plus the window generator's clk90-to-cmp delay (230 to 390 ps) plus the
+  comparator delay after a rising clk, and the latches need 80 to 145 ps of set-up. Slot 3 is the
+  worst, because the word clock retimes it on the edge that closes its latch. The divider clock
+  now passes copies of the window generator's gates to cmp, so the enables close 420 to 730 ps
+  after clk and track the decisions over the corners (set-up of path B 222 to 244 ps, hold of
+  path A 186 to 259 ps). The divider takes 0.27 pJ/bit at typical, up from 0.15, and the word
+  clock moves 180 to 300 ps later against clk.
+- The first divider bench changed the decisions 150 and 300 ps after the comparator clock edges
+  of an ideal window generator, and its post script compared each bit with din at the closing
+  edge of its enable, so a decision caught one cycle late still passed. The bench now adds the
+  window generator delay and spans the comparator's delay range at each corner, and the script
+  compares each bit with the decision its latch should hold and prints signed set-up and hold.
 
 Receive front end
 -----------------
