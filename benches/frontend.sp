@@ -1,4 +1,11 @@
-frontend bench: serialiser to comparators through the far-die coil pair at the 4 mA code
+frontend bench: serialiser to comparators through the coil pair at one coupling and drive code
+
+* LINK
+* coupling is 0.3 at the far die and 0.85 at the near die. The drive code 2*code1 + code0 selects
+* the 2, 4, 6 or 12 mA code (1 to 6 mA of peak coil current).
+.param coupling=0.3
+.param code0=1 code1=0
+
 .include sources.spice
 .include ../cells/bias.spice
 .include ../cells/preamp.spice
@@ -43,12 +50,12 @@ xph6 ph6 0 bench_clock delay={t0+6*ui-5n} period=5n
 xph7 ph7 0 bench_clock delay={t0+7*ui-5n} period=5n
 xtxclock txclk txclk90 0 bench_txclock
 xenable enable 0 bench_level level={vdd}
-xcode0 code0 0 bench_level level={vdd}
-xcode1 code1 0 bench_level level=0
+xcode0 code0 0 bench_level level={code0*vdd}
+xcode1 code1 0 bench_level level={code1*vdd}
 Vtx vdd_tx 0 {vdd}
 xtx d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1
 + coilp coiln vdd_tx 0 transmitter
-xpair coilp coiln rxp rxn 0 coil_pair k=0.3
+xpair coilp coiln rxp rxn 0 coil_pair k={coupling}
 
 * RECEIVE CLOCKS
 * The clocks start one period early, so that each path has run one cycle before bit 0. Vplan is

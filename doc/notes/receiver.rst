@@ -88,12 +88,15 @@ thresholds is the comparator's memory of its last decision (see the open points)
 Frontend bench
 --------------
 
-``benches/frontend.sp`` runs the transmitter cells, the coil pair at k = 0.3 and the 4 mA code,
-the preamp, both integrators, both comparators with their trim DACs at code 16, the window
-generator and, as loads, both deserialisers. Two ``bench_clock`` sources in quadrature stand in
-for the phase interpolator. The control section tries six receive clock delays on the first two
-bits, keeps the one whose smaller signed swing is largest, and runs 24 bits (11010001 01110100
-10011010) at it. ``model/frontend.py`` reads the run:
+``benches/frontend.sp`` runs the transmitter cells, the coil pair, the preamp, both integrators,
+both comparators with their trim DACs at code 16, the window generator and, as loads, both
+deserialisers. The coupling (``coupling``) and the drive code (``code0``, ``code1``) are deck
+parameters that a row sets with ``at``. They default to the far die (0.3) and the 4 mA code
+(``code0 = 1``, ``code1 = 0``), and the code levels reach the driver through their 1 kohm bench
+sources. Two ``bench_clock`` sources in quadrature stand in for the phase interpolator. The
+control section tries six receive clock delays on the first two bits, keeps the one whose smaller
+signed swing is largest, and runs 24 bits (11010001 01110100 10011010) at it. ``model/frontend.py``
+reads the run:
 
 - ``integrated_mv``: hold-cap differential at the rise of ``cmp``, signed by the bit, smallest of
   all 24 decisions. The bit of a window is the serialiser slot that holds its opening plus 60 ps.
@@ -136,6 +139,67 @@ ngspice runs; typical is in the signoff mode). The AC coupling passes 0.84 of th
 at 1 GHz. L is the time from 5 % to 95 % of the area of a leading lobe of the frontend run.
 The bias starts at every corner: ``nbias`` reaches 90 % of its value 36 to 43 ns into a 10 ns
 ramp, and before the end of a 10 us ramp.
+
+Near die
+--------
+
+At the near die (k = 0.85) the windings' two modes see 7.4 and 0.6 nH, and the damping of both
+windings was sized at the far die. We ran the frontend bench at k = 0.85 with the 2 mA code
+(``code0 = 0``, ``code1 = 0``) and the 4 mA code at all three corners. Every run decides all 24
+bits right and meets the frontend rows with room, and the precharge margin is within 10 ps of
+the far die's at each corner. The 2 mA code is the one proposed for the near die. It gives more
+swing than the far die at 4 mA at every corner, with half the drive current.
+
+Results of ``signoff sim`` with the frontend bench at ``coupling = 0.85``, schematic with
+estimated wire loads:
+
+==========  =====  ===========  ===============  ============  ==========  ===========
+Corner      Code   Delay (ps)   integrated_mv    margin (ps)   latency     bit errors
+==========  =====  ===========  ===============  ============  ==========  ===========
+typical     2 mA   260          111.9            300           1.39 UI     0 of 24
+slow        2 mA   320          73.7             195           1.61 UI     0 of 24
+fast        2 mA   200          146.9            225           1.23 UI     0 of 24
+typical     4 mA   260          205.0            301           1.39 UI     0 of 24
+slow        4 mA   320          136.9            190           1.60 UI     0 of 24
+fast        4 mA   200          263.3            220           1.23 UI     0 of 24
+==========  =====  ===========  ===============  ============  ==========  ===========
+
+The best delay of the search lies inside its six candidates in every run, so the list of 80 to
+380 ps covers the near die as it stands. At its defaults the deck gives the far die at typical
+80.3 mV, 300 ps and 1.40 UI, the same to the last printed digit as the deck with the coupling and
+code written in.
+
+The waveforms of the same runs (``rx`` and ``amp`` in ``frontend.raw``) show where the near die
+differs. Peaks are the median over the lobes of the run, L is defined as above, and the residue
+is the largest hold-cap or integrating-node differential at the rise of ``intg``.
+
+=======================  ========  ============  ===========  ===========  =============
+Run                      Corner    Peak at rx    Peak at amp  L at amp     Residue
+=======================  ========  ============  ===========  ===========  =============
+far die, 4 mA            typical   26 mV         84 mV        133 ps       0.06 mV
+near die, 2 mA           typical   33 mV         101 mV       177 ps       0.08 mV
+near die, 2 mA           slow      26 mV         88 mV        186 ps       0.08 mV
+near die, 2 mA           fast      37 mV         120 mV       181 ps       0.10 mV
+near die, 4 mA           typical   66 mV         198 mV       176 ps       0.14 mV
+near die, 4 mA           slow      53 mV         173 mV       184 ps       0.13 mV
+near die, 4 mA           fast      72 mV         235 mV       180 ps       0.17 mV
+=======================  ========  ============  ===========  ===========  =============
+
+- The near-die lobe at the receive terminals peaks about 30 ps earlier and takes 114 ps to fall
+  from its peak to 10 %, against 74 ps at the far die (typical). The slow mode (7.4 nH) is
+  overdamped by shunts sized for 4 nH, with a Q of about 0.5 from the receive shunt alone, which
+  fits the slower fall.
+- L at the integrator input grows from 133 ps to 176 to 186 ps, which leaves less of the window
+  budget than the far die does (see the open points). The swing still gains, because the lobe
+  is larger.
+- At the 4 mA code the preamp output reaches 235 mV at fast. Its peak gain from ``rx`` is within
+  4 % of that at the 2 mA code at each corner, so the larger lobes stay inside the preamp's range.
+- The precharge does not see the larger lobes. The hold caps fall 165 to 270 mV in common mode
+  over a window at every coupling and code, because the integrator's tail sets that, and the
+  differential left at the next window stays under 0.2 mV.
+
+Not run: the near die with the 6 and 12 mA codes, the short transistor PRBS at k = 0.85, and the
+window width, which the six candidates are too coarse to give.
 
 Loads and timing at the cell boundaries
 ---------------------------------------
