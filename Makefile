@@ -1,25 +1,40 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CORNER ?= typical
+
+# The post scripts and the lane bench run as python3, so the packages must be first on the path
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all build lane test plots signoff clean
 
 all: build test
 
-build:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: $(VENV)/installed
 	$(PYTHON) -m compileall -q model benches
 
-lane:
+lane: build
 	signoff sim signoff/agocoil.toml lane --corner $(CORNER)
 
-test:
+test: build
 	$(PYTHON) -m pytest -q tests
 
-plots: doc/plots/channel_loss.png
+LANE_RAW = build/signoff/agocoil.sim.lane/spec/lane/typical/lane.raw
+
+plots: doc/plots/channel_loss.png doc/plots/lane_integrator.png
 
 doc/plots/channel_loss.png: channel/coil_pair.spice model/channel.py model/plot_channel.py
 	$(PYTHON) -m model.plot_channel $@
 
-signoff:
+# The lane plot needs a finished `make lane` at typical
+doc/plots/lane_integrator.png: $(LANE_RAW) model/plot_lane.py
+	$(PYTHON) -m model.plot_lane $(LANE_RAW) $@
+
+signoff: build
 	signoff run signoff/agocoil.toml
 
 clean:

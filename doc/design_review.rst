@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any design work by reviewers who had no part in it. They
+worked concrete cases through the plan by reading and arithmetic, and reported the faults that
+they could show. A second reading of the plan added the cases S1 to S5. The table keeps every
+finding with its fix and the test or run that covers it. "Not covered yet" means that no bench of
+the project exercises the case today.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - The transmit pulse ran into the next data edge: with the transmit clock half a UI after the
+       serialiser edge, the pulse ended 50 to 155 ps after the next data edge at the slow corner
+       and the bridge reversed mid-pulse (a glitch of twice the pulse).
+     - high
+     - The pulse starts a quarter UI after the serialiser edge. A data latch in the coil driver is
+       closed while the pulse is high and opens only after the pull-ups are off.
+     - Driver bench: copies with data edges early, nominal and late, coil_glitch row at every corner, and the planted fault of data-gated pull-ups, which the row catches. Covered.
+   * - R2
+     - Pulse width and window from inverter delays grew to 0.68 to 0.75 UI at the slow corner and
+       closed the sampling window.
+     - high
+     - Both are cut from clock phases: pulse = clk xor clk90, and the window runs between two
+       interpolator outputs 16 codes apart.
+     - Driver bench goals on the pulse width (306.5 to 318.5 ps) at every corner; interpolator bench rows on quadrature, duty and DNL at all 64 codes at every corner. The window in the model is not covered yet: the model does not exist.
+   * - R3
+     - Ringing of the transmit winding (Q about 3.6) and of the receive input made a lobe settling
+       time of 60 ps unreachable, and the near die's strobe toggled on the ring.
+     - high
+     - Receive terminals damped by about 100 ohm of kit resistor in the preamp, transmit winding
+       damped by the driver's bias resistors and a shunt.
+     - Driver bench ring_pct goal (ringing of the coil current under 10 % of its peak) at every corner; strobe rows at both couplings. The lobe settling time at the integrator input is 130 to 140 ps, not the 90 ps of the plan, so the window budget is not met yet (design notes, receive front end).
+   * - R4
+     - The strobe took the 800 MHz clock as its data, so a late data leg gave a wrong-sign pre-lobe
+       and two extra toggles per pulse.
+     - medium
+     - The strobe is fed by a serialiser copy holding 01010101.
+     - Strobe rows strobe_duty, strobe_missed_edges and strobe_delay_spread at both couplings and every corner. Covered.
+   * - R5
+     - The window agreement compared a model window with offset and noise against a noiseless
+       transistor window.
+     - medium
+     - Both run under the lane's conditions for the agreement rows.
+     - Not covered yet: the model does not exist.
+   * - R6
+     - Word alignment by rotation waited up to 15 UI and broke the latency budget.
+     - medium
+     - Alignment by bit slip in the clock divider, A/B swap and byte swap.
+     - The divider's one-cycle slip is covered by the divider bench (divider_slip rows). The A/B swap, the byte swap and the latency are not covered yet: the logic does not exist.
+   * - R7
+     - Trim and phase search judged stale decisions, because the loop from a code write to a
+       counted decision is about 3.5 word clocks.
+     - medium
+     - A flush of 5 word clocks after every code write.
+     - Not covered yet: the sequencer does not exist.
+   * - R8
+     - A 5-bit search starting at 16 never tests code 0.
+     - low
+     - 16 decisions at the final code; flag only one-sided decisions at 0 or 31.
+     - Not covered yet: the sequencer does not exist.
+   * - R9
+     - The whole sign-off run needed about 215 CPU minutes.
+     - medium
+     - One decision a step in the trim deck, one stepping run for the window, runs budgeted by
+       bits.
+     - .ci/run prints its own time and the lane prints cpu_seconds_per_bit and lane_cpu_seconds. The trim deck and the window stepping run do not exist yet.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - S1
+     - The retiming edge into the core clock is chosen after the phase search, but word alignment
+       then slips the divider and can move the word clock onto that edge.
+     - high
+     - The retiming edge is chosen again after every phase-code write and every divider slip,
+       before any received word is used, and frozen when alignment is complete.
+     - Not built yet: the logic does not exist. The rule is in the open item retiming-edge of signoff/pending.
+   * - S2
+     - One strobe hysteresis can't separate leading from trailing lobes at both couplings, and a
+       receiver that switches between them moves its edges by half a UI while duty and edge counts
+       still pass.
+     - high
+     - The hysteresis sits below both lobes and above the ringing at both couplings, so every
+       toggle is on a trailing lobe. The strobe bench measures each edge's delay from its pulse.
+     - Fixed. The hysteresis sits below both lobes at both couplings, and the strobe bench measures each edge's delay from its pulse (strobe_delay_spread row, 60 ps at most, at both couplings and every corner).
+   * - S3
+     - Slip had no defined pulse behaviour: read as a level, a 10 ns request slips eight cycles.
+     - high
+     - One slipped cycle for each rising edge of slip, synchronised and edge-detected in the
+       divider, with a transistor bench that asserts slip at several phases.
+     - Fixed. The divider synchronises slip and edge-detects it, and the divider bench asserts slip pulses of 5 and 10 ns at six phases and one long pulse (divider_slip and divider_slip_count rows at every corner).
+   * - S4
+     - Most interpolator codes were never simulated on transistors.
+     - medium
+     - A bench steps all 64 codes, with the wrap, at every corner, against the DNL, quadrature
+       and duty budgets.
+     - Fixed. The interpolator bench steps all 64 codes and the wrap at every corner, with rows on quadrature, duty, DNL, monotonicity and mean step.
+   * - S5
+     - The near-die drive code had no data-path run behind it.
+     - medium
+     - A frontend run and a short PRBS at k = 0.85 with the near-die code at every corner; only
+       codes that pass are published.
+     - Not built yet: the datasheet and a near-die data-path run do not exist. The rule is in the open item datasheet of signoff/pending.
+
+Findings of the review of the landed transmitter and clocking
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R10
+     - One enable drove both the data and the strobe transmitters, so silencing the data
+       transmitter for trim stopped the strobe and with it the receive clock.
+     - high
+     - The strobe has its own enable. Trim runs on the receive die alone, with a mute input on the
+       preamp that shorts its inputs to their common mode.
+     - The slice level gives the strobe transmitter its own enable (``strobe_enable``), and the
+       lane drives both. The preamp has no mute input yet and the trim deck does not exist, so the
+       trim case is not covered yet (open item trim-bench).
+   * - R11
+     - The strobe-to-window path drifts about 125 ps over 80 K against a half window of about
+       110 ps, so a code trained cold fails hot.
+     - high
+     - The model prints the shift of the window centre; the sequencer re-centres on command.
+     - Not covered yet: the model and the sequencer do not exist.
+   * - R12
+     - Nothing timed the hand-offs between the logic and the serialiser and deserialiser cells.
+     - high
+     - The 2:1 stages launch and capture on the edges that the cells need, and the SDC carries
+       delays measured on the cells.
+     - Not covered yet: the logic does not exist. The serialiser's nibble timing is that of the
+       bench sources (doc/blocks.rst).
+   * - R13
+     - Path B's decision reaches its deserialiser latch late at slow, because the comparator
+       takes up to 345 ps from a small input.
+     - high
+     - The divider bench takes the comparator's measured delay range; the divider's clock follows
+       the comparator clocks where needed.
+     - Divider bench with data at both ends of the measured comparator delay range, every corner;
+       lane at slow.
+   * - R14
+     - The CPU budget left out the landed benches.
+     - medium
+     - CI prints each bench's time; long holds only where a phase select changes.
+     - The interpolator bench holds each code by the kind of change (3.2 to 4.5 ns) and takes
+       about 8 minutes a corner. .ci/run prints the whole time.
