@@ -75,7 +75,7 @@ def code_sources(schedule, vdd):
     return "".join(lines)
 
 
-def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=True, trim=16):
+def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, drive=1, whole=True, trim=16):
     """The whole slice with its strobe, or (whole=False, for the search) one bit up to its comparators."""
     lines = [f"lane at {os.environ.get('SIGNOFF_CORNER', 'hand')}",
              f'.include "{header}"', f'.include "{netlist}"']
@@ -87,7 +87,7 @@ def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, whole=Tr
     lines += ["* CLOCKS", "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 bench_phases",
               "xtxclock txclk txclk90 0 bench_txclock", "xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases"]
     lines += ["* DATA AND CODES", serialiser_data(bits, vdd), code_sources(schedule, vdd)]
-    for name, level in [("enable", vdd), ("strobe_enable", vdd), ("code0", vdd), ("code1", 0), ("slip", 0)] + \
+    for name, level in [("enable", vdd), ("strobe_enable", vdd), ("code0", vdd * (drive & 1)), ("code1", vdd * (drive >> 1)), ("slip", 0)] + \
             [(f"t{path}{bit}", vdd * ((trim >> bit) & 1)) for path in "ab" for bit in range(5)]:
         lines.append(f"x{name} {name} 0 bench_level level={level}")
     codes = "q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4"
@@ -231,6 +231,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, help="phase code; skip the search")
     parser.add_argument("--coupling", type=float, default=0.3)
+    parser.add_argument("--drive", type=int, choices=range(4), default=1, help="coil driver code: 2, 4, 6 or 12 mA p-p")
     parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="words compared after the receiver settles")
     arguments = parser.parse_args()
 
@@ -247,7 +248,8 @@ def main():
         schedule = [(0.0 if code == 0 else T0 + SEARCH_HOLD * (code // SEARCH_STEP), code) for code in range(0, 64, SEARCH_STEP)]
         stop = schedule[-1][0] + SEARCH_HOLD
         bits = prbs.generate(7, int(np.ceil(stop / WORD)) * 8 + 8)
-        text = deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling, whole=False)
+        text = deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling, arguments.drive,
+                    whole=False)
         vectors, _ = simulate(folder, "search", text)
         margin = margins(vectors, bits, schedule, vdd)
         for each, value in margin.items():
@@ -262,7 +264,8 @@ def main():
     words = SETTLE_WORDS + arguments.words + 1
     stop = T0 + words * WORD
     bits = prbs.generate(7, (words + 2) * 8)
-    vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling))
+    vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling,
+                                                arguments.drive))
     simulated_bits = (stop - T0) / UI
 
     # The checker seeds on the seven bits after the settling words; the bits after those are
