@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import energy, prbs, raw  # noqa: E402
+from model.edges import crossings  # noqa: E402
 
 UI = 625e-12
 WORD = 8 * UI
@@ -125,14 +126,6 @@ def simulate(folder, name, text):
         raise LaneError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
     (folder / "lane.raw").rename(folder / f"{name}.raw")
     return raw.read(folder / f"{name}.raw"), seconds
-
-
-def crossings(time, signal, level, rising=True):
-    """Times where signal crosses level in one direction, by linear interpolation."""
-    above = signal > level
-    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def decisions(vectors, vdd, path):

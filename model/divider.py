@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model import raw
-from model.interpolator import MeasureError, crossings
+from model.edges import crossings
+from model.interpolator import MeasureError
 
 PERIOD = 1.25e-9          # clk
 WORD = 4 * PERIOD         # wclk without a slip

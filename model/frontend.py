@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import raw
+from model.edges import crossings
 
 UI = 625e-12
 BITS = 24
@@ -23,15 +24,6 @@ READ_DELAY = UI
 
 class FrontendError(RuntimeError):
     pass
-
-
-def crossings(time, signal, level, rising):
-    """Times where signal crosses level upward (rising) or downward, linearly interpolated."""
-    above = signal > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[(signal[index + 1] > signal[index]) == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def logic_edges(time, signal, level, rising, name):

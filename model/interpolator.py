@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import raw
+from model.edges import crossings
 
 CODES = 64
 PERIOD = 1.25e-9
@@ -21,14 +22,6 @@ BIT_RATE = 1.6e9
 
 class MeasureError(ValueError):
     pass
-
-
-def crossings(time, values, level, rising):
-    """Times where values cross level upwards (rising) or downwards, linearly interpolated."""
-    above = values > level
-    index = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def wrap(value, period=PERIOD):

@@ -9,15 +9,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model import raw
+from model.edges import crossings
 
 PERIOD = 1.25e-9
 NODE = "v(xslice.xreceiver.xdecisions.{}_{})"
-
-
-def rising(time, signal, level):
-    above = signal > level
-    index = np.flatnonzero(above[1:] & ~above[:-1])
-    return time[index] + (level - signal[index]) / (signal[index + 1] - signal[index]) * (time[index + 1] - time[index])
 
 
 def main(source, output, skip=15e-9):
@@ -27,8 +22,8 @@ def main(source, output, skip=15e-9):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for side, path in zip(axes, "ab"):
         differential = vectors[NODE.format("samp", path)] - vectors[NODE.format("samn", path)]
-        opens = rising(time, vectors[NODE.format("intg", path)], vdd / 2)
-        decisions = rising(time, vectors[NODE.format("cmp", path)], vdd / 2)
+        opens = crossings(time, vectors[NODE.format("intg", path)], vdd / 2)
+        decisions = crossings(time, vectors[NODE.format("cmp", path)], vdd / 2)
         for start in opens[opens > skip][:-1]:
             span = (time >= start - 0.1e-9) & (time <= start + PERIOD)
             side.plot((time[span] - start) * 1e12, differential[span] * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
