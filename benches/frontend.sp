@@ -137,7 +137,7 @@ let tx_start = v(plan)
 * Each candidate runs the first two bits only, with the receive clocks moved by alter so that the
 * netlist is not expanded again. The second receive clock edge opens the window of bit 0 on path
 * A, and bit 1 falls to path B; both bits are 1. The score is the smaller of the two hold-cap
-* differentials, 150 ps into the hold.
+* differentials at the rise of the comparator clocks, where the figure reads them.
 while trial < length(candidates)
   let phase = candidates[trial]
   let start = tx_start + phase
@@ -146,7 +146,7 @@ while trial < length(candidates)
   alter @v.xsclk90.vsource[pulse] = [ 0 $&supply $&start90 40p 40p 585p 1.25n ]
   tran 5p 3n
   let first_edge = vecmin(time + 1 - (v(cmp_a) gt supply/2))
-  let hold_a = first_edge + 1.25n + 150p
+  let hold_a = first_edge + 1.25n
   let index_a = mean(time lt hold_a) * length(time)
   let signed_a = v(samp_a)[index_a] - v(samn_a)[index_a]
   let hold_b = hold_a + 625p

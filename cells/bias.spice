@@ -15,7 +15,7 @@ XC1 vss nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21
 * START-UP
 XS1 sense vss vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 2 uA
 XS2 sense gate_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers XS1 once the core runs
-XS3 gate_p sense gate_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects current while the core is off; once it runs, its gate sits 0.8 V below its source
+XS3 gate_p sense vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pfet gates down while the core is off; to vss, because a tie to gate_n held the core at 1 uA at 1.71 V and 0 C
 
 * WIRING
 Cw1 gate_n vss 2f

@@ -104,8 +104,10 @@ def placement(time, coil, pulse, data, clock):
     starts = np.full(len(edges), np.nan)
     ends = np.full(len(edges), np.nan)
     steepest_rise = np.zeros(len(edges))
+    # The half-height fall comes 620 to 630 ps after the pulse starts where the shunt is low and the
+    # winding slow, so each pulse is searched over 1.25 UI.
     for k, (rise, fall) in enumerate(edges):
-        inside = (time >= rise) & (time <= rise + UI)
+        inside = (time >= rise) & (time <= rise + 1.25 * UI)
         sign = np.sign(coil[inside][np.argmax(np.abs(coil[inside]))])
         steepest_rise[k] = time[inside][np.argmax(sign * np.gradient(coil[inside], time[inside]))]
         up = crossings(time[inside], sign * coil[inside], peak / 2, True)
