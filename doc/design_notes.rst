@@ -60,6 +60,10 @@ Transmitter
 - The plain BPM fault keeps the current above half its peak between pulses at slow, so no
   half-height edge was found and the post script stopped. Where no edge is found, the driver
   delay now comes from the steepest rise and fall of the current.
+- Open: at ss and 0 C the pulse is 285 to 291 ps wide and at ff, 105 C and 1.71 V 332 to
+  333 ps, against 306.5 to 318.5 ps. The xor's excess width follows temperature and the weak-nfet
+  buffer that takes it back follows process, so the two cancel at the locked corners only. Rows at
+  both crossings stand in the open items until the generator is reworked.
 
 Strobe path
 -----------
@@ -187,3 +191,33 @@ Receive front end
   with ``ngbehavior=hsa``: in that mode devices of several fingers carry up to 23 % more than in
   plain mode, and the beta multiplier's four-finger device sets its current. The resistor is now
   set in the signoff mode, and the scratch runs use the same start-up file.
+- The start-up nfet of the bias first tied ``gate_p`` to ``gate_n``. At 1.71 V and 0 C (and up to
+  about 45 C at ss) that tie made the mirror pfets and the core nfets one stack of diodes at
+  0.63 V, too low for the sense nfet to switch the start-up off, so the reference sat at 0.7 to
+  1.4 uA/um instead of 10. The operating point at full supply found the started state, so only a
+  supply ramp at a crossed corner showed it, and the slow-ramp goal passed because it measured to
+  90 % of the run's own final level. The start-up nfet now pulls the pfet gates to vss, and a row
+  holds the final current density at both ends of supply and temperature.
+- The frontend bench scored its phase candidates 150 ps after the comparator clock while the
+  figure reads the swing at the clock itself. At ss and 0 C the hold caps still lag the integrating
+  nodes by 44 ps there, and the search kept a phase that read 38.6 mV. The search now scores at the
+  clock.
+
+Lane
+----
+
+- With a print step of 5 ps the whole slice ran past 40 minutes at typical and signoff stopped it.
+  The print step sets ngspice's largest time step; 20 ps halves the run, and the search swings
+  moved by 3 mV of 70.
+- The first whole-slice run at typical lost 4 of 137 bits, all in slot 3 of path B, every 40 to
+  48 bits. That was the divider failure of the receive clocking above, which the divider bench
+  then showed at every corner once it took the real decision times.
+
+Measurements
+------------
+
+- The glitch script looked for the half-height fall of each current pulse within one UI of the
+  generator pulse. With ss transistors and low resistors the fall comes at 626 ps, so no fall was
+  found and the fallback timing read 96 % glitch. The locked slow corner had 3 ps to spare. The
+  search now runs over 1.25 UI.
+
