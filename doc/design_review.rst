@@ -33,14 +33,14 @@ Findings of the first review
      - high
      - Both are cut from clock phases: pulse = clk xor clk90, and the window runs between two
        interpolator outputs 16 codes apart.
-     - Driver bench goals on the pulse width (306.5 to 318.5 ps) at every corner; interpolator bench rows on quadrature, duty and DNL at all 64 codes at every corner. The window in the model is not covered yet: the model does not exist.
+     - Driver bench rows on the pulse width (306.5 to 318.5 ps) at every corner, and at slow and 0 C and fast, 105 C and 1.71 V, where they are open; interpolator bench rows on quadrature, duty and DNL at all 64 codes at every corner. The window in the model is not covered yet: the model does not exist.
    * - R3
      - Ringing of the transmit winding (Q about 3.6) and of the receive input made a lobe settling
        time of 60 ps unreachable, and the near die's strobe toggled on the ring.
      - high
      - Receive terminals damped by about 100 ohm of kit resistor in the preamp, transmit winding
        damped by the driver's bias resistors and a shunt.
-     - Driver bench ring_pct goal (ringing of the coil current under 10 % of its peak) at every corner; strobe rows at both couplings. The lobe settling time at the integrator input is 130 to 140 ps, not the 90 ps of the plan, so the window budget is not met yet (design notes, receive front end).
+     - Driver bench row coil_ringing (ringing of the coil current under 10 % of its peak a quarter UI after each edge) at every corner; strobe rows at both couplings. The lobe settling time at the integrator input is 130 to 140 ps, not the 90 ps of the plan, so the window budget is not met yet (design notes, receive front end).
    * - R4
      - The strobe took the 800 MHz clock as its data, so a late data leg gave a wrong-sign pre-lobe
        and two extra toggles per pulse.

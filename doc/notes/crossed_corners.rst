@@ -88,7 +88,8 @@ Since these runs:
 - The frontend search scores each candidate at the rise of the comparator clocks, where the
   figure reads the swing.
 - The glitch script searches each current pulse's fall over 1.25 UI.
-- The pulse width rows stand in the project's configuration and in the open items. The divider
+- The driver and bias goals are rows now, because signoff judges goals only on row figures. The
+  pulse width rows at both crossings stand in the project's configuration and in the open items. The divider
   bench still picks its delays by the supply, which is an open item.
 
 The tables below are from the runs before these changes.
@@ -136,7 +137,7 @@ Pulse width at slow_cold and fast_hot_low
 -----------------------------------------
 
 The pulse at the generator output is 285 to 291 ps wide at slow_cold and 332 to 333 ps at
-fast_hot_low, against 309 to 316 ps at the locked corners and the goals of 306.5 to 318.5 ps.
+fast_hot_low, against 309 to 316 ps at the locked corners and the limits of 306.5 to 318.5 ps.
 A scratch deck of the pulse generator alone (bench clocks, 12.5 fF on each output) gives the same
 widths within 5 ps and the delay of each stage. The width is half a UI plus the end path
 (``clk90`` to the fall of ``pulse``) minus the start path (``clk`` to its rise). Delays in ps:

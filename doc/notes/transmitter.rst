@@ -139,8 +139,9 @@ energy_pj_per_bit      supply energy of the nominal transmitter over two words, 
 =====================  ==============================================================================
 
 We want ``spacing_error_ps`` within 5 ps and ``skew_ps`` within 10 ps at every corner, since both
-move a pulse against the receive window as jitter would. Neither is a goal in
-``signoff/agocoil.toml`` yet.
+move a pulse against the receive window as jitter would. Both are rows of the project's
+configuration (``pulse_spacing`` and ``pulse_skew``), as are the ringing, the bit errors and the
+pulse width.
 
 Results
 -------
