@@ -28,13 +28,48 @@ Results
 -------
 
 Schematic with estimated junction and wire loads, far die (k = 0.3), 4 mA code, from the
-`signoff run signoff/agocoil.toml` of CI on this commit unless a row says otherwise. Nothing is
-drawn or extracted yet.
+`signoff run signoff/agocoil.toml` of CI. Nothing is drawn or extracted yet, and nothing comes from
+the model, which does not exist yet. The lane holds both trim codes at mid-scale and takes its
+phase code from a short search of its own (doc/notes/lane.rst). Every row not met or not built
+stands in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 137 bits | 0 of 129 bits | 0 of 137 bits | lane |
+| Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 9.65 | (8.65) | (11.08) | lane |
+| Coil current at a data transition away from a clock edge | under 10 % of the peak | 1.79 % | 2.25 % | 1.45 % | driver |
+| Integrated differential at the comparator input | at least 40 mV | 80.3 | 56.3 | 105.5 | frontend |
+| Precharge done before the next window | at least 150 ps | 300 | 196 | 225 | frontend |
+| Last serialiser edge to latched comparator output | at most 3 UI | 1.40 | 1.72 | 1.24 | frontend |
+| Strobe duty cycle, k = 0.3 and 0.85 | 40 to 60 % | 50.5 to 51.0 over both couplings and all corners | | | strobe |
+| Strobe edges missed or doubled, k = 0.3 and 0.85 | 0 | 0 | 0 | 0 | strobe |
+| Residual comparator offset after trim (mismatch run) | at most 12 mV | not built | | | trim |
+| Word-to-word latency | at most 6 word clocks | not built | | | logic |
+| Sampling window and BER estimate in the model | at least 0.2 UI, at most 1e-12 | not built | | | model |
+| Model against transistors, swing and window | within 20 % | not built | | | lane |
+| Logic bench, reset test, flow slack and routing | 0 failures, slack at least 0 | not built | | | logic, flow |
+| Integrated swing and precharge, extracted integrator | as above, at slow | not drawn | | | frontend |
+
+| Own row | Limit | Worst over the corners | Bench |
+|---|---|---|---|
+| Interpolator, clk90 against clk plus a quarter period, 64 codes and the wrap | at most 20 ps | 0.36 ps | interpolator |
+| Interpolator duty cycle error, both outputs | at most 2 % | 0.41 % | interpolator |
+| Interpolator DNL / mean step | at most 0.5 LSB / 19 to 20 ps | 0.29 LSB / 19.53 ps | interpolator |
+| Divider slips of 5 and 10 ns at six phases and a held level | one cycle each | 0 errors in 7 | divider |
+| Deserialiser capture over the comparator's delay range | 0 errors | 0 of 288 | divider |
+| Strobe edge delay spread (toggles on the trailing lobe only) | at most 60 ps | 13.5 ps | strobe |
+| Near die (k = 0.85) at the 2 mA code: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 73.7 mV, 195 ps, 1.61 UI | frontend |
+| Coil current ringing a quarter UI after each edge | under 10 % | 4.4 % | driver |
+| Transmit pulse width | 306.5 to 318.5 ps | 309.1 to 315.5 ps | driver |
+| Bias started at 1.71 and 1.89 V, 0 and 105 C | at least 5 uA/um | 8.5 uA/um | bias |
+
+The energy row holds at typical; the slow and fast figures are printed for reference. At the
+crossed corners, which the locked corners do not reach, the pulse width is 285 ps at ss and 0 C
+and 333 ps at ff, 105 C and 1.71 V; both stand as open rows (doc/notes/crossed_corners.rst).
 
 ngspice transient is noiseless and the lane compares a short PRBS7 run, so a zero error count
-proves no low error rate. Rates come from the model, which does not exist yet.
+proves no low error rate. Rates will come from the model, as estimates under the noise and jitter
+that it states.
 
 Commands
 --------
