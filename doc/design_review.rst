@@ -74,7 +74,7 @@ Findings of the first review
      - medium
      - One decision a step in the trim deck, one stepping run for the window, runs budgeted by
        bits.
-     - .ci/run prints its own time and the lane prints cpu_seconds_per_bit and lane_cpu_seconds. The trim deck and the window stepping run do not exist yet.
+     - .ci/run prints its own time and each bench run's, and the lane prints cpu_seconds_per_bit and lane_cpu_seconds. The last CI run took 43.5 minutes on 8 cores, of which the lane runs took 30 to 39, so the aim of 30 minutes is not met (open item ci-time). The trim deck and the window stepping run do not exist yet.
 
 Cases of the second reading
 ---------------------------
@@ -169,4 +169,5 @@ Findings of the review of the landed transmitter and clocking
      - medium
      - CI prints each bench's time; long holds only where a phase select changes.
      - The interpolator bench holds each code by the kind of change (3.2 to 4.5 ns) and takes
-       about 8 minutes a corner. .ci/run prints the whole time.
+       about 8 minutes a corner. .ci/run prints the time of every bench run and its own (43.5
+       minutes in the last run, over the aim of 30 because of the lane).

@@ -84,7 +84,9 @@ The project needs ngspice 45, Python 3.11 with the packages of requirements.txt,
 under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in
 signoff/pending with its reason. `.ci/run` installs what is missing, builds, runs the tests and
-`signoff run` on every configuration in signoff/, and prints the open items and its own time.
+`signoff run` on every configuration in signoff/, and prints the open items, the time of each bench
+run and its own time. Its last run on a clean clone took 43.5 minutes on 8 cores, over the aim of
+30, because each lane run takes 30 to 39 minutes.
 
 Layout of the repository
 ------------------------
