@@ -34,3 +34,13 @@ def write(path, vectors):
     for index, row in enumerate(table):
         lines.append(f" {index}\t" + "\n\t".join(f"{value:.12e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_binary(path, vectors):
+    """Write {name: array} as an ngspice binary raw file, which reads faster for long runs."""
+    names = list(vectors)
+    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype(np.float64)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())

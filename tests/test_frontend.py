@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import frontend, raw
+from tests.rawfiles import write_binary
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -72,17 +73,8 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
         vectors.update({f"intg_{path}": intg, f"cmp_{path}": cmp, f"pchgb_{path}": pchgb, f"out_{path}": out,
                         f"hold_p_{path}": common + held / 2, f"hold_n_{path}": common - held / 2,
                         f"int_p_{path}": common_int + held_int / 2, f"int_n_{path}": common_int - held_int / 2})
-    write_raw(folder / "frontend.raw", vectors)
+    write_binary(folder / "frontend.raw", vectors)
     return folder
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    lines = ["Title: frontend test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    table = np.column_stack([vectors[name] for name in names]).astype(np.float64)
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
 def latency(delay):
@@ -146,7 +138,7 @@ def late_tail(folder, peak, common, windows=None):
         vectors["hold_n_a"] = vectors["hold_n_a"] - tail
     else:
         vectors["hold_p_a"] = vectors["hold_p_a"] + tail
-    write_raw(folder / "frontend.raw", vectors)
+    write_binary(folder / "frontend.raw", vectors)
     return folder
 
 
@@ -191,7 +183,7 @@ def test_missing_vector_fails(tmp_path):
     folder = make_run(tmp_path)
     vectors = raw.read(folder / "frontend.raw")
     del vectors["int_n_b"]
-    write_raw(folder / "frontend.raw", vectors)
+    write_binary(folder / "frontend.raw", vectors)
     with pytest.raises(raw.RawError, match="int_n_b"):
         frontend.measure(folder)
 
@@ -200,7 +192,7 @@ def test_silent_serialiser_fails(tmp_path):
     folder = make_run(tmp_path)
     vectors = raw.read(folder / "frontend.raw")
     vectors["data"] = np.zeros_like(vectors["time"])
-    write_raw(folder / "frontend.raw", vectors)
+    write_binary(folder / "frontend.raw", vectors)
     with pytest.raises(frontend.FrontendError, match="serialiser"):
         frontend.measure(folder)
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import glitch
+from tests.rawfiles import write_binary
 
 UI = glitch.UI
 STEP = 1e-12
@@ -56,17 +57,8 @@ def vectors(**changes):
     return result
 
 
-def write_raw(path, vectors):
-    names = list(vectors)
-    header = ["Title: test", "Date: now", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    table = np.column_stack([vectors[name] for name in names]).astype(np.float64)
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
-
-
 def run(tmp_path, capsys, vectors):
-    write_raw(tmp_path / "driver.raw", vectors)
+    write_binary(tmp_path / "driver.raw", vectors)
     code = glitch.main([str(tmp_path)])
     output = capsys.readouterr()
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.out.splitlines()}
@@ -257,7 +249,7 @@ def test_missing_raw_file_fails(tmp_path, capsys):
 
 
 def test_garbled_raw_file_fails(tmp_path, capsys):
-    write_raw(tmp_path / "driver.raw", vectors())
+    write_binary(tmp_path / "driver.raw", vectors())
     data = (tmp_path / "driver.raw").read_bytes()
     (tmp_path / "driver.raw").write_bytes(data[: len(data) // 2])
     assert glitch.main([str(tmp_path)]) != 0
