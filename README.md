@@ -79,6 +79,7 @@ Commands
 | `make lane` | the whole transistor slice at typical: PRBS7 through the coil pairs, with the strobe (`CORNER=slow` or `fast` for the others) |
 | `make test` | the tests of the measurements, the model code and the lane's plumbing |
 | `make signoff` | every bench at every corner, against the specification's rows |
+| `make lane-near` | the lane at the near die (k = 0.85) and the 2 mA code, outside signoff (`CORNER=` as for `make lane`) |
 
 The project needs ngspice 45, Python 3.11 with the packages of requirements.txt, the SKY130 PDK
 under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Only a last line of
