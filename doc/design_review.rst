@@ -120,7 +120,7 @@ Cases of the second reading
      - medium
      - A frontend run and a short PRBS at k = 0.85 with the near-die code at every corner; only
        codes that pass are published.
-     - Not built yet: the datasheet and a near-die data-path run do not exist. The rule is in the open item datasheet of signoff/pending.
+     - Partly covered. The frontend rows hold the near die at the 2 mA code at every corner, and ``make lane-near`` carried 137 bits with no error at each corner (doc/notes/lane.rst). The datasheet does not exist yet (open item datasheet).
 
 Findings of the review of the landed transmitter and clocking
 -------------------------------------------------------------

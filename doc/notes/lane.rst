@@ -76,10 +76,20 @@ Near die
 --------
 
 ``make lane-near`` runs the same bench at k = 0.85 and the 2 mA code, outside ``signoff run``
-because it costs as much as the lane. At typical it found code 45 with a search window of 15.1
-codes and carried 137 bits with no error, at 9.04 pJ/bit (transmitter 2.43, receiver 6.22). The
-smallest swing of the search at the passing codes was 60 mV. Slow and fast were not run at the
-near die; the frontend rows cover the near die at the 2 mA code at every corner.
+because it costs as much as the lane. Runs of ``make lane-near`` at each corner (schematic):
+
+=======================  ========  ========  ========
+Figure                   typical   slow      fast
+=======================  ========  ========  ========
+phase code               45        39        16
+search window (codes)    15.1      11.7      12.2
+bit_errors               0         0         0
+bits_compared            137       137       137
+energy_pj_per_bit        9.04      8.16      10.29
+=======================  ========  ========  ========
+
+The smallest swing of the search at a passing code was 60, 72 and 140 mV. The frontend rows also
+hold the near die at the 2 mA code at every corner in CI.
 
 What was not run
 ----------------
