@@ -1,8 +1,6 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CORNER ?= typical
-LEAF_CELLS = "serialiser", "pulse_generator", "coil_driver", "bias", "preamp", "integrator", "window_generator", \
-             "comparator", "trim_dac", "deserialiser", "clock_divider", "phase_interpolator", "strobe_receiver"
 
 # The post scripts and the lane bench run as python3, so the packages must be first on the path
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -23,15 +21,15 @@ lane: build
 	signoff sim signoff/agocoil.toml lane --corner $(CORNER)
 
 # Near die at the 2 mA code, outside signoff run because a lane run costs about 25 CPU minutes.
-# The configuration is the project's with one more bench.
+# The configuration is the project's with the lane's command given the near-die options.
 NEAR_CONFIG = build/near/agocoil_near.toml
 
 lane-near: build
 	mkdir -p $(dir $(NEAR_CONFIG))
-	{ cat signoff/agocoil.toml; printf '%s\n' '' '[[bench]]' 'name = "lane_near"' \
-	  'command = "python3 benches/lane.py --coupling 0.85 --drive 0"' \
-	  'cell = [$(LEAF_CELLS)]' 'minutes = 60'; } > $(NEAR_CONFIG)
-	signoff sim $(NEAR_CONFIG) lane_near --corner $(CORNER)
+	sed 's|^command = "python3 benches/lane.py"$$|command = "python3 benches/lane.py --coupling 0.85 --drive 0"|' \
+	  signoff/agocoil.toml > $(NEAR_CONFIG)
+	grep -q -- '--coupling 0.85' $(NEAR_CONFIG)
+	signoff sim $(NEAR_CONFIG) lane --corner $(CORNER)
 
 test: build
 	$(PYTHON) -m pytest -q tests
