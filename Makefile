@@ -15,7 +15,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 build: $(VENV)/installed
-	$(PYTHON) -m compileall -q model benches
+	$(PYTHON) -m compileall -q model measure benches
 
 lane: build
 	signoff sim signoff/agocoil.toml lane --corner $(CORNER)
@@ -38,12 +38,12 @@ LANE_RAW = build/signoff/agocoil.sim.lane/spec/lane/typical/lane.raw
 
 plots: doc/plots/channel_loss.png doc/plots/lane_integrator.png
 
-doc/plots/channel_loss.png: channel/coil_pair.spice model/channel.py model/plot_channel.py
-	$(PYTHON) -m model.plot_channel $@
+doc/plots/channel_loss.png: channel/coil_pair.spice measure/channel.py measure/plot_channel.py
+	$(PYTHON) -m measure.plot_channel $@
 
 # The lane plot needs a finished `make lane` at typical
-doc/plots/lane_integrator.png: $(LANE_RAW) model/plot_lane.py
-	$(PYTHON) -m model.plot_lane $(LANE_RAW) $@
+doc/plots/lane_integrator.png: $(LANE_RAW) measure/plot_lane.py
+	$(PYTHON) -m measure.plot_lane $(LANE_RAW) $@
 
 signoff: build
 	signoff run signoff/agocoil.toml

@@ -14,8 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import energy, prbs, raw  # noqa: E402
-from model.edges import crossings  # noqa: E402
+from measure import energy, raw  # noqa: E402
+from model import prbs  # noqa: E402
+from measure.edges import crossings  # noqa: E402
 
 UI = 625e-12
 WORD = 8 * UI

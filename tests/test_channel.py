@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import channel
+from measure import channel
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import divider, raw
+from measure import divider, raw
 from tests.rawfiles import SUPPLY, clock, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -182,7 +182,7 @@ def test_stopped_word_clock_is_refused():
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "model.divider"], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "measure.divider"], cwd=ROOT, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 

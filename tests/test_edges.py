@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.edges import crossings
+from measure.edges import crossings
 
 
 def test_ramp_crossings_are_interpolated_and_directed():

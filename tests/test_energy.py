@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import energy
+from measure import energy
 
 
 def supply(milliamps, volts=1.8, stop=10e-9):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import frontend, raw
+from measure import frontend, raw
 from tests.rawfiles import write_binary
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,14 +204,14 @@ def test_short_run_fails(tmp_path):
 
 def test_main_prints_figures_and_fails_cleanly(tmp_path):
     make_run(tmp_path)
-    done = subprocess.run([sys.executable, "-m", "model.frontend", str(tmp_path)], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "measure.frontend", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared"]
     empty = tmp_path / "empty"
     empty.mkdir()
-    done = subprocess.run([sys.executable, "-m", "model.frontend", str(empty)], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "measure.frontend", str(empty)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "frontend:" in done.stderr and done.stdout == ""

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import glitch
+from measure import glitch
 from tests.rawfiles import write_binary
 
 UI = glitch.UI

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import interpolator, raw
+from measure import interpolator, raw
 from tests.rawfiles import SUPPLY, clock, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,7 +165,7 @@ def test_negative_supply_current_is_refused():
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "model.interpolator"], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "measure.interpolator"], cwd=ROOT, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 

@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import raw
+from measure import raw
 
 DECK = """rc check
 v1 a 0 pulse(0 1 0 1p 1p 1 2)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import strobe
+from measure import strobe
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 625e-12
@@ -81,7 +81,7 @@ def write_raw(path, vectors):
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, "-m", "model.strobe"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "measure.strobe"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():

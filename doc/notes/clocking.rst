@@ -134,7 +134,7 @@ divider           the clock divider and both deserialisers, clk from a bench sou
                   The enables carry 3 fF of route, the word clock 10 fF and each output 7 fF.
 ================  ==========================================================================
 
-``model/interpolator.py`` measures each code in the last 1.27 ns of its hold, which leaves at
+``measure/interpolator.py`` measures each code in the last 1.27 ns of its hold, which leaves at
 least 1.8 ns after a change of p0 and p1, 2.6 ns after a change of p2 and 3.1 ns after an octant
 boundary. The phase of a code is its rising clk edge after the latest rising edge of q0. The step
 is the mean of the 64 steps including the wrap from 63 to 0, DNL and INL are in steps of that
@@ -142,7 +142,7 @@ mean, INL from a line through code 0, and the quadrature error is clk90 - clk - 
 script also gives the window width error of intg_a and intg_b, the delays clk to intg_a and clk90
 to cmp_a, and the energy per bit (at 1.6 Gb/s) of each cell from its own supply.
 
-``model/divider.py`` counts, for each rising edge of slip, the shift of the word clock in clock
+``measure/divider.py`` counts, for each rising edge of slip, the shift of the word clock in clock
 periods until the next slip. A shift other than one is a slip error. The enables are checked to
 be one-hot, to move one slot a clock, and to agree with the word clock. Each word is read half a
 word after its word clock edge, and each bit is compared with the decision its latch should hold.

@@ -164,7 +164,7 @@ Spacing and skew also sit nearer their goals at these two crossings (3.4 and 4.8
 Driver glitch at slow_passives_low
 ----------------------------------
 
-The driver is sound here, and the post script fails. ``model/glitch.py`` looks for the half-height
+The driver is sound here, and the post script fails. ``measure/glitch.py`` looks for the half-height
 fall of each current pulse within one UI of the rise of the generator pulse that starts it. That
 fall comes 621.4 to 622.6 ps after the rise at the locked slow corner (a reference run, ``signoff
 sim signoff/agocoil.toml driver --corner slow --out build/scratch/crossed_ref/driver_slow``) and

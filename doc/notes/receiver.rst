@@ -95,7 +95,7 @@ parameters that a row sets with ``at``. They default to the far die (0.3) and th
 (``code0 = 1``, ``code1 = 0``), and the code levels reach the driver through their 1 kohm bench
 sources. Two ``bench_clock`` sources in quadrature stand in for the phase interpolator. The
 control section tries six receive clock delays on the first two bits, keeps the one whose smaller
-signed swing is largest, and runs 24 bits (11010001 01110100 10011010) at it. ``model/frontend.py``
+signed swing is largest, and runs 24 bits (11010001 01110100 10011010) at it. ``measure/frontend.py``
 reads the run:
 
 - ``integrated_mv``: hold-cap differential at the rise of ``cmp``, signed by the bit, smallest of

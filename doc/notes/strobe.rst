@@ -93,7 +93,7 @@ phases and transmit clock of ``benches/sources.spice``, the coil pair at k = ``{
 (0.3 by default, 0.3 and 0.85 from the rows) and the strobe receiver path. The output drives the
 first inverter of a receive clock buffer (about 20 fF of gate, 5 fF of route) from its own
 supply. The transmit and receive halves have their own sources, so their energy is read apart.
-The run is 25 ns: the serialiser sends zeros for its first word, and ``model/strobe.py`` leaves
+The run is 25 ns: the serialiser sends zeros for its first word, and ``measure/strobe.py`` leaves
 out four more pulses after the signs start to alternate, then measures about 27 pulses. A run
 takes under three minutes a corner.
 

@@ -107,7 +107,7 @@ Driver bench
 Their phases and data are the same. The transmit clock of the late copy is moved 81 ps early and
 that of the early copy 81 ps late, so at typical the data edge comes 75 ps before the pulse
 (set-up) or 75 ps after the end of the previous pulse (hold). The words are 11010001 and
-01110110, and ``model/glitch.py`` judges every pulse that starts after 2 ns and whose quiet time
+01110110, and ``measure/glitch.py`` judges every pulse that starts after 2 ns and whose quiet time
 ends inside the run (15 a copy). The deck holds about 1300 transistors over 12.2 ns. About a
 minute of each run goes to expanding the subcircuits before the transient starts.
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import energy, raw
+from measure import energy, raw
+from measure.edges import all_crossings as crossings
 
 RAW_NAME = "strobe.raw"
 # The serialiser sends zeros until its first word, so up to a word of pulses may share a sign.
@@ -18,14 +19,6 @@ MIN_PULSES = 24
 
 class StrobeError(ValueError):
     pass
-
-
-def crossings(time, values, level):
-    """Times where values cross level, linearly interpolated, and whether each crossing rises."""
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
 
 
 def pulse_starts(time, current):

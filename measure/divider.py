@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import raw
-from model.edges import crossings
-from model.interpolator import MeasureError
+from measure import raw
+from measure.edges import crossings
+from measure.interpolator import MeasureError
 
 PERIOD = 1.25e-9          # clk
 WORD = 4 * PERIOD         # wclk without a slip

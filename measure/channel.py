@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import raw
+from measure import raw
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL_PAIR = ROOT / "channel" / "coil_pair.spice"

@@ -8,8 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import raw
-from model.edges import crossings
+from measure import raw
+from measure.edges import crossings
 
 PERIOD = 1.25e-9
 NODE = "v(xslice.xreceiver.xdecisions.{}_{})"

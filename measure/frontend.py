@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import raw
-from model.edges import crossings
+from measure import raw
+from measure.edges import crossings
 
 UI = 625e-12
 BITS = 24

@@ -97,7 +97,8 @@ Layout of the repository
 | cells/ | leaf cells, one subcircuit a file; cells/levels/ joins them into transmitter, receiver, strobe and slice |
 | channel/ | coupled coil pair |
 | benches/ | ngspice testbenches and the lane bench |
-| model/ | measurements of the benches (post scripts), PRBS, energy and plots |
+| measure/ | measurements of the benches (post scripts), edge crossings, energy and plots |
+| model/ | the bit-by-bit link model and its PRBS patterns |
 | signoff/ | the signoff configuration, the specification's rows (a locked copy) and the open items |
 | tests/ | pytest tests; cases/ holds inputs we wrote, faults/ the planted faults |
 | doc/ | notes on each block, the design review, design notes and plots |
