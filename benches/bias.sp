@@ -12,7 +12,7 @@ Vramp vdd 0 pwl(0 0 10n {vdd})
 * The window clocks are held at rest (no window, no precharge, sampler tracking), tied to the
 * ramping supply so that no input rises above it.
 xbias nbias vdd 0 bias
-xpreamp rxp rxn nbias ampp ampn vdd 0 preamp
+xpreamp rxp rxn nbias 0 ampp ampn vdd 0 preamp
 xintegrator_a ampp ampn nbias low high high holdp_a holdn_a vdd 0 integrator
 xintegrator_b ampp ampn nbias low high high holdp_b holdn_b vdd 0 integrator
 xlow low 0 bench_level level=0

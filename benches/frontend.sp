@@ -68,7 +68,7 @@ Vplan plan 0 {t0+txclk_delay-1.25n}
 * RECEIVER
 Vrx vdd 0 {vdd}
 xbias nbias vdd 0 bias
-xpreamp rxp rxn nbias ampp ampn vdd 0 preamp
+xpreamp rxp rxn nbias 0 ampp ampn vdd 0 preamp
 xwindows sclk sclk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd 0 window_generator
 xintegrator_a ampp ampn nbias intg_a pchgb_a track_a samp_a samn_a vdd 0 integrator
 xcomparator_a samp_a samn_a cmp_a trimp_a trimn_a dec_a decb_a vdd 0 comparator

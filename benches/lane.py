@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through the whole transistor slice, the strobe included."""
+"""Lane decks: the whole transistor slice at one phase code, and one bit stepping its phase code."""
 
 import argparse
 import os
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,32 +12,25 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.decks import CLOCK, T0, UI, WORD, DeckError, code_sources, finish_all, head, serialiser_data, start  # noqa: E402
 from measure import energy, raw  # noqa: E402
-from model import prbs  # noqa: E402
 from measure.edges import crossings  # noqa: E402
+from model import prbs  # noqa: E402
 
-UI = 625e-12
-WORD = 8 * UI
-T0 = 1e-9
-CLOCK = 2 * UI
-EDGE = 40e-12
-SOURCE_OHM = 200
-LEVEL_OHM = 1000
+# Slice runs: words to settle, words compared, and one word more for the last word clock
+SETTLE_WORDS = 2
+COMPARED_WORDS = 8
+SEGMENTS = 2
+# Stepping run: each code held for STEP_HOLD, of which the windows opening in the first
+# STEP_SETTLE are left out, because a phase select may still be changing
+STEP_HOLD = 9 * CLOCK
+STEP_SETTLE = CLOCK
 
-# Search: every eighth code, each held for five clock periods, of which the first is left out
-SEARCH_STEP = 8
-SEARCH_HOLD = 5 * CLOCK
-SEARCH_SETTLE = CLOCK
-# smallest signed swing at the comparator input that a code must give to pass
-SEARCH_PASS = 0.005
-# Lane run: words to settle, then words compared
-SETTLE_WORDS = 3
-COMPARED_WORDS = 18
-
-VECTORS_SEARCH = [f"xreceiver.{name}_{path}" for name in ("intg", "cmp", "samp", "samn") for path in "ab"] + ["xtransmitter.pulse"]
-VECTORS_LANE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
-                "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"] + \
-               [f"xslice.xreceiver.xdecisions.{name}_{path}" for name in ("samp", "samn", "intg", "cmp") for path in "ab"]
+DECISIONS = "xslice.xreceiver.xdecisions."
+VECTORS_STEP = [f"xreceiver.{name}_{path}" for name in ("intg", "cmp", "samp", "samn") for path in "ab"]
+VECTORS_SLICE = ["wclk", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3",
+                 "vdd_tx", "vdd_rx", "vdd_stx", "vdd_srx", "strobe"] + \
+                [f"{DECISIONS}{name}_{path}" for name in ("samp", "samn", "intg", "cmp") for path in "ab"]
 SUPPLIES = {"tx": 1.0, "rx": 1.0, "stx": 1 / 16, "srx": 1 / 16}
 
 
@@ -47,52 +38,19 @@ class LaneError(RuntimeError):
     pass
 
 
-def pwl(times, values, ohm, name, node):
-    """A bench driver: piecewise-linear source with EDGE transitions behind a source resistance."""
-    points = [(0.0, values[0])]
-    for when, value in zip(times, values[1:]):
-        if value != points[-1][1]:
-            points += [(when, points[-1][1]), (when + EDGE, value)]
-    text = " ".join(f"{t:.5e} {v}" for t, v in points)
-    return f"V{name} {name}_source 0 pwl({text})\nR{name} {name}_source {node} {ohm}\n"
-
-
-def serialiser_data(bits, vdd):
-    """Sources for d0..d7 that put bits[8w + i] in slot i of word w."""
-    words = len(bits) // 8
-    lines = []
-    for i in range(8):
-        changes = [T0 + WORD * w + (-2.4e-9 if i < 4 else 0.1e-9) for w in range(1, words)]
-        levels = [vdd * int(bits[8 * w + i]) for w in range(words)]
-        lines.append(pwl(changes, levels, SOURCE_OHM, f"d{i}", f"d{i}"))
-    return "".join(lines)
-
-
-def code_sources(schedule, vdd):
-    """p0..p5 from a list of (start time, code)."""
-    lines = []
-    for bit in range(6):
-        levels = [vdd * ((code >> bit) & 1) for _, code in schedule]
-        lines.append(pwl([start for start, _ in schedule[1:]], levels, LEVEL_OHM, f"p{bit}", f"p{bit}"))
-    return "".join(lines)
-
-
 def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, drive=1, whole=True, trim=16):
-    """The whole slice with its strobe, or (whole=False, for the search) one bit up to its comparators."""
-    lines = [f"lane at {os.environ.get('SIGNOFF_CORNER', 'hand')}",
-             f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / path}"' for path in
-              ("cells/levels/transmitter.spice", "cells/levels/receiver.spice", "cells/levels/strobe.spice",
-               "cells/levels/slice.spice", "channel/coil_pair.spice", "benches/sources.spice")]
+    """The whole slice with its strobe, or (whole=False, for the stepping run) one bit up to its comparators."""
+    lines = head(f"lane at {os.environ.get('SIGNOFF_CORNER', 'hand')}", header, netlist)
     supplies = SUPPLIES if whole else {"tx": 1.0, "rx": 1.0}
     lines += ["* SUPPLIES"] + [f"Vsupply_{name} vdd_{name} 0 {{vdd}}" for name in supplies]
     lines += ["* CLOCKS", "xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 bench_phases",
               "xtxclock txclk txclk90 0 bench_txclock", "xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases"]
     lines += ["* DATA AND CODES", serialiser_data(bits, vdd), code_sources(schedule, vdd)]
-    for name, level in [("enable", vdd), ("strobe_enable", vdd), ("code0", vdd * (drive & 1)), ("code1", vdd * (drive >> 1)), ("slip", 0)] + \
+    for name, level in [("enable", vdd), ("strobe_enable", vdd), ("code0", vdd * (drive & 1)), ("code1", vdd * (drive >> 1)),
+                        ("slip", 0), ("mute", 0)] + \
             [(f"t{path}{bit}", vdd * ((trim >> bit) & 1)) for path in "ab" for bit in range(5)]:
         lines.append(f"x{name} {name} 0 bench_level level={level}")
-    codes = "q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4"
+    codes = "q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 mute"
     if whole:
         lines += ["* LOADS OF THE RECEIVE LOGIC"] + [f"Cload_{net} {net} 0 5f" for net in
                                                      ("da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "wclk", "strobe")]
@@ -110,99 +68,46 @@ def deck(header, netlist, bits, schedule, stop, vectors, vdd, coupling, drive=1,
                   "Cload_sclk sclk 0 10f", "Cload_dec_a dec_a 0 5f", "Cload_dec_b dec_b 0 5f"]
     saved = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i(vsupply_{name})" for name in supplies)
     # A print step of 20 ps lets the time step grow between edges. It halves the run against 5 ps,
-    # and the swings of the search moved by 3 mV of 70.
+    # and the swings at the comparators moved by 3 mV of 70.
     lines += [".control", "set num_threads=1", f"save {saved}", f"tran 20p {stop:.5e}",
-              f"write lane.raw {saved}", ".endc", ".end"]
+              f"write out.raw {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or any(word in text for word in ("Error", "error:", "Timestep too small", "aborted")):
-        raise LaneError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    (folder / "lane.raw").rename(folder / f"{name}.raw")
-    return raw.read(folder / f"{name}.raw"), seconds
+# DECISIONS AT THE COMPARATOR INPUTS
 
-
-def decisions(vectors, vdd, path):
-    """(window open, window close, differential at the comparator input at its clock edge) of one path."""
+def decisions(vectors, vdd, path, prefix):
+    """(window opening, differential at the comparator input at its clock edge) of each window of one path."""
     time = vectors["time"]
-    node = "v(xreceiver.{}_" + path + ")"
+    node = f"v({prefix}{{}}_{path})"
     opens = crossings(time, vectors[node.format("intg")], vdd / 2, True)
     closes = crossings(time, vectors[node.format("intg")], vdd / 2, False)
     clocks = crossings(time, vectors[node.format("cmp")], vdd / 2, True)
     differential = vectors[node.format("samp")] - vectors[node.format("samn")]
     found = []
-    for start in opens:
-        later = closes[closes > start]
-        clock = clocks[clocks > start]
-        if later.size and clock.size:
-            found.append((start, later[0], float(np.interp(clock[0], time, differential))))
+    for opened in opens:
+        if closes[closes > opened].size and clocks[clocks > opened].size:
+            found.append((opened, float(np.interp(clocks[clocks > opened][0], time, differential))))
     return found
 
 
-def margins(vectors, bits, schedule, vdd):
-    """Smallest swing at the comparator input, signed by the bit sent, for each code of the schedule."""
-    time = vectors["time"]
-    pulses = crossings(time, vectors["v(xtransmitter.pulse)"], vdd / 2, True)
-    if pulses.size < 8:
-        raise LaneError("the transmit pulse never ran in the search")
+def signed_swings(vectors, vdd, prefix, bits, opening, keep):
+    """{slot: (path, swing signed by the bit sent)} for the windows that keep(opened) accepts.
+
+    opening(path, opened) gives the window's opening after the start of the slot it decides, so
+    the slot is read from the bench's slot starts at T0 + k UI."""
     found = {}
-    for index, (start, code) in enumerate(schedule):
-        stop = schedule[index + 1][0] if index + 1 < len(schedule) else time[-1]
-        worst = None
-        for path in "ab":
-            for opened, closed, swing in decisions(vectors, vdd, path):
-                if not (start + SEARCH_SETTLE < opened and closed < stop):
-                    continue
-                # The bit of a window is the pulse that starts nearest its centre, taken a quarter
-                # window early to allow for the channel and the preamp.
-                centre = (opened + closed) / 2 - (closed - opened) / 4
-                pulse = pulses[np.argmin(np.abs(pulses - centre))]
-                slot = int(np.floor((pulse - T0) / UI))
-                if 0 <= slot < len(bits):
-                    signed = swing * (1 if bits[slot] else -1)
-                    worst = signed if worst is None else min(worst, signed)
-        if worst is None:
-            raise LaneError(f"no decision was read at code {code}")
-        found[code] = worst
+    for path in "ab":
+        for opened, swing in decisions(vectors, vdd, path, prefix):
+            if not keep(opened):
+                continue
+            slot = int(round((opened - T0 - opening(path, opened)) / UI))
+            if 0 <= slot < len(bits):
+                found[slot] = (path, swing * (1 if bits[slot] else -1))
     return found
 
 
-def centre_code(margin):
-    """Centre of the widest run of passing codes, its edges placed by linear interpolation of the
-    margin between the sampled codes. The codes wrap at 64."""
-    codes = sorted(margin)
-    step = 64 // len(codes)
-    if codes != list(range(codes[0], 64, step)):
-        raise ValueError("the search codes must be evenly spaced over the 64 codes")
-    values = [margin[code] - SEARCH_PASS for code in codes]
-    if max(values) <= 0:
-        raise LaneError("no code passed the phase search: " + ", ".join(f"{c}: {1e3 * m:.1f} mV" for c, m in margin.items()))
-    if min(values) > 0:
-        raise LaneError("every code passed the phase search, so no window edge was found")
-    count = len(codes)
-    best = None
-    for first in range(count):
-        if values[first] <= 0 or values[first - 1] > 0:
-            continue
-        last = first
-        while values[(last + 1) % count] > 0:
-            last += 1
-        # edges between the failing and the passing neighbours
-        rising = codes[first] - step * values[first] / (values[first] - values[first - 1])
-        falling = codes[last % count] + step * values[last % count] / (values[last % count] - values[(last + 1) % count])
-        if falling < rising:
-            falling += 64
-        if best is None or falling - rising > best[1] - best[0]:
-            best = (rising, falling)
-    return int(round((best[0] + best[1]) / 2)) % 64, best[1] - best[0]
-
+# WORDS AT THE DESERIALISERS
 
 def received_bits(vectors, vdd, order):
     time = vectors["time"]
@@ -221,80 +126,96 @@ def received_bits(vectors, vdd, order):
     return np.array(words, dtype=np.int8).reshape(-1), edges
 
 
+def segment_bits(index, compared_words=COMPARED_WORDS):
+    """Bits sent by one slice run: the segments follow each other through the PRBS7 sequence, and
+    each starts SETTLE_WORDS early so that its first compared bits have their true predecessors."""
+    period = 2 ** 7 - 1
+    words = SETTLE_WORDS + compared_words + 1
+    sequence = prbs.generate(7, 3 * period + 8 * words)
+    first = period + index * 8 * compared_words - 8 * SETTLE_WORDS
+    return sequence[first:first + 8 * (words + 2)], first
+
+
+def slice_deck(header, netlist, bits, code, vdd, coupling, drive, compared_words=COMPARED_WORDS):
+    stop = T0 + (SETTLE_WORDS + compared_words + 1) * WORD
+    return deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_SLICE, vdd, coupling, drive), stop
+
+
+def slice_figures(vectors, bits, first, vdd):
+    """Errors, bits compared (with the PRBS7 positions they cover), and energy of one slice run."""
+    best = None
+    for order in (0, 1):
+        received, edges = received_bits(vectors, vdd, order)
+        result = prbs.compare(received, bits, skip=8 * SETTLE_WORDS)
+        if best is None or result.errors < best[0].errors:
+            best = (result, edges, order)
+    result, edges, order = best
+    positions = (first + result.offset + np.arange(result.compared)) % (2 ** 7 - 1)
+
+    window = (edges[SETTLE_WORDS], edges[-1])
+    supplies = {name: (vectors["time"], vectors[f"v(vdd_{name})"], vectors[f"i(vsupply_{name})"], weight)
+                for name, weight in SUPPLIES.items()}
+    span_bits = (window[1] - window[0]) / UI
+    parts = {name: energy.per_bit({name: supplies[name][:3] + (1.0,)}, *window, bits=span_bits) for name in SUPPLIES}
+    return {"errors": result.errors, "compared": result.compared, "positions": positions, "order": order,
+            "offset": result.offset, "joules_pj": energy.per_bit(supplies, *window, bits=span_bits),
+            "parts_pj": parts, "span_bits": span_bits, "window": window}
+
+
+def combine(results):
+    """The figures of several slice runs, energy weighted by their spans."""
+    span = sum(result["span_bits"] for result in results)
+    figures = {
+        "bit_errors": sum(result["errors"] for result in results),
+        "bits_compared": sum(result["compared"] for result in results),
+        "prbs7_positions_compared": len(set(np.concatenate([result["positions"] for result in results]).tolist())),
+        "energy_pj_per_bit": sum(result["joules_pj"] * result["span_bits"] for result in results) / span,
+    }
+    for name in SUPPLIES:
+        figures[f"energy_{name}_pj_per_bit"] = sum(result["parts_pj"][name] * result["span_bits"] for result in results) / span
+    return figures
+
+
+def start_slices(header, netlist, folder, code, vdd, coupling, drive, segments=SEGMENTS, compared_words=COMPARED_WORDS):
+    """Start the slice runs at one phase code together, one ngspice thread each; gives the runs
+    and the bits each sends with its first position in the PRBS7 sequence."""
+    jobs, sent = [], []
+    for index in range(segments):
+        bits, first = segment_bits(index, compared_words)
+        text, _ = slice_deck(header, netlist, bits, code, vdd, coupling, drive, compared_words)
+        jobs.append(start(folder, f"slice{index}", text))
+        sent.append((bits, first))
+    return jobs, sent
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, help="phase code; skip the search")
+    parser = argparse.ArgumentParser(description="the whole transistor slice at one phase code")
+    parser.add_argument("--code", type=int, required=True, help="phase code")
     parser.add_argument("--coupling", type=float, default=0.3)
     parser.add_argument("--drive", type=int, choices=range(4), default=1, help="coil driver code: 2, 4, 6 or 12 mA p-p")
-    parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="words compared after the receiver settles")
+    parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="words compared in each slice run")
+    parser.add_argument("--segments", type=int, default=1, help="slice runs along the PRBS7 sequence, run at once")
     arguments = parser.parse_args()
-
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"lane: ${missing.args[0]} is not set")
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.process_time()
+    started = time.time()
 
-    # PHASE SEARCH
-    if arguments.code is None:
-        schedule = [(0.0 if code == 0 else T0 + SEARCH_HOLD * (code // SEARCH_STEP), code) for code in range(0, 64, SEARCH_STEP)]
-        stop = schedule[-1][0] + SEARCH_HOLD
-        bits = prbs.generate(7, int(np.ceil(stop / WORD)) * 8 + 8)
-        text = deck(header, netlist, bits, schedule, stop, VECTORS_SEARCH, vdd, arguments.coupling, arguments.drive,
-                    whole=False)
-        vectors, _ = simulate(folder, "search", text)
-        margin = margins(vectors, bits, schedule, vdd)
-        for each, value in margin.items():
-            print(f"search_margin_mv_code{each} = {1e3 * value:.2f}")
-        code, width = centre_code(margin)
-        print(f"search_window_codes = {width:.1f}")
-    else:
-        code = arguments.code
-    print(f"phase_code = {code}")
-
-    # LANE
-    words = SETTLE_WORDS + arguments.words + 1
-    stop = T0 + words * WORD
-    bits = prbs.generate(7, (words + 2) * 8)
-    vectors, seconds = simulate(folder, "lane", deck(header, netlist, bits, [(0.0, code)], stop, VECTORS_LANE, vdd, arguments.coupling,
-                                                arguments.drive))
-    simulated_bits = (stop - T0) / UI
-
-    # The checker seeds on the seven bits after the settling words; the bits after those are
-    # aligned to the bits sent and compared, in the path order that gives fewer errors.
-    best = None
-    for order in (0, 1):
-        received, edges = received_bits(vectors, vdd, order)
-        checked = prbs.check(received[8 * SETTLE_WORDS:])
-        locked = 8 * SETTLE_WORDS + checked.locked_at
-        result = prbs.compare(received, bits, skip=locked)
-        if best is None or result.errors < best[0].errors:
-            best = (result, checked, edges, order)
-    result, checked, edges, order = best
-    errors, compared = result.errors, result.compared
-
-    window = (edges[SETTLE_WORDS], edges[-1])
-    supplies = {name: (vectors["time"], vectors[f"v(vdd_{name})"], vectors[f"i(vsupply_{name})"], weight)
-                for name, weight in SUPPLIES.items()}
-    joules = energy.per_bit(supplies, *window, bits=(window[1] - window[0]) / UI)
-
-    print(f"path_order = {order}")
-    print(f"word_offset_bits = {result.offset}")
-    print(f"checker_errors = {checked.errors}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"energy_pj_per_bit = {joules:.3f}")
-    for name in SUPPLIES:
-        part = energy.per_bit({name: supplies[name][:3] + (1.0,)}, *window, bits=(window[1] - window[0]) / UI)
-        print(f"energy_{name}_pj_per_bit = {part:.3f}")
-    print(f"cpu_seconds_per_bit = {seconds / simulated_bits:.3f}")
-    print(f"lane_cpu_seconds = {time.process_time() - started + seconds:.1f}")
+    jobs, sent = start_slices(header, netlist, folder, arguments.code, vdd, arguments.coupling, arguments.drive,
+                              arguments.segments, arguments.words)
+    runs = finish_all(jobs)
+    figures = combine([slice_figures(vectors, bits, first, vdd) for vectors, (bits, first) in zip(runs, sent)])
+    print(f"phase_code = {arguments.code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"lane_wall_seconds = {time.time() - started:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, raw.RawError, ValueError) as error:
+    except (LaneError, DeckError, raw.RawError, ValueError) as error:
         sys.exit(f"lane: {error}")

@@ -1,4 +1,4 @@
-.subckt preamp inp inn nbias outp outn vdd vss
+.subckt preamp inp inn nbias mute outp outn vdd vss
 
 * RECEIVE DAMPING
 XRDP inp cm vss sky130_fd_pr__res_high_po W=12 L=0.6 $ 51 ohm with its head, so 102 ohm across the winding damps it to Q of about 0.7

@@ -30,15 +30,15 @@ def run_lane(folder, cells_text, *arguments):
 def test_behavioural_lane_carries_prbs7(tmp_path):
     done, figures = run_lane(tmp_path / "clean", CELLS.read_text(), "--code", "6", "--words", "8")
     assert done.returncode == 0, done.stderr
-    assert figures["bit_errors"] == 0 and figures["checker_errors"] == 0
-    assert 8 * 8 - 7 <= figures["bits_compared"] <= 10 * 8 - 7
-
-
-def test_behavioural_search_finds_a_passing_code(tmp_path):
-    done, figures = run_lane(tmp_path / "search", CELLS.read_text(), "--words", "4")
-    assert done.returncode == 0, done.stderr
-    assert figures["search_window_codes"] > 8
     assert figures["bit_errors"] == 0
+    assert 7 * 8 <= figures["bits_compared"] <= 9 * 8
+
+
+def test_two_segments_cover_the_prbs7_sequence(tmp_path):
+    done, figures = run_lane(tmp_path / "segments", CELLS.read_text(), "--code", "6", "--words", "8", "--segments", "2")
+    assert done.returncode == 0, done.stderr
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] >= 127 and figures["prbs7_positions_compared"] == 127
 
 
 def test_swapped_comparator_inputs_are_counted_as_errors(tmp_path):
@@ -47,7 +47,7 @@ def test_swapped_comparator_inputs_are_counted_as_errors(tmp_path):
     assert text != CELLS.read_text()
     done, figures = run_lane(tmp_path / "swapped", text, "--code", "6", "--words", "8")
     assert done.returncode == 0, done.stderr
-    assert figures["bit_errors"] > 20 and figures["checker_errors"] > 20
+    assert figures["bit_errors"] > 20
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -1,9 +1,9 @@
 * Data receiver of one bit: the decision paths, then the deserialisers on their sampling clock
 
 .subckt receiver inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5
-+ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 slip wclk da0 da1 da2 da3 db0 db1 db2 db3 vdd vss
++ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 mute slip wclk da0 da1 da2 da3 db0 db1 db2 db3 vdd vss
 xdecisions inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4
-+ sclk dec_a dec_b vdd vss receiver_decisions
++ mute sclk dec_a dec_b vdd vss receiver_decisions
 xdivider sclk slip en0 en1 en2 en3 wclk vdd vss clock_divider
 xdeserialiser_a dec_a en0 en1 en2 en3 wclk da0 da1 da2 da3 vdd vss deserialiser
 xdeserialiser_b dec_b en0 en1 en2 en3 wclk db0 db1 db2 db3 vdd vss deserialiser
@@ -19,11 +19,11 @@ Cw_wclk wclk vss 4f
 
 * The receiver up to its two comparators, with the sampling clock out to the divider
 .subckt receiver_decisions inp inn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5
-+ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 sclk dec_a dec_b vdd vss
++ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 mute sclk dec_a dec_b vdd vss
 
 * FRONT END
 xbias nbias vdd vss bias
-xpreamp inp inn nbias ampp ampn vdd vss preamp
+xpreamp inp inn nbias mute ampp ampn vdd vss preamp
 
 * SAMPLING CLOCK AND WINDOWS
 xinterpolator q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 sclk sclk90 vdd vss phase_interpolator

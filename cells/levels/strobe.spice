@@ -7,7 +7,8 @@ xtransmitter vss vdd vss vdd vss vdd vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk
 
 .subckt strobe_receiver_path inp inn out vdd vss
 xbias nbias vdd vss bias
-xpreamp inp inn nbias ampp ampn vdd vss preamp
+* the strobe is never muted, because the receive clock locks to it
+xpreamp inp inn nbias vss ampp ampn vdd vss preamp
 xlimiter ampp ampn out vdd vss strobe_receiver
 Cw_ampp ampp vss 3f
 Cw_ampn ampn vss 3f

@@ -55,7 +55,7 @@ Rtop vdd nbias 14k
 Rbottom nbias vss 10k
 .ends bias
 
-.subckt preamp inp inn nbias outp outn vdd vss
+.subckt preamp inp inn nbias mute outp outn vdd vss
 Rdampp inp mid 50
 Rdampn inn mid 50
 Rtop vdd mid 8k

@@ -1,0 +1,104 @@
+"""Deck pieces shared by the command benches: bench sources and one ngspice run."""
+
+import resource
+import subprocess
+from pathlib import Path
+
+from measure import raw
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 625e-12
+WORD = 8 * UI
+T0 = 1e-9
+CLOCK = 2 * UI
+EDGE = 40e-12
+SOURCE_OHM = 200
+LEVEL_OHM = 1000
+LEVELS = ("cells/levels/transmitter.spice", "cells/levels/receiver.spice", "cells/levels/strobe.spice",
+          "cells/levels/slice.spice", "channel/coil_pair.spice", "benches/sources.spice")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def head(title, header, netlist):
+    """Title, the corner's models and cells, and the levels above the cells."""
+    return [title, f'.include "{header}"', f'.include "{netlist}"'] + [f'.include "{ROOT / path}"' for path in LEVELS]
+
+def pwl(times, values, ohm, name, node):
+    """A bench driver: piecewise-linear source with EDGE transitions behind a source resistance."""
+    points = [(0.0, values[0])]
+    for when, value in zip(times, values[1:]):
+        if value != points[-1][1]:
+            points += [(when, points[-1][1]), (when + EDGE, value)]
+    text = " ".join(f"{t:.5e} {v}" for t, v in points)
+    return f"V{name} {name}_source 0 pwl({text})\nR{name} {name}_source {node} {ohm}\n"
+
+def serialiser_data(bits, vdd):
+    """Sources for d0..d7 that put bits[8w + i] in slot i of word w."""
+    words = len(bits) // 8
+    lines = []
+    for i in range(8):
+        changes = [T0 + WORD * w + (-2.4e-9 if i < 4 else 0.1e-9) for w in range(1, words)]
+        levels = [vdd * int(bits[8 * w + i]) for w in range(words)]
+        lines.append(pwl(changes, levels, SOURCE_OHM, f"d{i}", f"d{i}"))
+    return "".join(lines)
+
+def code_sources(schedule, vdd):
+    """p0..p5 from a list of (start time, code)."""
+    lines = []
+    for bit in range(6):
+        levels = [vdd * ((code >> bit) & 1) for _, code in schedule]
+        lines.append(pwl([start for start, _ in schedule[1:]], levels, LEVEL_OHM, f"p{bit}", f"p{bit}"))
+    return "".join(lines)
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or any(word in text for word in ("Error", "error:", "Timestep too small", "aborted")):
+        raise DeckError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    (folder / "out.raw").rename(folder / f"{name}.raw")
+    return raw.read(folder / f"{name}.raw"), seconds
+
+
+def start(folder, name, text):
+    """Start one ngspice run in its own folder under folder, so that runs started together keep apart."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / f"{name}.sp").write_text(text)
+    log = open(where / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+    return process, where, name, log
+
+
+def finish(job):
+    """Wait for a run from start() and read its raw file."""
+    process, where, name, log = job
+    code = process.wait()
+    log.close()
+    text = (where / f"{name}.log").read_text(errors="replace")
+    if code != 0 or any(word in text for word in ("Error", "error:", "Timestep too small", "aborted")):
+        raise DeckError(f"ngspice failed in {name}; see {where / (name + '.log')}")
+    (where / "out.raw").rename(where / f"{name}.raw")
+    return raw.read(where / f"{name}.raw")
+
+
+def finish_all(jobs):
+    """Wait for runs started together; on the first failure stop the others and raise."""
+    results = []
+    try:
+        for job in jobs:
+            results.append(finish(job))
+    except (DeckError, raw.RawError):
+        for process, _, _, log in jobs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+        raise
+    return results
