@@ -49,5 +49,7 @@ echo "nbias_v = $&level"
 echo "nbias_ua_per_um = $&density"
 echo "bias_start_fast_ramp_ns = $&fast_ns"
 echo "bias_start_slow_ramp_us = $&slow_us"
+* CPU of the run, read by CI
+rusage time
 .endc
 .end

@@ -134,5 +134,7 @@ let vdd_nominal = v(vdd_nominal)
 let supply_nominal = -vsupply_nominal#branch
 write driver.raw coil_early coil_nominal coil_late pulse_early pulse_nominal pulse_late
 + data_early data_nominal data_late clk_early clk_nominal clk_late ph0_nominal vdd_nominal supply_nominal
+* CPU of the run, read by CI
+rusage time
 .endc
 .end

@@ -52,5 +52,7 @@ let receive_volts = v(vdd_srx)
 let receive_current = vreceive#branch
 write strobe.raw strobe coil_current preamp_difference supply transmit_volts transmit_current
 + receive_volts receive_current
+* CPU of the run, read by CI
+rusage time
 .endc
 .end

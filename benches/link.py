@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Model and lane benches: block decks at the corner, the link model, then the transistor lane."""
+
+import argparse
+import dataclasses
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import blocks, lane  # noqa: E402
+from benches.decks import T0, UI, DeckError, finish_all, start  # noqa: E402
+from measure import raw  # noqa: E402
+from model import link, prbs  # noqa: E402
+
+# Stepping run: codes on each side of a predicted window edge
+STEP_REACH = 1
+
+
+class LinkError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        paths = [Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+        return (*paths, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    except KeyError as missing:
+        raise LinkError(f"${missing.args[0]} is not set") from None
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# MODEL BENCH
+
+def model_bench(header, netlist, folder, vdd, corner, arguments):
+    table = blocks.measure(header, netlist, folder / "blocks", vdd, corner, arguments.coupling, arguments.drive)
+    params = link.parameters(table)
+    figures = link.figures(params)
+    for name in ("window_ui", "ber_log10", "sigma_mv", "jitter_ps", "offset_mv", "worst_margin_mv", "cursor_mv",
+                 "largest_other_cursor_mv", "preamp_gain", "centre_code"):
+        show(name, figures[name])
+    show("window_first_edge_code", figures["window_edges_codes"][0])
+    show("window_last_edge_code", figures["window_edges_codes"][1])
+    print("# ber_log10 is an estimate from the model: Gaussian noise of sigma_mv and jitter_ps rms, no other impairment")
+
+    from benches import drift
+    moved = drift.measure(header, netlist, folder / "drift", vdd)
+    half_window_ps = figures["window_ui"] * params.ui_s / 2 * 1e12
+    show("drift_ps", moved["drift_ps"])
+    show("half_window_ps", half_window_ps)
+    show("drift_margin_ps", half_window_ps - moved["drift_ps"])
+
+
+# LANE BENCH
+
+def lane_conditions(params, table):
+    """The model under the lane's own conditions (design review R5): the offset of the lane's
+    comparators at their trim code, and no noise."""
+    offset = table.get("lane_offset_v")
+    if not isinstance(offset, (int, float)) or not np.isfinite(offset):
+        raise LinkError("the block decks gave no lane_offset_v")
+    return dataclasses.replace(params, sigma_v=0.0, offset_v=float(offset))
+
+
+def stepping_schedule(edges, codes):
+    """(start time, code) of the stepping run: the codes around each predicted edge, in order."""
+    stepped = []
+    for edge in edges:
+        for shift in range(-STEP_REACH, STEP_REACH + 1):
+            code = (int(round(edge)) + shift) % codes
+            if code not in stepped:
+                stepped.append(code)
+    return [(0.0 if index == 0 else T0 + lane.STEP_HOLD * index, code) for index, code in enumerate(stepped)]
+
+
+def code_at(schedule, when):
+    starts = [begin for begin, _ in schedule]
+    return schedule[int(np.searchsorted(starts, when, side="right")) - 1][1]
+
+
+def edge_position(margins, rising):
+    """Code where the margin crosses zero, from {code: margin} around one edge; codes are
+    consecutive (unwrapped). Outside the codes it is extrapolated, and flagged."""
+    codes = sorted(margins)
+    values = [margins[code] for code in codes]
+    for left, right, low, high in zip(codes, codes[1:], values, values[1:]):
+        if (low <= 0 < high) if rising else (low > 0 >= high):
+            return left + low / (low - high) * (right - left), False
+    if len(codes) < 2:
+        raise LinkError("an edge needs at least two codes")
+    nearest = np.argsort(np.abs(values))[:2]
+    (left, right), (low, high) = [codes[i] for i in sorted(nearest)], [values[i] for i in sorted(nearest)]
+    if low == high:
+        raise LinkError(f"the margin is flat at codes {left} and {right}, so the edge can't be placed")
+    return left + low / (low - high) * (right - left), True
+
+
+def window_width(margins, edges, codes):
+    """Width in codes between the rising and the falling edge, each from the stepped codes near it."""
+    found = []
+    for edge, rising in zip(edges, (True, False)):
+        near = {}
+        for code, margin in margins.items():
+            distance = (code - int(round(edge)) + codes // 2) % codes - codes // 2
+            if abs(distance) <= STEP_REACH:
+                near[int(round(edge)) + distance] = margin
+        found.append(edge_position(near, rising))
+    (first, first_extrapolated), (last, last_extrapolated) = found
+    width = (last - first) % codes
+    return width, first_extrapolated or last_extrapolated
+
+
+def first_path_of(swings):
+    """The path that decides the even slots, from the decisions of a run."""
+    parity = {path: [slot % 2 for slot, (owner, _) in swings.items() if owner == path] for path in "ab"}
+    if not parity["a"] or not parity["b"]:
+        raise LinkError("a path gave no decision")
+    even_a = np.mean(parity["a"]) < 0.5
+    if even_a == (np.mean(parity["b"]) < 0.5):
+        raise LinkError("both paths decide slots of the same parity")
+    return "a" if even_a else "b"
+
+
+def model_swings(params, bits, codes, first_path, offset, slots):
+    decided = link.decide(params, np.asarray(bits, dtype=np.int8), np.asarray(codes, dtype=np.int64), first_path, offset)
+    return {slot: decided[slot] * (1 if bits[slot] else -1) for slot in slots}
+
+
+def lane_bench(header, netlist, folder, vdd, corner, arguments):
+    table = blocks.measure(header, netlist, folder / "blocks", vdd, corner, arguments.coupling, arguments.drive)
+    params = link.parameters(table)
+    code = link.window(params).centre_code if arguments.code is None else arguments.code
+    conditions = lane_conditions(params, table)
+    predicted = link.window(conditions)
+    if predicted.width_codes <= 0:
+        raise LinkError("the model under the lane's conditions has no window to step around")
+    opening = {(path, each): link.cursors(conditions, each, path).opening_s for path in "ab" for each in range(params.codes)}
+
+    # SLICE RUNS AND THE STEPPING RUN, ALL AT ONCE
+    jobs, sent = lane.start_slices(header, netlist, folder, code, vdd, arguments.coupling, arguments.drive)
+    schedule = stepping_schedule(predicted.edges_codes, params.codes)
+    stop = schedule[-1][0] + lane.STEP_HOLD
+    stepped_bits = prbs.generate(7, int(np.ceil(stop / lane.WORD)) * 8 + 16)
+    jobs.append(start(folder, "stepping", lane.deck(header, netlist, stepped_bits, schedule, stop, lane.VECTORS_STEP, vdd,
+                                                     arguments.coupling, arguments.drive, whole=False)))
+    runs = finish_all(jobs)
+    slices, stepping = runs[:-1], runs[-1]
+
+    # ERRORS AND ENERGY
+    results = [lane.slice_figures(vectors, bits, first, vdd) for vectors, (bits, first) in zip(slices, sent)]
+    figures = lane.combine(results)
+
+    # SWING AT THE TRAINED CODE
+    transistor, model = [], []
+    for vectors, (bits, _), result in zip(slices, sent, results):
+        span = (T0 + lane.SETTLE_WORDS * lane.WORD, result["window"][1] - UI)
+        swings = lane.signed_swings(vectors, vdd, lane.DECISIONS, bits, lambda path, _: opening[(path, code)],
+                                    lambda opened: span[0] <= opened <= span[1])
+        first_path = first_path_of(swings)
+        transistor += [swing for _, swing in swings.values()]
+        model += list(model_swings(conditions, bits, [code] * len(bits), first_path, conditions.offset_v, swings).values())
+    swing_transistor, swing_model = min(transistor), min(model)
+
+    # WINDOW FROM THE STEPPING RUN
+    starts = [begin for begin, _ in schedule] + [stop]
+    settled = lambda opened: any(begin + (T0 if index == 0 else 0) + lane.STEP_SETTLE <= opened <= starts[index + 1] - UI
+                                 for index, begin in enumerate(starts[:-1]))
+    swings = lane.signed_swings(stepping, vdd, "xreceiver.", stepped_bits,
+                                lambda path, opened: opening[(path, code_at(schedule, opened))], settled)
+    first_path = first_path_of(swings)
+    slot_codes = [code_at(schedule, T0 + slot * UI + opening[("a", code)]) for slot in range(len(stepped_bits))]
+    modelled = model_swings(conditions, stepped_bits, slot_codes, first_path, conditions.offset_v, swings)
+    margins = {"transistor": {}, "model": {}}
+    for slot, (_, swing) in swings.items():
+        each = slot_codes[slot]
+        margins["transistor"][each] = min(margins["transistor"].get(each, np.inf), swing)
+        margins["model"][each] = min(margins["model"].get(each, np.inf), modelled[slot])
+    missing = [each for _, each in schedule if each not in margins["transistor"]]
+    if missing:
+        raise LinkError(f"the stepping run gave no decision at codes {missing}")
+    width_transistor, extrapolated_transistor = window_width(margins["transistor"], predicted.edges_codes, params.codes)
+    width_model, extrapolated_model = window_width(margins["model"], predicted.edges_codes, params.codes)
+
+    show("phase_code", code)
+    for name, value in figures.items():
+        show(name, value)
+    show("swing_transistor_mv", 1e3 * swing_transistor)
+    show("swing_model_mv", 1e3 * swing_model)
+    show("swing_agreement_pct", 100 * abs(swing_model - swing_transistor) / abs(swing_transistor))
+    for each in sorted(margins["transistor"]):
+        show(f"step_margin_mv_code{each}", 1e3 * margins["transistor"][each])
+        show(f"step_model_mv_code{each}", 1e3 * margins["model"][each])
+    show("window_transistor_codes", width_transistor)
+    show("window_model_codes", width_model)
+    show("window_edges_extrapolated", int(extrapolated_transistor or extrapolated_model))
+    show("window_agreement_pct", 100 * abs(width_model - width_transistor) / width_transistor)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model and lane benches")
+    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--coupling", type=float, default=0.3)
+    parser.add_argument("--drive", type=int, choices=range(4), default=1, help="coil driver code: 2, 4, 6 or 12 mA p-p")
+    parser.add_argument("--code", type=int, help="phase code of the slice runs in place of the model's")
+    arguments = parser.parse_args()
+    header, netlist, folder, vdd, corner = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    (model_bench if arguments.bench == "model" else lane_bench)(header, netlist, folder, vdd, corner, arguments)
+    show(f"{arguments.bench}_cpu_seconds", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+         + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    show(f"{arguments.bench}_wall_seconds", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LinkError, DeckError, link.ParameterError, raw.RawError, ValueError) as error:
+        sys.exit(f"link: {error}")
