@@ -213,6 +213,32 @@ Lane
   48 bits. That was the divider failure of the receive clocking above, which the divider bench
   then showed at every corner once it took the real decision times.
 
+Link model
+----------
+
+- The model's window first came out a UI away from the expected run. The window repeats about 32
+  codes later with the bits of the two paths swapped, so there are always two runs of nearly
+  equal width, and the choice between them followed rounding in the last digit. Runs within
+  1e-6 codes of the widest now count as equal, and the first from code 0 is taken.
+- The run across the wrap from code 63 to 0 held a code more or less than its twin for the same
+  time, because the phase of a code is the straight line through the measured codes and the wrap
+  step differs from the others. The width in UI is read with the fitted step.
+- A pulse deck with 20 ps steps moved the deconvolved pulse response by 5 % of its peak against
+  10 ps steps, so the pulse deck runs at 10 ps.
+- A kernel taken from the final values of the hold caps alone, or a smooth box, predicted the
+  pulse deck's own swings 5 to 10 % off. The kernel is now fitted to the hold-cap trajectories
+  with a lag behind the integrating nodes, and predicts them within 1 to 4 %.
+- The hold caps still follow the integrating nodes while the comparator starts to resolve. In the
+  kernel deck at typical the differential of path A moved by 3.5 mV of 24 mV between the rise of
+  ``cmp`` and the end of the hold, because ``track`` and ``cmp`` switch on the same edge of the
+  window generator and the sampler opens about 50 ps later. The benches and the model read the
+  swing at the rise of ``cmp``; the circuit is unchanged and the effect is a slightly longer
+  window.
+- With the phase interpolator ``cmp`` rises 305 to 308 ps after ``intg`` at typical, and with two
+  bench clocks in exact quadrature (frontend bench, pulse deck) 317.5 ps after it, so those
+  benches integrate about 12 ps longer than the lane. The model takes its kernel from the deck
+  with the interpolator.
+
 Measurements
 ------------
 
