@@ -50,6 +50,11 @@ def model_bench(header, netlist, folder, vdd, corner, arguments):
         show(name, figures[name])
     show("window_first_edge_code", figures["window_edges_codes"][0])
     show("window_last_edge_code", figures["window_edges_codes"][1])
+    # Signal budget at the comparator (design review, second round): preamp gain times the
+    # integrator's gm/C, the flat top of its kernel
+    integrator = min(float(np.median(np.sort(params.kernel[path].values)[-5:])) for path in "ab") * 1e-9
+    show("integrator_gain_per_ns", integrator)
+    show("front_end_gain_per_ns", params.preamp_gain * integrator)
     print("# ber_log10 is an estimate from the model: Gaussian noise of sigma_mv and jitter_ps rms, no other impairment")
 
     from benches import drift

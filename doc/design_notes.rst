@@ -239,6 +239,18 @@ Link model
   benches integrate about 12 ps longer than the lane. The model takes its kernel from the deck
   with the interpolator.
 
+- The window centre moves against the data lobe by 269 ps (typical), 311 ps (slow) and 238 ps
+  (fast) over 0 and 105 C at 1.71 and 1.89 V, against a half window of about 110 ps (drift decks
+  of the model bench, schematic). The cause is 1.3 to 2.0 ns of gate delay between the strobe at
+  its coil and the window edge (strobe receiver path 540 to 682 ps, interpolator and window
+  generator 930 to 1443 ps) against about 0.1 ns in the data path, and the supply sets most of it:
+  1.71 to 1.89 V moves the centre by 245 ps at typical and 0 C, 0 to 105 C by 24 ps at 1.71 V. Not
+  fixed. The re-centre on command covers it only after every supply move of a few tens of mV, and
+  a receive clock generator that locks the window edge itself to the strobe edge would leave the
+  strobe path's 63 to 69 ps. The row window_drift_margin is open.
+- A second drift condition run without ``reset`` in the same ngspice session started from the
+  previous run's state and left the strobe output stuck. Each condition now resets.
+
 Measurements
 ------------
 
