@@ -1,66 +1,92 @@
-clock divider with slips and the two deserialisers
+clock divider and both deserialisers behind the window generator and two comparators, with slips
 .include sources.spice
 
 * SLIP
 * The shared drivers have no single pulse, so slip gets the same 40 ps edges behind 200 ohm here.
-* Pulses of the 100 MHz logic, 5 and 10 ns wide, their rising edges at several phases of clk
-* (0.1, 0.45, 0.8, 1.2, 0.625 and 0.02 ns after a clk edge), then slip held high for 30 ns
+* Pulses of the 100 MHz logic, 5 and 10 ns wide, rise 0.1, 0.45, 0.8, 1.15, 0.625 and 0.02 ns after a
+* rising edge of clk. The last rise, 0.3 ns after an edge, stays high to the end of the run.
 .subckt bench_slip out vss
 Vsource drive vss pwl(0 0
-+ 20.1n 0 20.14n {vdd} 25.1n {vdd} 25.14n 0
-+ 45.45n 0 45.49n {vdd} 55.45n {vdd} 55.49n 0
-+ 70.8n 0 70.84n {vdd} 75.8n {vdd} 75.84n 0
-+ 96.2n 0 96.24n {vdd} 106.2n {vdd} 106.24n 0
-+ 120.625n 0 120.665n {vdd} 125.625n {vdd} 125.665n 0
-+ 145.02n 0 145.06n {vdd} 155.02n {vdd} 155.06n 0
-+ 170.1n 0 170.14n {vdd} 200.1n {vdd} 200.14n 0)
++ 7.35n 0 7.39n {vdd} 12.35n {vdd} 12.39n 0
++ 28.95n 0 28.99n {vdd} 38.95n {vdd} 38.99n 0
++ 51.8n 0 51.84n {vdd} 56.8n {vdd} 56.84n 0
++ 73.4n 0 73.44n {vdd} 83.4n {vdd} 83.44n 0
++ 95.375n 0 95.415n {vdd} 100.375n {vdd} 100.415n 0
++ 116.02n 0 116.06n {vdd} 126.02n {vdd} 126.06n 0
++ 143.8n 0 143.84n {vdd})
 Rsource drive out 200
 .ends bench_slip
-
-* COMPARATOR DELAYS
-* A decision changes a quarter period after its window opens (the rising clk for path A, the falling
-* clk for path B), plus the window generator's delay from clk90 to cmp and the comparator's own delay.
-* The window generator delays are compare_delay_ps of the interpolator testbench at typical, slow
-* and fast (290, 387 and 230 ps). The comparator delays are those of doc/notes/receiver.rst, 245 to
-* 270 ps at typical and 210 ps at fast from 5 mV, and at slow 265 ps from 50 mV to 345 ps from 5 mV.
-* Each range is widened by 50 ps at both ends for larger and smaller inputs. The divider and the
-* comparators share a die and its corner, so each corner gets its own range, told apart by the supply.
-.param cycle={2*ui}
-.param slow={vdd < 1.75}
-.param fast={vdd > 1.85}
-.param compare={slow ? 387p : fast ? 230p : 290p}
-.param quick={slow ? 215p : fast ? 160p : 195p}
-.param late={slow ? 395p : fast ? 260p : 320p}
-
-* COMPARATOR OUTPUTS
-* Decisions of even cycles come at the quick end and those of odd cycles at the late end, so a late
-* decision followed by a quick one is valid for the shortest time. Path A repeats 1 1 0 1 0 and path
-* B 1 1 1 0 0 1 0, each twice per period of the source, so with the slips every slot sees both
-* levels at both ends. The edges are those of the clock drivers, 40 ps behind 200 ohm.
-Vdecision_a drive_a 0 pwl(0 0 {quick} 0 {quick+40p} {vdd} {2*cycle+quick} {vdd} {2*cycle+quick+40p} 0
-+ {3*cycle+late} 0 {3*cycle+late+40p} {vdd} {4*cycle+quick} {vdd} {4*cycle+quick+40p} 0
-+ {5*cycle+late} 0 {5*cycle+late+40p} {vdd} {7*cycle+late} {vdd} {7*cycle+late+40p} 0
-+ {8*cycle+quick} 0 {8*cycle+quick+40p} {vdd} {9*cycle+late} {vdd} {9*cycle+late+40p} 0 {10*cycle} 0)
-+ r=0 td={t0+cycle/4+compare}
-Rdecision_a drive_a dina 200
-Vdecision_b drive_b 0 pwl(0 0 {quick} 0 {quick+40p} {vdd} {3*cycle+late} {vdd} {3*cycle+late+40p} 0
-+ {5*cycle+late} 0 {5*cycle+late+40p} {vdd} {6*cycle+quick} {vdd} {6*cycle+quick+40p} 0
-+ {7*cycle+late} 0 {7*cycle+late+40p} {vdd} {10*cycle+quick} {vdd} {10*cycle+quick+40p} 0
-+ {12*cycle+quick} 0 {12*cycle+quick+40p} {vdd} {13*cycle+late} {vdd} {13*cycle+late+40p} 0 {14*cycle} 0)
-+ r=0 td={t0+3*cycle/4+compare}
-Rdecision_b drive_b dinb 200
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdivider vdd vdd_divider 0
 Vdeserialisers vdd vdd_deserialisers 0
+Vdecisions vdd vdd_decisions 0
 
-* CLOCK AND SLIP
+* SAMPLING CLOCKS
+* clk and clk90 stand in for the phase interpolator, with its route to three cells
+.param cycle={2*ui}
 xclock clk 0 bench_clock delay={t0} period={cycle}
-Croute_clk clk 0 8f
-xslip slip 0 bench_slip
+xclock90 clk90 0 bench_clock delay={t0+cycle/4} period={cycle}
+Croute_clk clk 0 6f
+Croute_clk90 clk90 0 6f
+
+* DECISIONS
+* The comparators are clocked by the window generator, so their decisions follow the corner through
+* the real cells. Each input is the sampler's hold cap, here a bench source 200 mV below vdd in common
+* mode, which changes 180 ps after the rising edge of clk (path A) or its falling edge (path B), while
+* that path's comparator is reset. The input is 200 mV on even cycles and 10 mV on odd cycles, so the
+* decisions alternate between the quick and the late end of the comparator's delay, and a late one
+* followed by a quick one is valid for the shortest time. Path A repeats 1 1 0 1 0 and path B
+* 1 1 1 0 0 1 0, so with the slips every slot sees both levels at both ends.
+.param common={vdd-0.2}
+.param large=0.2 small=0.01
+.param hl={common+large/2} ll={common-large/2} hs={common+small/2} ls={common-small/2}
+Vinput_pa drive_pa 0 pwl(0 {ls} 40p {hl} {1*cycle} {hl} {1*cycle+40p} {hs} {2*cycle} {hs} {2*cycle+40p} {ll}
++ {3*cycle} {ll} {3*cycle+40p} {hs} {4*cycle} {hs} {4*cycle+40p} {ll} {5*cycle} {ll} {5*cycle+40p} {hs}
++ {6*cycle} {hs} {6*cycle+40p} {hl} {7*cycle} {hl} {7*cycle+40p} {ls} {8*cycle} {ls} {8*cycle+40p} {hl}
++ {9*cycle} {hl} {9*cycle+40p} {ls} {10*cycle} {ls}) r=0 td={t0+200p}
+Vinput_na drive_na 0 pwl(0 {hs} 40p {ll} {1*cycle} {ll} {1*cycle+40p} {ls} {2*cycle} {ls} {2*cycle+40p} {hl}
++ {3*cycle} {hl} {3*cycle+40p} {ls} {4*cycle} {ls} {4*cycle+40p} {hl} {5*cycle} {hl} {5*cycle+40p} {ls}
++ {6*cycle} {ls} {6*cycle+40p} {ll} {7*cycle} {ll} {7*cycle+40p} {hs} {8*cycle} {hs} {8*cycle+40p} {ll}
++ {9*cycle} {ll} {9*cycle+40p} {hs} {10*cycle} {hs}) r=0 td={t0+200p}
+Vinput_pb drive_pb 0 pwl(0 {ls} 40p {hl} {1*cycle} {hl} {1*cycle+40p} {hs} {2*cycle} {hs} {2*cycle+40p} {hl}
++ {3*cycle} {hl} {3*cycle+40p} {ls} {4*cycle} {ls} {4*cycle+40p} {ll} {5*cycle} {ll} {5*cycle+40p} {hs}
++ {6*cycle} {hs} {6*cycle+40p} {ll} {7*cycle} {ll} {7*cycle+40p} {hs} {8*cycle} {hs} {8*cycle+40p} {hl}
++ {9*cycle} {hl} {9*cycle+40p} {hs} {10*cycle} {hs} {10*cycle+40p} {ll} {11*cycle} {ll} {11*cycle+40p} {ls}
++ {12*cycle} {ls} {12*cycle+40p} {hl} {13*cycle} {hl} {13*cycle+40p} {ls} {14*cycle} {ls}) r=0 td={t0+cycle/2+200p}
+Vinput_nb drive_nb 0 pwl(0 {hs} 40p {ll} {1*cycle} {ll} {1*cycle+40p} {ls} {2*cycle} {ls} {2*cycle+40p} {ll}
++ {3*cycle} {ll} {3*cycle+40p} {hs} {4*cycle} {hs} {4*cycle+40p} {hl} {5*cycle} {hl} {5*cycle+40p} {ls}
++ {6*cycle} {ls} {6*cycle+40p} {hl} {7*cycle} {hl} {7*cycle+40p} {ls} {8*cycle} {ls} {8*cycle+40p} {ll}
++ {9*cycle} {ll} {9*cycle+40p} {ls} {10*cycle} {ls} {10*cycle+40p} {hl} {11*cycle} {hl} {11*cycle+40p} {hs}
++ {12*cycle} {hs} {12*cycle+40p} {ll} {13*cycle} {ll} {13*cycle+40p} {hs} {14*cycle} {hs}) r=0 td={t0+cycle/2+200p}
+Rinput_pa drive_pa inp_a 200
+Rinput_na drive_na inn_a 200
+Rinput_pb drive_pb inp_b 200
+Rinput_nb drive_nb inn_b 200
+
+xwindows clk clk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd_decisions 0 window_generator
+xcomparator_a inp_a inn_a cmp_a trimp_a trimn_a dina decb_a vdd_decisions 0 comparator
+xtrim_a low low low low high trimp_a trimn_a vdd_decisions 0 trim_dac
+xcomparator_b inp_b inn_b cmp_b trimp_b trimn_b dinb decb_b vdd_decisions 0 comparator
+xtrim_b low low low low high trimp_b trimn_b vdd_decisions 0 trim_dac
+xlow low 0 bench_level level=0
+xhigh high 0 bench_level level={vdd}
+
+* Integrator clock inputs and route on the windows the comparators do not use
+Cintg_a intg_a 0 15f
+Cpchgb_a pchgb_a 0 12f
+Ctrack_a track_a 0 12f
+Cintg_b intg_b 0 15f
+Cpchgb_b pchgb_b 0 12f
+Ctrack_b track_b 0 12f
+Croute_cmp_a cmp_a 0 3f
+Croute_cmp_b cmp_b 0 3f
+Croute_dina dina 0 3f
+Croute_dinb dinb 0 3f
 
 * DIVIDER
+xslip slip 0 bench_slip
 xdivider clk slip en0 en1 en2 en3 wclk vdd_divider 0 clock_divider
 Croute_en0 en0 0 3f
 Croute_en1 en1 0 3f
@@ -81,12 +107,17 @@ Cqb1 qb1 0 7f
 Cqb2 qb2 0 7f
 Cqb3 qb3 0 7f
 
+* The time step is held under 20 ps in place of the default 10 ps. That halves the run and moves the
+* decisions and the latch edges by at most 5 ps.
 .control
 set num_threads=1
-tran 10p 215n
+tran 10p 156n 0 20p
 write divider.raw v(vdd) v(clk) v(slip) v(en0) v(en1) v(en2) v(en3) v(wclk) v(dina) v(dinb)
++ v(cmp_a) v(cmp_b) v(inp_a) v(inn_a) v(inp_b) v(inn_b)
 + v(xpatha.en0t) v(xpatha.en1t) v(xpatha.en2t) v(xpatha.en3t)
 + v(xpathb.en0t) v(xpathb.en1t) v(xpathb.en2t) v(xpathb.en3t)
 + v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) i(vdivider) i(vdeserialisers)
+* CPU of the run, read by CI
+rusage time
 .endc
 .end

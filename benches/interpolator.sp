@@ -2,49 +2,51 @@ phase interpolator through all 64 codes, loaded by the window generator and the 
 .include sources.spice
 
 * CODES
-* The code counts 0 to 63 and wraps to 0 once more. Each code is held for as long as its change takes
-* to settle at the slow corner: 3.2 ns after a change of p0 and p1 alone, 4 ns after a change of p2,
-* which moves half the weight, and 4.5 ns after a change across an octant boundary (every code 8k and
-* the wrap), which selects a new pair of phases. The first code is held 6 ns from power-up. Each bit
-* changes in 100 ps behind 1 kohm.
-Vp0 drive0 0 pwl(0 0 5.95n 0 6.05n {vdd} 9.15n {vdd} 9.25n 0 12.35n 0 12.45n {vdd} 15.55n {vdd} 15.65n 0 19.55n 0
-+ 19.65n {vdd} 22.75n {vdd} 22.85n 0 25.95n 0 26.05n {vdd} 29.15n {vdd} 29.25n 0 33.65n 0
-+ 33.75n {vdd} 36.85n {vdd} 36.95n 0 40.05n 0 40.15n {vdd} 43.25n {vdd} 43.35n 0 47.25n 0
-+ 47.35n {vdd} 50.45n {vdd} 50.55n 0 53.65n 0 53.75n {vdd} 56.85n {vdd} 56.95n 0 61.35n 0
-+ 61.45n {vdd} 64.55n {vdd} 64.65n 0 67.75n 0 67.85n {vdd} 70.95n {vdd} 71.05n 0 74.95n 0
-+ 75.05n {vdd} 78.15n {vdd} 78.25n 0 81.35n 0 81.45n {vdd} 84.55n {vdd} 84.65n 0 89.05n 0
-+ 89.15n {vdd} 92.25n {vdd} 92.35n 0 95.45n 0 95.55n {vdd} 98.65n {vdd} 98.75n 0 102.65n 0
-+ 102.75n {vdd} 105.85n {vdd} 105.95n 0 109.05n 0 109.15n {vdd} 112.25n {vdd} 112.35n 0 116.75n 0
-+ 116.85n {vdd} 119.95n {vdd} 120.05n 0 123.15n 0 123.25n {vdd} 126.35n {vdd} 126.45n 0 130.35n 0
-+ 130.45n {vdd} 133.55n {vdd} 133.65n 0 136.75n 0 136.85n {vdd} 139.95n {vdd} 140.05n 0 144.45n 0
-+ 144.55n {vdd} 147.65n {vdd} 147.75n 0 150.85n 0 150.95n {vdd} 154.05n {vdd} 154.15n 0 158.05n 0
-+ 158.15n {vdd} 161.25n {vdd} 161.35n 0 164.45n 0 164.55n {vdd} 167.65n {vdd} 167.75n 0 172.15n 0
-+ 172.25n {vdd} 175.35n {vdd} 175.45n 0 178.55n 0 178.65n {vdd} 181.75n {vdd} 181.85n 0 185.75n 0
-+ 185.85n {vdd} 188.95n {vdd} 189.05n 0 192.15n 0 192.25n {vdd} 195.35n {vdd} 195.45n 0 199.85n 0
-+ 199.95n {vdd} 203.05n {vdd} 203.15n 0 206.25n 0 206.35n {vdd} 209.45n {vdd} 209.55n 0 213.45n 0
-+ 213.55n {vdd} 216.65n {vdd} 216.75n 0 219.85n 0 219.95n {vdd} 223.05n {vdd} 223.15n 0)
+* The code counts 0 to 63 and wraps to 0 once more. Each code is held until its outputs are within
+* 0.5 ps of their final phase at the slow corner, where they follow the weight lines by the
+* interpolator's delay of 867 ps: 3.25 ns after a change of p0 and p1 alone, 3.6 ns after a change
+* of p2, which moves half the weight, and 4 ns after a change of the phase selects (every code 8k
+* and the wrap). The first code is held 5.5 ns from power-up. Each bit changes in 100 ps behind
+* 1 kohm.
+Vp0 drive0 0 pwl(0 0 5.45n 0 5.55n {vdd} 8.7n {vdd} 8.8n 0 11.95n 0 12.05n {vdd} 15.2n {vdd} 15.3n 0
++ 18.8n 0 18.9n {vdd} 22.05n {vdd} 22.15n 0 25.3n 0 25.4n {vdd} 28.55n {vdd} 28.65n 0 32.55n 0
++ 32.65n {vdd} 35.8n {vdd} 35.9n 0 39.05n 0 39.15n {vdd} 42.3n {vdd} 42.4n 0 45.9n 0 46n {vdd}
++ 49.15n {vdd} 49.25n 0 52.4n 0 52.5n {vdd} 55.65n {vdd} 55.75n 0 59.65n 0 59.75n {vdd} 62.9n {vdd}
++ 63n 0 66.15n 0 66.25n {vdd} 69.4n {vdd} 69.5n 0 73n 0 73.1n {vdd} 76.25n {vdd} 76.35n 0 79.5n 0
++ 79.6n {vdd} 82.75n {vdd} 82.85n 0 86.75n 0 86.85n {vdd} 90n {vdd} 90.1n 0 93.25n 0 93.35n {vdd}
++ 96.5n {vdd} 96.6n 0 100.1n 0 100.2n {vdd} 103.35n {vdd} 103.45n 0 106.6n 0 106.7n {vdd}
++ 109.85n {vdd} 109.95n 0 113.85n 0 113.95n {vdd} 117.1n {vdd} 117.2n 0 120.35n 0 120.45n {vdd}
++ 123.6n {vdd} 123.7n 0 127.2n 0 127.3n {vdd} 130.45n {vdd} 130.55n 0 133.7n 0 133.8n {vdd}
++ 136.95n {vdd} 137.05n 0 140.95n 0 141.05n {vdd} 144.2n {vdd} 144.3n 0 147.45n 0 147.55n {vdd}
++ 150.7n {vdd} 150.8n 0 154.3n 0 154.4n {vdd} 157.55n {vdd} 157.65n 0 160.8n 0 160.9n {vdd}
++ 164.05n {vdd} 164.15n 0 168.05n 0 168.15n {vdd} 171.3n {vdd} 171.4n 0 174.55n 0 174.65n {vdd}
++ 177.8n {vdd} 177.9n 0 181.4n 0 181.5n {vdd} 184.65n {vdd} 184.75n 0 187.9n 0 188n {vdd}
++ 191.15n {vdd} 191.25n 0 195.15n 0 195.25n {vdd} 198.4n {vdd} 198.5n 0 201.65n 0 201.75n {vdd}
++ 204.9n {vdd} 205n 0 208.5n 0 208.6n {vdd} 211.75n {vdd} 211.85n 0 215n 0 215.1n {vdd}
++ 218.25n {vdd} 218.35n 0)
 Rp0 drive0 p0 1k
-Vp1 drive1 0 pwl(0 0 9.15n 0 9.25n {vdd} 15.55n {vdd} 15.65n 0 22.75n 0 22.85n {vdd} 29.15n {vdd} 29.25n 0
-+ 36.85n 0 36.95n {vdd} 43.25n {vdd} 43.35n 0 50.45n 0 50.55n {vdd} 56.85n {vdd} 56.95n 0 64.55n 0
-+ 64.65n {vdd} 70.95n {vdd} 71.05n 0 78.15n 0 78.25n {vdd} 84.55n {vdd} 84.65n 0 92.25n 0
-+ 92.35n {vdd} 98.65n {vdd} 98.75n 0 105.85n 0 105.95n {vdd} 112.25n {vdd} 112.35n 0 119.95n 0
-+ 120.05n {vdd} 126.35n {vdd} 126.45n 0 133.55n 0 133.65n {vdd} 139.95n {vdd} 140.05n 0 147.65n 0
-+ 147.75n {vdd} 154.05n {vdd} 154.15n 0 161.25n 0 161.35n {vdd} 167.65n {vdd} 167.75n 0 175.35n 0
-+ 175.45n {vdd} 181.75n {vdd} 181.85n 0 188.95n 0 189.05n {vdd} 195.35n {vdd} 195.45n 0 203.05n 0
-+ 203.15n {vdd} 209.45n {vdd} 209.55n 0 216.65n 0 216.75n {vdd} 223.05n {vdd} 223.15n 0)
+Vp1 drive1 0 pwl(0 0 8.7n 0 8.8n {vdd} 15.2n {vdd} 15.3n 0 22.05n 0 22.15n {vdd} 28.55n {vdd}
++ 28.65n 0 35.8n 0 35.9n {vdd} 42.3n {vdd} 42.4n 0 49.15n 0 49.25n {vdd} 55.65n {vdd} 55.75n 0
++ 62.9n 0 63n {vdd} 69.4n {vdd} 69.5n 0 76.25n 0 76.35n {vdd} 82.75n {vdd} 82.85n 0 90n 0
++ 90.1n {vdd} 96.5n {vdd} 96.6n 0 103.35n 0 103.45n {vdd} 109.85n {vdd} 109.95n 0 117.1n 0
++ 117.2n {vdd} 123.6n {vdd} 123.7n 0 130.45n 0 130.55n {vdd} 136.95n {vdd} 137.05n 0 144.2n 0
++ 144.3n {vdd} 150.7n {vdd} 150.8n 0 157.55n 0 157.65n {vdd} 164.05n {vdd} 164.15n 0 171.3n 0
++ 171.4n {vdd} 177.8n {vdd} 177.9n 0 184.65n 0 184.75n {vdd} 191.15n {vdd} 191.25n 0 198.4n 0
++ 198.5n {vdd} 204.9n {vdd} 205n 0 211.75n 0 211.85n {vdd} 218.25n {vdd} 218.35n 0)
 Rp1 drive1 p1 1k
-Vp2 drive2 0 pwl(0 0 15.55n 0 15.65n {vdd} 29.15n {vdd} 29.25n 0 43.25n 0 43.35n {vdd} 56.85n {vdd} 56.95n 0
-+ 70.95n 0 71.05n {vdd} 84.55n {vdd} 84.65n 0 98.65n 0 98.75n {vdd} 112.25n {vdd} 112.35n 0
-+ 126.35n 0 126.45n {vdd} 139.95n {vdd} 140.05n 0 154.05n 0 154.15n {vdd} 167.65n {vdd} 167.75n 0
-+ 181.75n 0 181.85n {vdd} 195.35n {vdd} 195.45n 0 209.45n 0 209.55n {vdd} 223.05n {vdd} 223.15n 0)
+Vp2 drive2 0 pwl(0 0 15.2n 0 15.3n {vdd} 28.55n {vdd} 28.65n 0 42.3n 0 42.4n {vdd} 55.65n {vdd}
++ 55.75n 0 69.4n 0 69.5n {vdd} 82.75n {vdd} 82.85n 0 96.5n 0 96.6n {vdd} 109.85n {vdd} 109.95n 0
++ 123.6n 0 123.7n {vdd} 136.95n {vdd} 137.05n 0 150.7n 0 150.8n {vdd} 164.05n {vdd} 164.15n 0
++ 177.8n 0 177.9n {vdd} 191.15n {vdd} 191.25n 0 204.9n 0 205n {vdd} 218.25n {vdd} 218.35n 0)
 Rp2 drive2 p2 1k
-Vp3 drive3 0 pwl(0 0 29.15n 0 29.25n {vdd} 56.85n {vdd} 56.95n 0 84.55n 0 84.65n {vdd} 112.25n {vdd} 112.35n 0
-+ 139.95n 0 140.05n {vdd} 167.65n {vdd} 167.75n 0 195.35n 0 195.45n {vdd} 223.05n {vdd} 223.15n 0)
+Vp3 drive3 0 pwl(0 0 28.55n 0 28.65n {vdd} 55.65n {vdd} 55.75n 0 82.75n 0 82.85n {vdd} 109.85n {vdd}
++ 109.95n 0 136.95n 0 137.05n {vdd} 164.05n {vdd} 164.15n 0 191.15n 0 191.25n {vdd} 218.25n {vdd}
++ 218.35n 0)
 Rp3 drive3 p3 1k
-Vp4 drive4 0 pwl(0 0 56.85n 0 56.95n {vdd} 112.25n {vdd} 112.35n 0 167.65n 0 167.75n {vdd} 223.05n {vdd}
-+ 223.15n 0)
+Vp4 drive4 0 pwl(0 0 55.65n 0 55.75n {vdd} 109.85n {vdd} 109.95n 0 164.05n 0 164.15n {vdd}
++ 218.25n {vdd} 218.35n 0)
 Rp4 drive4 p4 1k
-Vp5 drive5 0 pwl(0 0 112.25n 0 112.35n {vdd} 223.05n {vdd} 223.15n 0)
+Vp5 drive5 0 pwl(0 0 109.85n 0 109.95n {vdd} 218.25n {vdd} 218.35n 0)
 Rp5 drive5 p5 1k
 
 * SUPPLIES
@@ -84,10 +86,16 @@ Cen2 en2 0 11f
 Cen3 en3 0 11f
 Cwclk wclk 0 11f
 
+* Device bypass skips devices whose terminals have not moved, most of the code lines and the cores not
+* selected. It saves a quarter of the run and moves the output edges by less than 0.4 ps.
+.option bypass=1
+
 .control
 set num_threads=1
-tran 10p 227.6n
+tran 10p 222.3n
 write interpolator.raw v(vdd) v(q0) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(clk) v(clk90) v(intg_a) v(intg_b)
 + v(cmp_a) i(vinterpolator) i(vwindow) i(vdivider)
+* CPU of the run, read by CI
+rusage time
 .endc
 .end

@@ -48,6 +48,11 @@ def model_bench(header, netlist, folder, vdd, corner, arguments):
     for name in ("window_ui", "ber_log10", "sigma_mv", "jitter_ps", "offset_mv", "worst_margin_mv", "cursor_mv",
                  "largest_other_cursor_mv", "preamp_gain", "centre_code"):
         show(name, figures[name])
+    for path in "ab":
+        show(f"rho_{path}", params.rho[path])
+    show("i_code_ma", params.i_code_ma)
+    show("trim_step_mv", 1e3 * params.trim_step_v)
+    show("code_step_ps", 1e12 * params.code_step_s)
     show("window_first_edge_code", figures["window_edges_codes"][0])
     show("window_last_edge_code", figures["window_edges_codes"][1])
     # Signal budget at the comparator (design review, second round): preamp gain times the

@@ -149,6 +149,17 @@ Receive clocking
   window generator delay and spans the comparator's delay range at each corner, and the script
   compares each bit with the decision its latch should hold and prints signed set-up and hold.
 
+- Interpolator holds of 2.85 ns after a change of p0 and p1, 3.45 ns after p2 and 4 ns after a
+  phase select read a quadrature error of 1.81 ps and a DNL of 0.18 LSB at slow, because some
+  edges were still 1.4 to 1.8 ps from their final phase. The weight lines settle within about a
+  nanosecond, but the outputs follow them by the interpolator's own delay (867 ps at slow). The
+  holds are 3.25, 3.6 and 4 ns, and the CPU is cut by device bypass (``.option bypass=1``), which
+  saved a quarter of the analysis time with the edges within 0.4 ps of the default run.
+- The divider bench with the window generator, two comparators and their trim DACs took 351 s of
+  analysis at typical with the default time step, because the comparators and the window
+  generator switch every cycle. The time step is held under 20 ps, which moved the comparator
+  delays and the set-up and hold by at most 5 ps, and the bench takes 240 to 275 s a corner.
+
 Receive front end
 -----------------
 

@@ -13,13 +13,14 @@ from measure.interpolator import MeasureError
 PERIOD = 1.25e-9          # clk
 WORD = 4 * PERIOD         # wclk without a slip
 TOLERANCE = 0.3e-9        # a word clock edge further than this from the expected time is a wrong shift
-START = 12e-9             # power-up, including a slip the synchroniser may make from its start state
+START = 6e-9              # power-up, including a slip the synchroniser may make from its start state
 EN_SETTLE = 0.5e-9        # enables are read this long after a rising edge of clk
 BIT_RATE = 1.6e9
 
 # A decision is read from din this long after the rising clk edge that ends its cycle, where no
 # comparator delay of the bench at any corner moves it (path B half a period later).
 READ = {"a": 0.27e-9, "b": 0.27e-9 + PERIOD / 2}
+SIZES = 4                 # the large input must be at least this many times the small one
 
 
 def slips(time, slip, wclk, level):
@@ -104,6 +105,32 @@ def deserialiser(time, clock, din, outputs, latches, wclk, level, read):
     return errors, compared, min(setups), min(holds)
 
 
+def decisions(time, cmp, difference, din, level):
+    """Wrong decisions, and the quickest delay from cmp to din after a large input and the latest after a small one."""
+    rises = crossings(time, cmp, level, True)
+    rises = rises[rises > START]
+    if len(rises) < 3:
+        raise MeasureError("the comparator clock does not run")
+    changes = np.sort(np.concatenate((crossings(time, din, level, True), crossings(time, din, level, False))))
+    sizes = np.interp(rises[:-1], time, difference)
+    decided = np.interp(rises[1:], time, din) > level
+    errors = int(np.sum(decided != (sizes > 0)))
+    large, small = np.max(np.abs(sizes)), np.min(np.abs(sizes))
+    if large < SIZES * small:
+        raise MeasureError(f"inputs of {small * 1e3:.1f} to {large * 1e3:.1f} mV are not a large and a small size")
+    threshold = np.sqrt(large * small)
+    quick, late = [], []
+    for start, stop, size in zip(rises, rises[1:], sizes):
+        moved = changes[(changes > start) & (changes < stop)]
+        if len(moved) > 1:
+            raise MeasureError(f"din changes {len(moved)} times after the comparator clock at {start * 1e9:.3f} ns")
+        if len(moved):
+            (quick if abs(size) > threshold else late).append(moved[0] - start)
+    if not quick or not late:
+        raise MeasureError("no decision changes din after a large and after a small input")
+    return errors, min(quick), max(late)
+
+
 def measure(vectors):
     time = raw.vector(vectors, "time").real
     supply = float(np.median(raw.vector(vectors, "vdd").real))
@@ -117,8 +144,15 @@ def measure(vectors):
     slip_errors = int(np.sum(~(np.abs(shifts - 1) < TOLERANCE / PERIOD)))
 
     clock = raw.vector(vectors, "clk").real
-    bit_errors, compared, margins = 0, 0, {}
+    bit_errors, compared, margins, delays, wrong = 0, 0, {}, {}, 0
     for path in ("a", "b"):
+        difference = raw.vector(vectors, f"inp_{path}").real - raw.vector(vectors, f"inn_{path}").real
+        errors, quick, late = decisions(time, raw.vector(vectors, f"cmp_{path}").real, difference,
+                                        raw.vector(vectors, f"din{path}").real, level)
+        wrong += errors
+        delays[f"compare_quick_{path}_ps"] = quick * 1e12
+        delays[f"compare_late_{path}_ps"] = late * 1e12
+
         outputs = [raw.vector(vectors, f"q{path}{slot}").real for slot in range(4)]
         latches = [raw.vector(vectors, f"xpath{path}.en{slot}t").real for slot in range(4)]
         errors, count, setup, hold = deserialiser(time, clock, raw.vector(vectors, f"din{path}").real, outputs,
@@ -142,7 +176,11 @@ def measure(vectors):
         "slips": len(starts),
         "deserialiser_errors": bit_errors,
         "deserialiser_bits": compared,
+        "decision_errors": wrong,
+        **delays,
         **margins,
+        "setup_margin_ps": min(margins["setup_a_ps"], margins["setup_b_ps"]),
+        "hold_margin_ps": min(margins["hold_a_ps"], margins["hold_b_ps"]),
         "enable_errors": enable_errors(time, clock, enables, wclk, level),
         "divider_pj_per_bit": power["vdivider"] / BIT_RATE * 1e12,
         "deserialisers_pj_per_bit": power["vdeserialisers"] / BIT_RATE * 1e12,

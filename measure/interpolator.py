@@ -13,9 +13,9 @@ CODES = 64
 PERIOD = 1.25e-9
 WINDOW = 1.27e-9      # measuring window, one period and a margin, at the end of each code
 GUARD = 0.05e-9       # the code bits start to move this long before a change
-SETTLE_FINE = 1.8e-9     # shortest settling left out after a change of p0 and p1 alone
-SETTLE_HALF = 2.6e-9     # after a change of p2, which moves half the weight
-SETTLE_OCTANT = 3.1e-9   # after a change across an octant boundary, which selects new phases
+SETTLE_FINE = 1.9e-9     # shortest settling left out after a change of p0 and p1 alone
+SETTLE_HALF = 2.25e-9    # after a change of p2, which moves half the weight
+SETTLE_OCTANT = 2.65e-9  # after a change of the phase selects, every code 8k
 MIN_SEGMENT = 0.5e-9  # shorter runs of one code are bits passing their threshold one by one
 BIT_RATE = 1.6e9
 
@@ -54,6 +54,21 @@ def last_edge(edges, start, stop, what):
     if len(inside) == 0 or len(inside) > 2:
         raise MeasureError(f"{len(inside)} {what} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     return inside[-1]
+
+
+def transfer(phase):
+    """Step of the least-squares line through codes 0 to 63, DNL of the 64 steps with the wrap, INL."""
+    if len(phase) != CODES + 1:
+        raise MeasureError(f"{len(phase)} phases, expected codes 0 to 63 and 0 again")
+    steps = wrap(np.diff(phase))
+    position = np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    codes = np.arange(CODES)
+    step, offset = np.polyfit(codes, position, 1)
+    if step <= 0:
+        raise MeasureError(f"step of {step * 1e12:.2f} ps: the phase does not advance with the code")
+    dnl = steps / step - 1
+    inl = (position - offset - step * codes) / step
+    return step, dnl, inl
 
 
 def measure(vectors):
@@ -106,13 +121,7 @@ def measure(vectors):
         delay_window.append((found["intg_a"][0] - rise) % PERIOD)
         delay_compare.append((found["cmp_a"][0] - found["clk90"][0]) % PERIOD)
 
-    phase = np.array(phase)
-    steps = wrap(np.diff(phase))
-    step = steps.mean()
-    if step <= 0:
-        raise MeasureError(f"mean step of {step * 1e12:.2f} ps: the phase does not advance with the code")
-    dnl = steps / step - 1
-    inl = np.concatenate(([0.0], np.cumsum(steps)[:-1])) / step - np.arange(CODES)
+    step, dnl, inl = transfer(np.array(phase))
 
     current = {}
     late = time >= segments[1][1]
@@ -128,7 +137,7 @@ def measure(vectors):
         "inl_lsb": float(np.max(np.abs(inl))),
         "quadrature_error_ps": float(np.max(np.abs(quadrature))) * 1e12,
         "duty_error_pct": float(np.max(np.abs(np.array(duty) - 50))),
-        "monotonic": int(np.all(steps > 0)),
+        "monotonic": int(np.all(dnl > -1)),
         "interpolator_delay_ps": phase[0] * 1e12,
         "window_error_ps": float(np.max(np.abs(np.array(window) - PERIOD / 4))) * 1e12,
         "window_delay_ps": float(np.mean(delay_window)) * 1e12,

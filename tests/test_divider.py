@@ -13,17 +13,22 @@ PERIOD = 1.25e-9
 T0 = 1e-9
 DELAY = 200e-12      # clk to the enables and the word clock
 LATCH = 30e-12       # enables to the latches inside each deserialiser
-SLIPS = [20.1e-9, 45.45e-9, 70.8e-9, 96.2e-9, 120.625e-9, 145.02e-9, 170.1e-9]
-WIDTHS = [5e-9, 10e-9, 5e-9, 10e-9, 5e-9, 10e-9, 30e-9]
-STOP = 215e-9
+SLIPS = [7.35e-9, 28.95e-9, 51.8e-9, 73.4e-9, 95.375e-9, 116.02e-9, 143.8e-9]
+WIDTHS = [5e-9, 10e-9, 5e-9, 10e-9, 5e-9, 10e-9, 12.2e-9]
+STOP = 156e-9
 PATTERN = {"a": [1, 1, 0, 1, 0], "b": [1, 1, 1, 0, 0, 1, 0]}
 QUICK = {"a": 750e-12, "b": 1400e-12}    # clk edge of a decision's cycle to its change, even cycles
 LATE = {"a": 900e-12, "b": 1450e-12}     # odd cycles
+COMPARE = {"a": 600e-12, "b": 1225e-12}  # clk edge of a decision's cycle to its comparator clock
+INPUT = {"a": 200e-12, "b": 825e-12}     # clk edge to the change of the comparator input
+SIZES = (0.2, 0.01)                      # input on even and odd cycles
 
 
-def bench(slipped=None, swap=None, invert=(), current=1e-3, quick=None, late=None, delay=DELAY):
+def bench(slipped=None, swap=None, invert=(), current=1e-3, quick=None, late=None, delay=DELAY, outlier=None,
+          flip=(), sizes=SIZES):
     """Vectors of the divider bench; slipped maps a slip to the clk cycles it holds the count."""
     slipped = slipped or {}
+    outlier = outlier or {}
     quick = {**QUICK, **(quick or {})}
     late = {**LATE, **(late or {})}
     time = np.arange(0.0, STOP, 5e-12)
@@ -62,6 +67,9 @@ def bench(slipped=None, swap=None, invert=(), current=1e-3, quick=None, late=Non
         pattern = PATTERN[path]
         levels = np.array([pattern[n % len(pattern)] for n in cycles])
         changes = edges + np.where(cycles % 2 == 0, quick[path], late[path])
+        if path in outlier:
+            cycle, extra = outlier[path]
+            changes[cycle] += extra
         vectors[f"v(din{path})"] = clock(time, changes[(levels == 1) & (np.roll(levels, 1) == 0)],
                                         changes[(levels == 0) & (np.roll(levels, 1) == 1)])
         word_edges = edges[word & ~np.roll(word, 1)] + delay
@@ -82,6 +90,18 @@ def bench(slipped=None, swap=None, invert=(), current=1e-3, quick=None, late=Non
             if (path, index) in invert:
                 signal = SUPPLY - signal
             vectors[f"v(q{path}{index})"] = signal
+
+    # comparator clocks, and inputs whose sign is the decision and whose size sets its delay
+    for path in ("a", "b"):
+        rises = edges + COMPARE[path]
+        vectors[f"v(cmp_{path})"] = clock(time, rises, rises + PERIOD / 2)
+        pattern = PATTERN[path]
+        signs = np.array([1.0 if pattern[n % len(pattern)] else -1.0 for n in cycles])
+        signs[[cycle for flipped, cycle in flip if flipped == path]] *= -1
+        difference = signs * np.where(cycles % 2 == 0, sizes[0], sizes[1])
+        cycle = np.clip(np.floor((time - T0 - INPUT[path]) / PERIOD).astype(int), 0, len(cycles) - 1)
+        vectors[f"v(inp_{path})"] = 1.6 + difference[cycle] / 2
+        vectors[f"v(inn_{path})"] = 1.6 - difference[cycle] / 2
     vectors["i(vdivider)"] = np.full_like(time, current)
     vectors["i(vdeserialisers)"] = np.full_like(time, current / 2)
     return vectors
@@ -96,7 +116,7 @@ def test_good_divider_and_deserialisers(good):
     assert good["slip_errors"] == 0
     assert good["slips"] == 7
     assert good["deserialiser_errors"] == 0
-    assert good["deserialiser_bits"] > 250
+    assert good["deserialiser_bits"] == 216
     assert good["enable_errors"] == 0
 
 
@@ -107,6 +127,49 @@ def test_setup_and_hold_at_the_latches(good):
     assert good["hold_a_ps"] == pytest.approx(520, abs=2)
     assert good["setup_b_ps"] == pytest.approx(30, abs=2)
     assert good["hold_b_ps"] == pytest.approx(1170, abs=2)
+    assert good["setup_margin_ps"] == pytest.approx(30, abs=2)
+    assert good["hold_margin_ps"] == pytest.approx(520, abs=2)
+
+
+def test_smallest_setup_of_either_path():
+    figures = divider.measure(bench(late={"a": 1460e-12}))
+    assert figures["setup_a_ps"] == pytest.approx(20, abs=2)
+    assert figures["setup_margin_ps"] == pytest.approx(20, abs=2)
+
+
+def test_comparator_delays(good):
+    # quick after a large input, late after a small one, from each path's comparator clock
+    assert good["compare_quick_a_ps"] == pytest.approx(150, abs=2)
+    assert good["compare_late_a_ps"] == pytest.approx(300, abs=2)
+    assert good["compare_quick_b_ps"] == pytest.approx(175, abs=2)
+    assert good["compare_late_b_ps"] == pytest.approx(225, abs=2)
+    assert good["decision_errors"] == 0
+
+
+# cycle 13 has a small input and cycle 12 a large one, and path A changes its decision at both
+@pytest.mark.parametrize("outlier, quick, late", [((13, 60e-12), 150, 360), ((12, -40e-12), 110, 300),
+                                                 ((12, 60e-12), 150, 300), ((13, -40e-12), 150, 300)])
+def test_delay_range_takes_the_extremes(outlier, quick, late):
+    figures = divider.measure(bench(outlier={"a": outlier}))
+    assert figures["compare_quick_a_ps"] == pytest.approx(quick, abs=2)
+    assert figures["compare_late_a_ps"] == pytest.approx(late, abs=2)
+
+
+def test_wrong_decision_is_counted():
+    figures = divider.measure(bench(flip={("b", 20)}))
+    assert figures["decision_errors"] == 1
+
+
+def test_inputs_of_one_size_are_refused():
+    with pytest.raises(divider.MeasureError, match="large and a small"):
+        divider.measure(bench(sizes=(0.1, 0.05)))
+
+
+def test_missing_comparator_clock_is_refused():
+    vectors = bench()
+    del vectors["v(cmp_b)"]
+    with pytest.raises(raw.RawError, match="cmp_b"):
+        divider.measure(vectors)
 
 
 @pytest.mark.parametrize("quick, late", [({"b": 1380e-12}, {"b": 1440e-12}), ({"b": 1440e-12}, {"b": 1380e-12})])
@@ -216,5 +279,5 @@ def test_enable_stuck_high_is_counted(slot):
     for name in (f"v(en{slot})", f"v(xpatha.en{slot}t)", f"v(xpathb.en{slot}t)"):
         vectors[name] = np.full_like(vectors["time"], SUPPLY)
     figures = divider.measure(vectors)
-    assert figures["enable_errors"] > 100
+    assert figures["enable_errors"] > 60
     assert figures["deserialiser_errors"] > 0

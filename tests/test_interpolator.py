@@ -93,19 +93,52 @@ def test_energy_from_each_supply(ideal):
 
 
 @pytest.mark.parametrize("errors", [{20: 10, 40: -6}, {20: -10, 40: 6}, {20: 6, 40: -10}])
-def test_dnl_and_inl_of_a_displaced_code(errors):
+def test_dnl_of_displaced_codes(errors):
     figures = interpolator.measure(bench(phase_error=errors))
     worst = max(abs(value) for value in errors.values()) / (STEP * 1e12)
     assert figures["dnl_lsb"] == pytest.approx(worst, abs=0.01)
-    assert figures["inl_lsb"] == pytest.approx(worst, abs=0.01)
     assert figures["monotonic"] == 1
+
+
+def test_inl_of_a_displaced_code():
+    # code 20 sits 10 ps late; the line through all 64 codes takes 1/64 of it as offset and
+    # 11.5 / 21840 of it per code as slope (21840 is the sum of (code - 31.5) squared)
+    figures = interpolator.measure(bench(phase_error={20: 10}))
+    slope = STEP * 1e12 - 10 * 11.5 / 21840
+    left = 10 * (1 - 1 / 64 - 11.5 ** 2 / 21840)
+    assert figures["step_ps"] == pytest.approx(slope, abs=0.002)
+    assert figures["inl_lsb"] == pytest.approx(left / slope, abs=0.002)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bowed_transfer(sign):
+    # a bow of 10 ps at mid-scale, zero at codes 0 and 63, leaves the slope alone; the line sits at
+    # its mean, 651/992.25 of the peak, so the worst INL is at both ends and not at the peak
+    bow = {code: sign * 10 * code * (63 - code) / 992.25 for code in range(64)}
+    figures = interpolator.measure(bench(phase_error=bow))
+    assert figures["step_ps"] == pytest.approx(STEP * 1e12, abs=0.002)
+    assert figures["inl_lsb"] == pytest.approx(10 * 651 / 992.25 / (STEP * 1e12), abs=0.002)
+    assert figures["dnl_lsb"] == pytest.approx(10 * 62 / 992.25 / (STEP * 1e12), abs=0.002)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("step", [18.5, 20.5])
+def test_step_from_the_line(step):
+    # 63 steps of the wrong size leave the error to the wrap, which the mean of all 64 would hide
+    figures = interpolator.measure(bench(phase_error={code: code * (step - STEP * 1e12) for code in range(64)}))
+    assert figures["step_ps"] == pytest.approx(step, abs=0.002)
+    assert not 19 <= figures["step_ps"] <= 20
+    wrap_step = PERIOD * 1e12 - 63 * step
+    assert figures["dnl_lsb"] == pytest.approx(abs(wrap_step / step - 1), abs=0.002)
+    assert figures["monotonic"] == int(wrap_step > 0)
 
 
 def test_wrap_step_is_measured():
     # code 63 comes 10 ps early, so the step from 62 shrinks and the wrap from 63 to 0 grows
     figures = interpolator.measure(bench(phase_error={63: -10}))
-    assert figures["dnl_lsb"] == pytest.approx(10 / (STEP * 1e12), abs=0.01)
-    assert figures["inl_lsb"] == pytest.approx(10 / (STEP * 1e12), abs=0.01)
+    slope = STEP * 1e12 - 10 * 31.5 / 21840
+    assert figures["dnl_lsb"] == pytest.approx((STEP * 1e12 + 10) / slope - 1, abs=0.002)
+    assert figures["inl_lsb"] == pytest.approx(10 * (1 - 1 / 64 - 31.5 ** 2 / 21840) / slope, abs=0.002)
 
 
 def test_backward_step_is_not_monotonic():

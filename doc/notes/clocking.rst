@@ -35,12 +35,26 @@ node carries exactly one selected path. clk90 carries a copy of the divider's cl
 outputs see the same load.
 
 Both polarities of p0, p1 and p2 come from equal inverters, because the units couple charge into
-the weight lines on every edge. These drivers settle about 280 fF of enable gates within a
-nanosecond. After a code change the outputs need longer to settle when more of the circuit moves.
-A change of p0 and p1 alone settles fastest, a change of p2 moves half the weight, and a change
-across an octant boundary (every code 8k) selects a new pair of phases. The logic writes codes
-seldom and discards five word clocks after each write, so this sets only the hold of the
-testbench.
+the weight lines on every edge. These drivers settle about 280 fF of enable gates within about a
+nanosecond, and the outputs follow the weights by the interpolator's own delay (867 ps at slow),
+so at slow the outputs settle about 2 ns after a change. They need longer when more of the circuit
+moves. A change of p0 and p1 alone settles fastest, a change of p2 moves half the weight, and a
+change of the phase selects (p3 to p5, every code 8k) selects a new pair of phases. The logic
+writes codes seldom and discards five word clocks after each write, so this sets only the hold of
+the testbench.
+
+We measured the settling in a run of the interpolator testbench with every code held 5 ns (a
+scratch copy, ``build/scratch/clocking/interp_settle.sp``, codes 0 to 9 and the codes on both sides
+of every select change). The table gives the time after a code change of the last output edge of
+clk or clk90 that was still more than 0.5 ps from its final phase.
+
+==========================  ============  ============
+Change                      slow          fast
+==========================  ============  ============
+p0 and p1 alone             1.2-1.95 ns   0.6-0.7 ns
+p2                          2.2 ns        0.9 ns
+phase selects and the wrap  2.0-2.6 ns    0.8-1.5 ns
+==========================  ============  ============
 
 Window generator
 ----------------
@@ -123,22 +137,33 @@ Testbench         Contents
 interpolator      the interpolator fed by the bench phases, loaded by the window generator
                   (10 fF on each output) and the clock divider (11 fF on each output), with
                   6 fF of route on clk and clk90. Codes 0 to 63 and 0 again, each bit
-                  changing in 100 ps behind 1 kohm. The first code is held 6 ns, and each
-                  later code 3.2 ns after a change of p0 and p1 alone, 4 ns after a change of
-                  p2 and 4.5 ns after a change across an octant boundary.
-divider           the clock divider and both deserialisers, clk from a bench source with
-                  8 fF of route. Slip pulses of 5 and 10 ns at six phases of clk and one 30 ns
-                  pulse. The decisions of each path change alternately at the quick and the
-                  late end of the comparator delay range of the corner (below), with 40 ps
-                  edges behind 200 ohm. Path A repeats 1 1 0 1 0 and path B 1 1 1 0 0 1 0.
-                  The enables carry 3 fF of route, the word clock 10 fF and each output 7 fF.
+                  changing in 100 ps behind 1 kohm. The first code is held 5.5 ns, and each
+                  later code 3.25 ns after a change of p0 and p1 alone, 3.6 ns after a change
+                  of p2 and 4 ns after a change of the phase selects. 222.3 ns in all.
+divider           the window generator, two comparators with their trim DACs at code 16, the
+                  clock divider and both deserialisers. clk and clk90 come from bench sources
+                  with 6 fF of route each. Each comparator input is a bench source behind
+                  200 ohm, 200 mV below vdd in common mode, that changes while its comparator
+                  is reset: 200 mV on even cycles and 10 mV on odd cycles. Path A repeats
+                  1 1 0 1 0 and path B 1 1 1 0 0 1 0. Slip pulses of 5 and 10 ns rise at six
+                  phases of clk, and a last rise stays high for the final 12 ns. The unused
+                  windows carry 12 to 15 fF, cmp and the decisions 3 fF of route, the enables
+                  3 fF, the word clock 10 fF and each output 7 fF. 156 ns in all.
 ================  ==========================================================================
 
+The interpolator testbench runs with device bypass (``.option bypass=1``), which skips devices
+whose terminals have not moved and saves a quarter of the run. Its output edges stay within
+0.4 ps of a run without it. The divider testbench holds the time step under 20 ps, which halves
+the run and moves the comparator delays and the latch timing by at most 5 ps. Bypass saves
+nothing there.
+
 ``measure/interpolator.py`` measures each code in the last 1.27 ns of its hold, which leaves at
-least 1.8 ns after a change of p0 and p1, 2.6 ns after a change of p2 and 3.1 ns after an octant
-boundary. The phase of a code is its rising clk edge after the latest rising edge of q0. The step
-is the mean of the 64 steps including the wrap from 63 to 0, DNL and INL are in steps of that
-mean, INL from a line through code 0, and the quadrature error is clk90 - clk - 312.5 ps. The
+least 1.9 ns after a change of p0 and p1, 2.25 ns after a change of p2 and 2.65 ns after a change
+of the phase selects. The phase of a code is its rising clk edge after the latest rising edge of
+q0. The step is the slope of the least-squares line through the phases of codes 0 to 63, and INL
+is the distance of each code from that line in steps. DNL is each of the 64 steps, the wrap from
+63 to 0 included, in steps of the line, less one. A step of the wrong size for 63 codes therefore
+shows in step_ps and in the DNL of the wrap. The quadrature error is clk90 - clk - 312.5 ps. The
 script also gives the window width error of intg_a and intg_b, the delays clk to intg_a and clk90
 to cmp_a, and the energy per bit (at 1.6 Gb/s) of each cell from its own supply.
 
@@ -150,106 +175,161 @@ That is the decision of the cycle before the one in which the latch closes, read
 after the rising clk edge that ends its cycle (895 ps for path B), where no corner's delays move
 it. A decision that misses its latch leaves the previous one there and counts as an error. The
 script also gives the worst set-up (from a decision's change to the closing edge) and hold (from
-the closing edge to the next decision's change) of each path. Both are taken at the latch enables
-inside the deserialisers and are negative when a decision misses its latch.
+the closing edge to the next decision's change) of each path, and the smallest of both paths
+(setup_margin_ps, hold_margin_ps). Both are taken at the latch enables inside the deserialisers
+and are negative when a decision misses its latch. For each comparator it checks every decision
+against the sign of its input (decision_errors), and gives the delay from the rising edge of cmp
+to the change of din, the quickest after a large input and the latest after a small one. The
+inputs are told apart by size, and a run whose inputs do not come in two sizes at least four times
+apart fails.
 
 Comparator delay range
 ----------------------
 
-In the divider testbench a decision of path A changes a quarter period after the rising edge of
-clk, plus the delay of the window generator from clk90 to cmp and the delay of the comparator.
-Path B follows half a period later. The window generator delays are compare_delay_ps of the
-interpolator runs below. The comparator delays are those of the receive front end note, widened
-by 50 ps at both ends for larger and smaller inputs. Decisions of even cycles come at the quick
-end and those of odd cycles at the late end, so a late decision followed by a quick one has the
-shortest valid time. The divider and the comparators share a die, so each corner takes its own range, and the
-testbench tells the corner by its supply.
+The decisions in the divider testbench come from the comparator cells, clocked through the window
+generator, so their timing follows the corner through the real cells at any supply and
+temperature. A decision of path A changes a quarter period after the rising edge of clk, plus the
+delay of the window generator from clk90 to cmp and the delay of the comparator. Path B follows
+half a period later. The large input (200 mV) gives the quick end of the range and the small
+one (10 mV) the late end. Decisions of even cycles come at the quick end and those of odd cycles
+at the late end, so a late decision followed by a quick one has the shortest valid time. The
+small input is 10 mV and not 5 mV because at fast the comparator's threshold moves by 9 mV with its
+last decision (see the open points of the receive front end note), so a 5 mV input of the other
+sign would not change it.
 
-========  ===========  ====================  ====================  ====================
-Corner    clk90 to     Comparator delay      Path A change after   Path B change after
-          cmp (ps)     measured / used (ps)  its clk edge (ps)     the next edge (ps)
-========  ===========  ====================  ====================  ====================
-typical   290          245-270 / 195-320     798-923               173-298
-slow      387          265-345 / 215-395     915-1095              290-470
-fast      230          210 / 160-260         703-803               78-178
-========  ===========  ====================  ====================  ====================
+Delays from the divider runs (schematic), from the rising edge of cmp at the window generator to
+the change of din:
+
+====================  ============  ============
+Corner                Path A (ps)   Path B (ps)
+====================  ============  ============
+typical               187-252       187-255
+slow                  243-327       244-326
+fast                  147-205       148-201
+slow, 0 C             235-312       236-312
+fast, 105 C, 1.71 V   187-249       187-249
+====================  ============  ============
 
 With the divider clocked straight from clk, the latches closed 300 to 326 ps (typical), 389 to
 427 ps (slow) and 242 to 264 ps (fast) after clk, and path B's late decisions missed them at
-every corner. 46 of 288, 63 of 288 and 21 of 296 bits were wrong, with a worst set-up of 5, -78
-and 66 ps. Bits were lost with up to 130 ps of set-up at the latch enable (slot 3 at typical).
-Path A held for at least 437 ps. With the divider's clock behind the copy of the window
-generator's gates, both paths are captured at every corner:
+every corner. That was found in an earlier testbench whose decisions were bench sources at a range
+of delays picked by the supply. It lost bits with up to 130 ps of set-up at the latch enable (slot
+3 at typical), and with the range widened by another 100 ps it showed that the latches with their
+retiming need about 130 ps of set-up at typical and 145 ps at slow. With the divider's clock behind
+the copy of the window generator's gates, both paths are captured at every corner:
 
-========  ==========  ==========  ==========  ==========  ======
-Corner    setup_a_ps  hold_a_ps   setup_b_ps  hold_b_ps   Errors
-========  ==========  ==========  ==========  ==========  ======
-typical   854         245         229         870         0
-slow      847         186         222         811         0
-fast      869         259         244         884         0
-========  ==========  ==========  ==========  ==========  ======
+====================  ==========  ==========  ==========  ==========  ============
+Corner                setup_a_ps  hold_a_ps   setup_b_ps  hold_b_ps   Errors
+====================  ==========  ==========  ==========  ==========  ============
+typical               934         226         307         851         0 of 216
+slow                  934         198         330         807         0 of 216
+fast                  928         245         302         876         0 of 208
+slow, 0 C             947         185         319         831         0 of 216
+fast, 105 C, 1.71 V   926         237         307         859         0 of 216
+====================  ==========  ==========  ==========  ==========  ============
 
-We also ran the divider testbench with the comparator range widened by another 100 ps at both
-ends. Path A held at every corner, with 86 ps at slow. Path B lost 6 bits at typical, all in slot
-3 with 129 to 130 ps of set-up, and 20 bits at slow with 121 to 143 ps, and none at fast. The
-latches with their retiming therefore need about 130 ps of set-up at typical and 145 ps at slow,
-and the divider leaves about 100 ps (typical), 75 ps (slow) and more than 100 ps (fast) beyond the
-late end of the testbench's range.
+Path B leaves 302 ps or more of set-up at its latches, about 160 ps beyond what slot 3 needs, and
+path A holds for 185 ps or more. Every decision of both comparators was right at every corner.
 
 Results
 -------
 
 All figures are from ``signoff sim`` of the two testbenches at each corner, on the schematics
-with estimated loads. The interpolator runs used ``[spice] options = "reltol=1e-4"``, and the
-divider runs the default ngspice tolerances. Energy is per bit at 1.6 Gb/s, from each cell's own
-supply.
+with estimated loads, for example ``signoff sim build/scratch/clocking_int.toml interpolator
+--corner slow`` with a copy of ``signoff/agocoil.toml``. Energy is per bit at 1.6 Gb/s, from each
+cell's own supply. CPU is the analysis time that ngspice reports, on 8 cores shared with other
+work at a load of 7 to 10. It grows with the load: a copy of the divider testbench with bypass,
+which saves nothing there, took 2.7 minutes at typical when the machine was less busy.
 
 ================================  ========  ========  ========  ==========================
 Figure                            Typical   Slow      Fast      Budget
 ================================  ========  ========  ========  ==========================
-step_ps                           19.53     19.53     19.53     19 to 20
-dnl_lsb                           0.15      0.09      0.28      0.5
-inl_lsb                           0.33      0.13      0.62
-quadrature_error_ps               0.18      0.34      0.17      20
-duty_error_pct                    0.04      0.41      0.04      2
+step_ps                           19.533    19.530    19.538    19 to 20
+dnl_lsb                           0.15      0.10      0.29      0.5
+inl_lsb                           0.19      0.11      0.40
+quadrature_error_ps               0.31      0.81      0.25      20
+duty_error_pct                    0.05      0.44      0.04      2
 monotonic                         1         1         1         1
-interpolator_delay_ps             690       867       541
-window_error_ps                   6.5       11.8      5.3
+interpolator_delay_ps             691       867       542
+window_error_ps                   6.6       13.0      5.0
 window_delay_ps                   288       385       229
-compare_delay_ps                  290       387       230
+compare_delay_ps                  290       386       230
+interpolator CPU (min)            7.6       6.3       7.6       12
 slip_errors                       0         0         0         0
 slips                             7         7         7         at least 7
 enable_errors                     0         0         0         0
 deserialiser_errors               0         0         0         0
-deserialiser_bits                 288       288       296       at least 200
-interpolator_pj_per_bit           1.47      1.29      1.68
+deserialiser_bits                 216       216       208       at least 200
+decision_errors                   0         0         0
+setup_margin_ps                   307       330       302
+hold_margin_ps                    226       198       245
+divider CPU (min)                 4.6       4.1       3.8       4
+interpolator_pj_per_bit           1.48      1.29      1.68
 window_pj_per_bit                 0.72      0.66      0.81
 divider_pj_per_bit                0.27      0.25      0.30
-deserialisers_pj_per_bit (2)      0.098     0.091     0.107
+deserialisers_pj_per_bit (2)      0.096     0.090     0.105
 ================================  ========  ========  ========  ==========================
 
 interpolator_delay_ps is q0 to clk at code 0, window_delay_ps clk to intg_a and compare_delay_ps
-clk90 to cmp_a, all rising. clk and clk90 carry equal loads, and clk90 is within 0.4 ps of a
-quarter period at every code. The divider figure is from the divider testbench, and the
-interpolator testbench gives 0.27, 0.24 and 0.30 pJ/bit. The copy of the window generator's gates
-raised it from 0.15 pJ/bit at typical. The four cells together take 2.6 pJ/bit at typical against
-4.0 in the energy budget.
+clk90 to cmp_a, all rising. clk and clk90 carry equal loads, and clk90 is within 0.9 ps of a
+quarter period at every code. The step of the line is within 0.01 ps of the period over 64 at
+the three corners. The INL is a bow that repeats in every octant, with longer steps in the first half
+of an octant than in the second, and is largest at fast (-0.40 LSB at the start of an octant).
+The divider figure is from the divider testbench, and the interpolator testbench gives 0.26, 0.24
+and 0.30 pJ/bit. The four cells together take 2.6 pJ/bit at typical against 4.0 in the energy
+budget.
+
+Crossed corners
+---------------
+
+Both testbenches also ran once, outside CI, at the two crossings where temperature works against
+the process: slow transistors at 0 C and 1.71 V (``--corner slow --at temp=0``) and fast
+transistors at 105 C and 1.71 V (``--corner fast --at temp=105 --at vdd=1.71``), each with its
+corner's resistors and capacitors. The divider captured every bit at both, with every decision
+right and the set-up and hold of the comparator delay range table above.
+
+================================  ===========  ====================
+Figure                            slow, 0 C    fast, 105 C, 1.71 V
+================================  ===========  ====================
+step_ps                           19.565       19.533
+dnl_lsb                           0.40         0.12
+inl_lsb                           0.33         0.14
+quadrature_error_ps               0.59         0.14
+duty_error_pct                    0.43         0.12
+monotonic                         1            1
+interpolator_delay_ps             921          664
+compare_delay_ps                  365          284
+interpolator CPU (min)            6.6          5.9
+slip_errors, enable_errors        0, 0         0, 0
+deserialiser_errors               0 of 216     0 of 216
+decision_errors                   0            0
+setup_margin_ps                   319          307
+hold_margin_ps                    185          237
+divider CPU (min)                 3.6          3.8
+================================  ===========  ====================
+
+At slow and 0 C the interpolator is 54 ps slower than at slow, so its codes settle a little later
+than the holds allow for. The DNL of each step repeats from octant to octant within 0.04 LSB, which
+a settling error at single codes would break, and it is close to the 0.39 LSB of the earlier
+testbench at this crossing.
 
 Open points
 -----------
 
-- The interpolator testbench takes 8 to 12 minutes a corner on one thread with reltol=1e-4,
-  depending on the load of the machine, and the divider testbench 2 to 2.5 minutes.
-- The integrator and comparator cells are not in the interpolator testbench. Each window output
-  carries 10 fF instead, the 6 to 7 fF clock input those cells present and route.
-- The interpolator testbench measures only the integration windows and cmp_a. In a design run of
-  the window generator alone, fed by two bench clock drivers in exact quadrature, the integration
-  windows were -3 to +11 ps off half a UI and the track and precharge windows -2 to +26 ps
-  (largest at slow). In the design run of the window generator and the divider, cmp_b followed its
-  clk90 edge within 5 ps of cmp_a at typical and fast and 21 ps earlier at slow. No testbench
-  checks the track and precharge windows or cmp_b yet.
-- The divider testbench tells the corner by its supply (below 1.75 V slow, above 1.85 V fast,
-  typical between), so a run that sweeps the supply takes the range of the wrong corner.
-- The word clock now rises 473 to 480 ps after clk at typical (616 to 624 ps slow, 382 to 387 ps
+- The interpolator testbench cannot hold a code much shorter than it does. At slow the outputs are
+  still up to 0.55 ps off their final phase 1.9 ns after a change of p0 and p1, and with holds of
+  2.85, 3.45 and 4 ns the quadrature error read 1.8 ps at slow from settling alone. Bypass brings
+  it to 6 to 8 CPU minutes a corner.
+- The divider testbench takes 3.6 to 4.6 CPU minutes a corner at a load of 8 to 10, about its
+  budget of 4. Its length is set by the 200 bits that its row asks for.
+- The integrator cells are not in either testbench. Each window output carries 10 fF (interpolator
+  testbench) or 12 to 15 fF (divider testbench) instead, the clock input those cells present and
+  route.
+- The interpolator testbench measures only the integration windows and cmp_a, and the divider
+  testbench uses cmp_a and cmp_b through the comparators without checking their width. In a design
+  run of the window generator alone, fed by two bench clock drivers in exact quadrature, the
+  integration windows were -3 to +11 ps off half a UI and the track and precharge windows -2 to
+  +26 ps (largest at slow). No testbench checks the track and precharge windows yet.
+- The word clock rises 473 to 480 ps after clk at typical (616 to 624 ps slow, 382 to 387 ps
   fast), 180 to 300 ps later than with the divider clocked straight from clk. The deserialiser
   outputs keep their delays after the word clock. The lane has not been run with this divider.
