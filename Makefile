@@ -5,7 +5,7 @@ CORNER ?= typical
 # The post scripts and the lane bench run as python3, so the packages must be first on the path
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build lane lane-near test plots signoff clean
+.PHONY: all build lane lane-near predistortion test plots signoff clean
 
 all: build test
 
@@ -30,6 +30,22 @@ lane-near: build
 	  signoff/agocoil.toml > $(NEAR_CONFIG)
 	grep -q -- '--coupling 0.85' $(NEAR_CONFIG)
 	signoff sim $(NEAR_CONFIG) lane --corner $(CORNER)
+
+# Driver bias and shunt against the model's window at typical, outside signoff because the sweep
+# runs the block decks at twelve points (about 35 CPU minutes). The configuration is the
+# project's with one more bench, whose cells are those of the lane.
+PREDISTORTION_CONFIG = build/predistortion/agocoil_predistortion.toml
+PREDISTORTION_RESULTS = build/signoff/agocoil_predistortion.sim.predistortion/spec/predistortion/typical/predistortion.json
+
+predistortion: build
+	mkdir -p $(dir $(PREDISTORTION_CONFIG))
+	cp signoff/agocoil.toml $(PREDISTORTION_CONFIG)
+	printf '\n[[bench]]\n' >> $(PREDISTORTION_CONFIG)
+	sed -n '/^name = "lane"$$/,/^minutes = /p' signoff/agocoil.toml | sed -e 's|^name = .*|name = "predistortion"|' \
+	  -e 's|^command = .*|command = "python3 benches/predistortion.py"|' -e 's|^minutes = .*|minutes = 120|' >> $(PREDISTORTION_CONFIG)
+	grep -q 'benches/predistortion.py' $(PREDISTORTION_CONFIG)
+	signoff sim $(PREDISTORTION_CONFIG) predistortion --corner typical; status=$$?; \
+	  $(PYTHON) -m measure.plot_predistortion $(PREDISTORTION_RESULTS) doc/plots/predistortion.png && exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ Xnand_p1 gate go vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 Xnand_p2 gate enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, as the go pfet
 Xnand_n1 gate go nand_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two in series into 12 fF, 30 ps
 Xnand_n2 nand_mid enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two in series into 12 fF, 30 ps
-Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.9 nf=2 ad=0.8555 as=1.711 pd=6.48 ps=12.96 $ 1 mA into the winding at typical
+Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.9 nf=2 ad=0.8555 as=1.711 pd=6.48 ps=12.96 $ 1 mA nominal, 1.1 mA into the winding at typical with the 4 kohm bias resistors
 Cwgate gate vss 1f
 Cwnand_mid nand_mid vss 0.5f
 .ends coil_driver_leg
@@ -16,7 +16,7 @@ Xnand_p1 gate go vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 Xnand_p2 gate enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the 1 mA leg
 Xnand_n1 gate go nand_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the 1 mA leg
 Xnand_n2 nand_mid enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the 1 mA leg
-Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.8 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44 $ 2 mA into the winding at typical
+Xsource out gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.8 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44 $ 2 mA nominal, 2.2 mA into the winding at typical
 Cwgate gate vss 1.5f
 Cwnand_mid nand_mid vss 0.5f
 .ends coil_driver_leg2
@@ -177,9 +177,9 @@ Cwsink_zero sink_zero vss 1.5f
 * Between pulses every switch is off and the bias resistors return both terminals to vss. The
 * shunt sets the damping of the winding, because bias resistors low enough to damp it would
 * take current from every pulse.
-Xbias_p coilp vss vss sky130_fd_pr__res_high_po w=0.69 l=3.1 $ 2 kohm, common mode back to vss within the quiet half
-Xbias_n coiln vss vss sky130_fd_pr__res_high_po w=0.69 l=3.1 $ 2 kohm, common mode back to vss within the quiet half
-Xshunt coilp coiln vss sky130_fd_pr__res_high_po w=5.73 l=1.35 $ 150 ohm across the winding, ringing under 10 % in a quarter UI
+Xbias_p coilp vss vss sky130_fd_pr__res_high_po w=0.69 l=7.38 $ 4 kohm with 525 ohm of heads, widest model window (0.392 UI, against 0.391 at 2 kohm and 0.389 at 1 kohm)
+Xbias_n coiln vss vss sky130_fd_pr__res_high_po w=0.69 l=7.38 $ as Xbias_p
+Xshunt coilp coiln vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ 220 ohm with 73 ohm of heads, widest model window (0.390 UI at 150 ohm, 0.379 and 21 % ringing with none)
 Cwcoilp coilp vss 3f
 Cwcoiln coiln vss 3f
 .ends coil_driver

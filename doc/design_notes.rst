@@ -65,6 +65,16 @@ Transmitter
   buffer that takes it back follows process, so the two cancel at the locked corners only. Rows at
   both crossings stand in the open items until the generator is reworked.
 
+- With the shunt across the transmit winding left out, the coil current rang 17 to 21 % of its
+  peak a quarter UI after its edges at typical (pre-distortion sweep), because the bias resistors
+  from each terminal to vss hardly damp the differential mode. A shunt stays, and the sweep of
+  bias resistors and shunt against the model's window chose 4 kohm and 220 ohm
+  (doc/notes/predistortion.rst).
+- At those sizes the 4 mA code puts 2.23 mA peak into the winding at typical (driver bench), 12 %
+  over the code's 2 mA, because the larger resistors take less of the leg current. Most of the
+  window's gain over the old sizes (0.0037 UI) comes from this current. It is kept, since the
+  sweep's rule is the widest window; narrower leg sources would give the nominal current back.
+
 Strobe path
 -----------
 
