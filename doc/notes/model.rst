@@ -112,9 +112,9 @@ receive damping resistors at a tenth of their width       0.365 UI           0.2
 integrating pair at a tenth of its width                  0.143 UI           0 (ber -1.4)
 ========================================================  =================  =================
 
-The equaliser left off moves no model row. The precharge pfets alone bring both integrating nodes
-back to vdd within the hold, and rho stays under 0.2 % with or without the equaliser, so the
-model carries nothing of it. Under-damped receive terminals narrow the window by a few percent
+The equaliser left off moves no model row. The precharge pfets bring both integrating nodes back
+to vdd within the hold on their own (rho is 0.06 and 0.11 % with the equaliser at typical; it was
+not printed in the fault runs), so the window does not move. Under-damped receive terminals narrow the window by a few percent
 only. The integrating pair at a tenth of its width cuts the integrator's gm/C from 11.0 to 2.7
 per ns at typical and closes the window at slow; that slip is the model bench's planted fault
 (fails model_window). The fault runs were made before the coil driver's resistors changed to
