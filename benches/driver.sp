@@ -111,6 +111,10 @@ xload_p2_late rxp_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xload_n1_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xload_n2_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
+* Device bypass skips models whose terminals have not moved. At typical it moved the pulse
+* widths by 0.13 ps at most and the glitch and ringing by 0.04 points against a run without it.
+.option bypass=1
+
 .control
 set num_threads=1
 save l.xpair_early.ltx#branch l.xpair_nominal.ltx#branch l.xpair_late.ltx#branch

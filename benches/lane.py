@@ -143,16 +143,20 @@ def slice_deck(header, netlist, bits, code, vdd, coupling, drive, compared_words
 
 def slice_figures(vectors, bits, first, vdd):
     """Errors, bits compared (with the PRBS7 positions they cover), and energy of one slice run."""
+    # Words read before the settling words have passed are left out. The count is by time, because
+    # the word clock starts later at slow.
     best = None
     for order in (0, 1):
         received, edges = received_bits(vectors, vdd, order)
-        result = prbs.compare(received, bits, skip=8 * SETTLE_WORDS)
+        samples = edges[:-1] + 0.75 * np.diff(edges)
+        settled = int(np.searchsorted(samples, T0 + SETTLE_WORDS * WORD))
+        result = prbs.compare(received, bits, skip=8 * settled)
         if best is None or result.errors < best[0].errors:
-            best = (result, edges, order)
-    result, edges, order = best
+            best = (result, edges, order, settled)
+    result, edges, order, settled = best
     positions = (first + result.offset + np.arange(result.compared)) % (2 ** 7 - 1)
 
-    window = (edges[SETTLE_WORDS], edges[-1])
+    window = (edges[settled], edges[-1])
     supplies = {name: (vectors["time"], vectors[f"v(vdd_{name})"], vectors[f"i(vsupply_{name})"], weight)
                 for name, weight in SUPPLIES.items()}
     span_bits = (window[1] - window[0]) / UI
