@@ -68,7 +68,7 @@ Vplan plan 0 {t0+txclk_delay-1.25n}
 * RECEIVER
 Vrx vdd 0 {vdd}
 xbias nbias vdd 0 bias
-xpreamp rxp rxn nbias 0 ampp ampn vdd 0 preamp
+xpreamp rxp rxn nbias mute ampp ampn vdd 0 preamp
 xwindows sclk sclk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd 0 window_generator
 xintegrator_a ampp ampn nbias intg_a pchgb_a track_a samp_a samn_a vdd 0 integrator
 xcomparator_a samp_a samn_a cmp_a trimp_a trimn_a dec_a decb_a vdd 0 comparator
@@ -78,6 +78,14 @@ xcomparator_b samp_b samn_b cmp_b trimp_b trimn_b dec_b decb_b vdd 0 comparator
 xtrim_b low low low low high trimp_b trimn_b vdd 0 trim_dac
 xlow low 0 bench_level level=0
 xhigh high 0 bench_level level={vdd}
+xmute mute 0 bench_level level=0
+
+* GAIN PROBE
+* Zero in the transient. It carries the excitation of the small-signal gain analysis at the end.
+Vgainp gainp_drive 0 dc 0 ac 0.5
+Cgainp gainp_drive rxp 1f
+Vgainn gainn_drive 0 dc 0 ac 0.5 180
+Cgainn gainn_drive rxn 1f
 
 * NEXT STAGES
 * The deserialisers only load the comparators here, so their enables and word clock stay low.
@@ -195,5 +203,12 @@ write frontend.raw vdd ph0 data intg_a intg_b pchgb_a pchgb_b cmp_a cmp_b hold_p
 + int_p_a int_n_a int_p_b int_n_b out_a out_b amp rx
 let chosen_ps = best_phase * 1e12
 echo "rxphase_ps = $&chosen_ps"
+
+* PREAMP GAIN
+* At 10 MHz, from the pins to the preamp outputs with both integrators on them
+ac lin 3 10meg 1.6g
+let amp = v(ampp) - v(ampn)
+let rx = v(rxp) - v(rxn)
+write frontend_gain.raw amp rx
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Figures of the frontend bench: integrated swing, precharge margin, link latency and bit errors."""
+"""Figures of the frontend bench: integrated swing, precharge margin, link latency, bit errors,
+precharge residue and preamp gain."""
 
 import os
 import sys
@@ -20,6 +21,8 @@ COMMON_LIMIT = 20e-3
 BIT_PICK = 60e-12
 # The latched output is read one UI after the decision, well past the comparator delay.
 READ_DELAY = UI
+# The preamp gain is read at the lowest frequency of the gain analysis, which must be this low.
+GAIN_FREQUENCY = 100e6
 
 
 class FrontendError(RuntimeError):
@@ -122,6 +125,43 @@ def precharge_margins(time, vectors, level, starts):
     return margins
 
 
+def residues(time, vectors, level, starts):
+    """Share of each decision's held differential that the hold caps or the integrating nodes
+    still carry when the next window of the same path opens, for decisions on the pattern."""
+    shares = []
+    for path in PATHS:
+        opens = logic_edges(time, raw.vector(vectors, f"intg_{path}"), level, True, f"intg_{path}")
+        decides = logic_edges(time, raw.vector(vectors, f"cmp_{path}"), level, True, f"cmp_{path}")
+        held = raw.vector(vectors, f"hold_p_{path}") - raw.vector(vectors, f"hold_n_{path}")
+        left = [held, raw.vector(vectors, f"int_p_{path}") - raw.vector(vectors, f"int_n_{path}")]
+        for decide in decides:
+            earlier, later = opens[opens < decide], opens[opens > decide]
+            if len(earlier) == 0 or len(later) == 0 or not 0 <= slot_of(earlier[-1], starts) < BITS:
+                continue
+            swing = float(np.interp(decide, time, held))
+            if abs(swing) < DIFF_LIMIT:
+                raise FrontendError(f"path {path} holds only {1e3 * swing:.2f} mV at {1e9 * decide:.3f} ns, "
+                                    "too little to give a share of")
+            shares += [float(np.interp(later[0], time, pair)) / swing for pair in left]
+    if not shares:
+        raise FrontendError("no window follows a decision on the pattern")
+    return shares
+
+
+def preamp_gain(folder):
+    """Differential gain from the receive pins to the preamp outputs at the lowest frequency of
+    the small-signal analysis."""
+    vectors = raw.read(Path(folder) / "frontend_gain.raw")
+    frequency = np.real(raw.vector(vectors, "frequency"))
+    if frequency[0] > GAIN_FREQUENCY:
+        raise FrontendError(f"the gain analysis starts at {frequency[0] / 1e6:.0f} MHz, not below "
+                            f"{GAIN_FREQUENCY / 1e6:.0f} MHz")
+    pins = raw.vector(vectors, "rx")[0]
+    if pins == 0:
+        raise FrontendError("the gain analysis put nothing on the receive pins")
+    return float(abs(raw.vector(vectors, "amp")[0] / pins))
+
+
 def measure(folder):
     vectors = raw.read(Path(folder) / "frontend.raw")
     time = vectors.get("time")
@@ -139,6 +179,8 @@ def measure(folder):
         "latency_ui": max(latencies),
         "bit_errors": sum(not record["correct"] for record in records),
         "bits_compared": len(records),
+        "precharge_residue_pct": 100 * max(abs(share) for share in residues(time, vectors, level, starts)),
+        "preamp_gain": preamp_gain(folder),
     }
 
 

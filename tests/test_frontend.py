@@ -28,8 +28,11 @@ def square(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wrong=(), drop=(), stop=18e-9):
+def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wrong=(), drop=(), stop=18e-9,
+             left=None, left_int=None, gain=4.0):
     swings = dict(swings or {})
+    left = {"a": 0.0, "b": 0.0, **(left or {})}
+    left_int = {"a": 0.0, "b": 0.0, **(left_int or {})}
     settle = {"a": 200e-12, "b": 300e-12, **(settle or {})}
     settle_int = {"a": 150e-12, "b": 150e-12, **(settle_int or {})}
     delays = {"a": 250e-12, "b": 250e-12, **(delays or {})}
@@ -60,12 +63,15 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
             value = sign * swings.get(slot, 0.05)
             if slot in wrong:
                 value = -value
-            ramp = np.clip((time - open_) / (UI / 2), 0, 1)
+            # the integrate switches close a little after the window opens
+            ramp = np.clip((time - open_ - 20e-12) / (UI / 2 - 20e-12), 0, 1)
             live = square(time, open_, open_ + UI + settle[path])
             held += live * value * ramp
+            held += left[path] * value * square(time, open_ + UI + settle[path], open_ + 2 * UI + 20e-12)
             common -= live * 0.3 * ramp
             live_int = square(time, open_, open_ + UI + settle_int[path])
             held_int += live_int * value * ramp
+            held_int += left_int[path] * value * square(time, open_ + UI + settle_int[path], open_ + 2 * UI + 20e-12)
             common_int -= live_int * 0.3 * ramp
             decided = (value > 0) if slot not in drop else (level > 0)
             out = np.where(time >= open_ + UI / 2 + delays[path], VDD * decided, out)
@@ -74,7 +80,20 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
                         f"hold_p_{path}": common + held / 2, f"hold_n_{path}": common - held / 2,
                         f"int_p_{path}": common_int + held_int / 2, f"int_n_{path}": common_int - held_int / 2})
     write_binary(folder / "frontend.raw", vectors)
+    write_gain(folder, gain)
     return folder
+
+
+def write_gain(folder, gain, frequencies=(10e6, 1.6e9)):
+    """The small-signal analysis as ngspice writes it: complex, frequency first."""
+    lines = ["Title: synthetic", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+             "No. Variables: 3", f"No. Points: {len(frequencies)}", "Variables:",
+             "\t0\tfrequency\tfrequency", "\t1\tamp\tvoltage", "\t2\trx\tvoltage", "Values:"]
+    pins = 2e-9 - 1e-9j
+    for index, frequency in enumerate(frequencies):
+        amp = gain * pins * (1j if index else 1)
+        lines.append(f" {index}\t{frequency:.6e},0\n\t{amp.real:.9e},{amp.imag:.9e}\n\t{pins.real:.9e},{pins.imag:.9e}")
+    (folder / "frontend_gain.raw").write_text("\n".join(lines) + "\n")
 
 
 def latency(delay):
@@ -91,6 +110,33 @@ def test_known_answer(tmp_path):
     assert figures["latency_ui"] == pytest.approx(latency(300e-12), abs=0.01)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] == 24
+    assert figures["precharge_residue_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["preamp_gain"] == pytest.approx(4.0, rel=1e-6)
+
+
+# The share is of the decision's own swing, so a smaller swing on one bit leaves the share as it is.
+@pytest.mark.parametrize("hold, integrating, worst", [({"a": 0.002}, {"b": 0.005}, 0.5),
+                                                     ({"b": -0.006}, {"a": 0.001}, 0.6)])
+def test_residue_is_the_worst_share_of_either_pair_and_path(tmp_path, hold, integrating, worst):
+    figures = frontend.measure(make_run(tmp_path, swings={4: 0.02}, left=hold, left_int=integrating))
+    assert figures["precharge_residue_pct"] == pytest.approx(worst, rel=0.02)
+
+
+def test_gain_is_output_over_input(tmp_path):
+    assert frontend.measure(make_run(tmp_path, gain=2.5))["preamp_gain"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_gain_at_a_high_frequency_only_fails(tmp_path):
+    folder = make_run(tmp_path)
+    write_gain(folder, 4.0, frequencies=(1.6e9, 3.2e9))
+    with pytest.raises(frontend.FrontendError, match="gain analysis starts"):
+        frontend.measure(folder)
+
+
+def test_missing_gain_file_fails(tmp_path):
+    (make_run(tmp_path) / "frontend_gain.raw").unlink()
+    with pytest.raises(raw.RawError, match="frontend_gain.raw"):
+        frontend.measure(tmp_path)
 
 
 @pytest.mark.parametrize("small, slow", [(6, "a"), (7, "b")])
@@ -208,7 +254,8 @@ def test_main_prints_figures_and_fails_cleanly(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared"]
+    assert names == ["integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared",
+                     "precharge_residue_pct", "preamp_gain"]
     empty = tmp_path / "empty"
     empty.mkdir()
     done = subprocess.run([sys.executable, "-m", "measure.frontend", str(empty)], cwd=ROOT,

@@ -29,6 +29,46 @@ compress the output and leave no tail: at the slow corner a 0.28 V lobe (near-di
 gave 0.67 V at the output, back at rest within 150 ps of the lobe, and the decisions that followed
 were right.
 
+Mute
+~~~~
+
+The trim runs on the receive die alone while the data transmitter keeps sending, so ``mute`` cuts
+the pair gates from the winding and ties them to ``cm``. Each gate sits behind a 40 um pfet that
+opens while ``mute`` is high, and 2 um pfets from each gate to ``cm`` and across the two gates
+close. The pair keeps its operating point, because its gates are at ``cm`` in both states. We use
+pfets because ``cm`` sits at 0.66 vdd, where an nfet has about 0.6 V of gate drive before its body
+effect. A 40 um series pfet has about 230 ohm at typical (935 ohm for 10 um at ``cm``).
+
+A short across the terminals, the obvious mute, does not work here. With the terminals shorted the
+winding current follows the transmit current, and the short's own resistance turns it into a
+pulse of one sign that lasts half a UI and lands in the window. We ran the coil pair and the
+preamp with an ideal 2 mA current pulse at k = 0.3 (typical, outside signoff). The differential
+across a 5 ohm short keeps 12 % of a lobe's area, 2 ohm keeps 5 % and 1 ohm keeps 3 %, which is
+about 10, 4 and 2 mV at the comparator input. A 1 ohm pfet at ``cm`` would put over 1 pF on each
+terminal. With the gates cut off instead, the preamp output moves by less than 40 uV in the same
+run.
+
+In normal operation the series pfets and the pair gate form a pole near 6 GHz. In the same run
+the preamp peak falls by 17 % and the lobe area does not change, so the integrated swing loses
+2 to 3 % at typical. The frontend rows before and after the mute devices
+were added (``signoff sim`` with the frontend bench, schematic with estimated wire loads):
+
+=========  ========  =============  ===============  ===============  ===============  ==========
+Die        Corner    Delay (ps)     integrated_mv    margin (ps)      latency (UI)     bit errors
+=========  ========  =============  ===============  ===============  ===============  ==========
+far        typical   260 / 260      80.3 / 78.6      300 / 300        1.40 / 1.40      0 / 0
+far        slow      380 / 380      56.3 / 56.8      196 / 196        1.72 / 1.72      0 / 0
+far        fast      200 / 140      105.5 / 97.5     225 / 225        1.24 / 1.14      0 / 0
+near       typical   260 / 260      111.9 / 108.4    301 / 301        1.39 / 1.39      0 / 0
+near       slow      320 / 380      73.7 / 78.2      195 / 191        1.61 / 1.71      0 / 0
+near       fast      200 / 140      146.9 / 130.0    225 / 225        1.23 / 1.14      0 / 0
+=========  ========  =============  ===============  ===============  ===============  ==========
+
+Each cell gives the figure before and after. The near die is k = 0.85 at the 2 mA code, and every
+run compares 24 bits. The series pfets delay the lobe by about 18 ps, so the search of six
+delays 60 ps apart picks another candidate at fast and at the near die at slow, which moves the
+swing more than the mute itself. Every row holds at every corner.
+
 Integrator and sampler
 ----------------------
 
@@ -106,16 +146,28 @@ reads the run:
 - ``latency_ui``: from the start of a slot at the serialiser output to the change of ``out``, over
   decisions that change it.
 - ``bit_errors`` and ``bits_compared``: ``out`` one UI after the decision against the bit sent.
+- ``precharge_residue_pct``: the hold-cap or integrating-node differential at the rise of the next
+  ``intg`` of the same path, as a share of the decision's own held differential, largest over the
+  decisions on the pattern, both pairs and both paths.
+- ``preamp_gain``: differential gain from ``rxp``, ``rxn`` to the preamp outputs at 10 MHz, with
+  both integrators on them, from a small-signal analysis after the transient. Its excitation
+  reaches the pins through 1 fF from two sources that are zero in the transient.
 
-Results of ``signoff sim`` with the frontend bench, schematic with estimated wire loads:
+Results of ``signoff sim`` with the frontend bench and the muted preamp, schematic with estimated
+wire loads:
 
-==========  ===========  ===============  ============  ==========  ===========
-Corner      Delay (ps)   integrated_mv    margin (ps)   latency     bit errors
-==========  ===========  ===============  ============  ==========  ===========
-typical     260          80.3             300           1.40 UI     0 of 24
-slow        320          53.6             193           1.62 UI     0 of 24
-fast        140          102.6            227           1.14 UI     0 of 24
-==========  ===========  ===============  ============  ==========  ===========
+==========  ===========  ===============  ============  ==========  ===========  ===========
+Corner      Delay (ps)   integrated_mv    margin (ps)   latency     bit errors   residue
+==========  ===========  ===============  ============  ==========  ===========  ===========
+typical     260          78.6             300           1.40 UI     0 of 24      0.073 %
+slow        380          56.8             196           1.72 UI     0 of 24      0.117 %
+fast        140          97.5             225           1.14 UI     0 of 24      0.075 %
+==========  ===========  ===============  ============  ==========  ===========  ===========
+
+The residue at the near die (2 mA) is 0.073, 0.099 and 0.074 % at typical, slow and fast. The
+preamp gain at 10 MHz is 4.25 at fast in this bench; the typical and slow runs above were made
+before the gain analysis was added, and the trim bench gives 4.23 at typical for one mismatch
+sample.
 
 The delay is that of the receive clock after the transmit clock, chosen by the search.
 
@@ -200,6 +252,96 @@ near die, 4 mA           fast      72 mV         235 mV       180 ps       0.17 
 
 Not run: the near die with the 6 and 12 mA codes, the short transistor PRBS at k = 0.85, and the
 window width, which the six candidates are too coarse to give.
+
+Trim bench
+----------
+
+``benches/trim.sp`` trims both paths of one mismatch sample with the preamp muted, as the
+sequencer will on the receive die. The transmitter cells and the coil pair send PRBS7 from
+bench sources the whole time, at the far die and the 4 mA code by default (``coupling``,
+``code0`` and ``code1`` as in the frontend bench). The receive side is the bias, the preamp with
+``mute`` high, the phase interpolator at code 0 on the eight bench phases, the window generator,
+both integrators, both comparators with their trim DACs, the deserialisers as loads and the
+divider's input gate on ``sclk``. Every code and level comes through a 1 kohm bench source.
+
+The control section runs one transient and stops it 0.8 ns after each comparator clock, reads the
+decision, sets the next code with ``alter`` and resumes. Each path has, in order:
+
+- one decision at code 16 to settle,
+- five steps of successive approximation starting at 16, one decision a step. A trial code is
+  kept when the comparator still says 0 at it,
+- sixteen decisions at the final code, with the probe rising for eight and falling for eight,
+- five decisions at code 0 and five at code 31, with the probe rising.
+
+ngspice transient is noiseless, so a single decision stands for the vote of 16 that the logic
+takes. The probe is a differential at the preamp outputs, driven through 20 kohm from two bench
+sources that rest at 2/3 vdd. The preamp input can't carry it, because the mute opens that input
+and the winding shorts the terminals below about 2 GHz. Each probe step is sized for its level a
+short time into the next window, after the earlier steps have decayed through the integrator's
+coupling capacitors. The probe is shared by both paths, so both run their ramps together.
+
+``measure/trim.py`` reads the held differential at each rise of ``cmp``, the code on the trim
+inputs and the decision 0.8 ns later. It checks every search step against the rule above and
+fails when a ramp at the final code does not turn exactly once. A path whose ramps at the ends
+miss their thresholds leaves the step and range to the other path, and a miss on both fails.
+
+- ``residual_offset_mv``: where the decisions turn, midway between the last held differential of
+  one sign and the first of the other, less the held differential with the probe at rest (the
+  mean over the search). The larger of the rising and the falling ramp is taken, because the
+  comparator's memory moves its threshold with the last decision and data of either sign follows
+  either. It is printed for each path (``_a``, ``_b``) and as the worst of both. The ramp steps are
+  about 3 mV, so the figure is good to about 1.5 mV.
+- ``comparator_memory_mv_a`` and ``_b``: rising threshold less falling threshold.
+- ``trim_range_mv``: threshold at code 0 less that at code 31, from the narrower path, and
+  ``trim_step_mv``: the wider path's range over 31 codes. Both are at the comparator input.
+- ``trim_step_input_mv`` and ``trim_range_input_mv``: the same at the preamp input, divided by the
+  preamp gain, the coupling into the integrator gates at 1.6 GHz, and the integrator's held
+  differential per volt of gate differential (a straight line through the probe decisions).
+- ``preamp_gain``: from a small-signal analysis of the same sample at the end, unmuted.
+- ``code_a`` and ``code_b``: the final codes.
+
+Results of ``signoff sim`` with the trim bench at typical, schematic with estimated wire loads,
+one mismatch sample a line. Samples 1 to 4 and 6 are those of the signoff run, and 20001 to
+20004 those of ``--seed 2``:
+
+======  =========  ===================  ==========  ============  ============  ==========
+Sample  Codes      residual_offset_mv   memory      trim_step_mv  trim_range    step at the
+        (A, B)     (A, B)               (A, B)                    (mV)          preamp input
+======  =========  ===================  ==========  ============  ============  ==========
+1       15, 12     5.3, 1.9             4.2, 1.5    4.74          123           0.48 mV
+2       15, 14     8.2, 2.0             3.7, 0.9    4.63          132           0.52 mV
+3       16, 19     7.0, 2.0             3.2, 4.1    4.31          124           0.54 mV
+4       19, 14     2.0, 2.0             1.4, 3.5    4.52          124           0.49 mV
+6       17, 15     5.1, 5.0             3.9, 3.9    4.58          129           0.47 mV
+20001   19, 15     5.9, 4.1             3.8, 3.6    4.78          132           0.45 mV
+20002   17, 19     4.5, 2.0             3.5, 4.1    4.86          142           0.68 mV
+20003   14, 16     1.8, 2.2             3.4, 4.2    4.34          129           0.55 mV
+20004   14, 23     2.5, 2.4             3.6, 1.5    4.09          108           0.46 mV
+======  =========  ===================  ==========  ============  ============  ==========
+
+The worst offset left is 8.2 mV (sample 2, path A), against the specification's 12 mV. These are
+5 of the 30 samples that signoff runs and 4 of a second draw, not the row itself. The samples of
+the second draw come from the deck as it stands, whose end ramps ask for 1.3 times their targets
+(before, path A of samples 20003 and 20004 stayed above its threshold at code 31). The others
+come from the deck before that change, which leaves the offset figures as they are. The ramps at
+the ends are about 20 mV apart, so the step is good to about 5 %. The preamp gain of the samples
+at 10 MHz is 3.81 to 4.30.
+
+- The search leaves the code whose decision at rest is still 0, so the offset left is one-sided
+  and reaches a whole step near mid-scale (about 6 mV there) plus half the comparator's memory.
+- While muted, the held differential at rest moves by at most 0.15 mV over the search, with the
+  transmitter sending PRBS7 at the far die and the 4 mA code.
+- Large offsets reach their codes. Sample 1 ends at codes 15 and 12 at rest. With the probe held
+  at +45 mV of held differential through the search it ends at 6 and 2, and at -45 mV at 24
+  and 19. In each run the decisions at the final code and at the next one bracket the held
+  differential.
+- The reach of the trim is +-54 to +-71 mV at the comparator input, from a range of 108 to
+  142 mV, against the estimated 3 sigma of 54 mV above. The narrowest path leaves no margin
+  over that estimate. The step is the mean over the range; near mid-scale it is larger.
+- One sample costs about 7 CPU minutes: 45 ns of simulated time at about 9.5 CPU seconds a
+  nanosecond with eight simulations on the machine. That is ten times the 0.7 minutes planned,
+  so 30 samples add about 210 CPU minutes to a signoff run. The 21 decisions of the search and
+  the final code alone would take 31 ns.
 
 Loads and timing at the cell boundaries
 ---------------------------------------
