@@ -94,8 +94,9 @@ pulse_generator     clk clk90 enable pulse pulseb                   pulse = clk 
 coil_driver         data pulse pulseb code0 code1 coilp coiln       peak current 1, 2, 3, 6 mA for code
                                                                     0 to 3 (2, 4, 6, 12 mA p-p)
 bias                nbias                                           self-biased, with start-up
-preamp              inp inn nbias outp outn                         receive damping and input common
-                                                                    mode inside
+preamp              inp inn nbias mute outp outn                    receive damping and input common
+                                                                    mode inside; mute high opens the
+                                                                    inputs and holds the pair at cm
 integrator          inp inn nbias intg pchgb track outp outn        outp, outn are the sampler outputs
 window_generator    clk clk90 intg_a pchgb_a track_a cmp_a intg_b   see the receive windows
                     pchgb_b track_b cmp_b

@@ -224,6 +224,25 @@ Receive front end
   nodes by 44 ps there, and the search kept a phase that read 38.6 mV. The search now scores at the
   clock.
 
+- A mute that shorts the receive terminals to their common mode does not keep the data
+  transmitter out of the trim. With an ideal 2 mA pulse at k = 0.3 a short across the winding left
+  12 % of a lobe's area at 5 ohm, 5 % at 2 ohm and 3 % at 1 ohm (9 to 23 mV at the comparator),
+  because the winding current follows the transmit current and the switch turns it into a pulse
+  that the window integrates. Under 1 ohm would take more than 1 pF of pfet on each terminal. The
+  mute now opens 40 um series pfets between the terminals and the pair gates and holds the gates
+  at cm; muted, the preamp output moves by under 40 uV. Unmuted, the series switches cost 17 % of
+  the preamp peak and 2 to 3 % of the integrated swing at typical (frontend bench).
+- The mute opens the preamp input, so the trim bench can't measure the offset left by a ramp at
+  that input. It drives the preamp outputs through 20 kohm and reads the held differential that
+  the comparator sees.
+- The comparator's memory lowers its threshold by 1 to 4 mV after a 1, so a rising ramp that
+  started at -4 mV began with decisions of 1. The ramp starts at -8 mV, and the residual is the
+  worse of a rising and a falling ramp.
+- In a control section ``let target = +45m`` gives 0, because ngspice reads no unary plus, so
+  the first large-offset check left the codes where they were.
+- The series pfets of the mute were first simulated with drain and source perimeters that
+  counted half a finger's width per edge, about 1.4 fF less sidewall on each node than drawn.
+
 Lane
 ----
 
