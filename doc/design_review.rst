@@ -33,7 +33,7 @@ Findings of the first review
      - high
      - Both are cut from clock phases: pulse = clk xor clk90, and the window runs between two
        interpolator outputs 16 codes apart.
-     - Driver bench rows on the pulse width (306.5 to 318.5 ps) at every corner, and at slow and 0 C and fast, 105 C and 1.71 V, where they are open; interpolator bench rows on quadrature, duty and DNL at all 64 codes at every corner. The window in the model is not covered yet: the model does not exist.
+     - Driver bench rows on the pulse width (306.5 to 318.5 ps) at every corner, and at slow and 0 C and fast, 105 C and 1.71 V, where they are open; interpolator bench rows on quadrature, duty and DNL at all 64 codes at every corner. The model's window (model_window row, at least 0.2 UI) is 0.295 UI at slow, 0.388 at typical and 0.443 at fast (model bench). Covered.
    * - R3
      - Ringing of the transmit winding (Q about 3.6) and of the receive input made a lobe settling
        time of 60 ps unreachable, and the near die's strobe toggled on the ring.
@@ -52,7 +52,11 @@ Findings of the first review
        transistor window.
      - medium
      - Both run under the lane's conditions for the agreement rows.
-     - Not covered yet: the model does not exist.
+     - Covered. For the agreement rows the model runs under the lane's conditions (the
+       comparators' offset at trim code 16, no noise, the same bits and codes), and the lane's
+       transistor window comes from one run on the one-bit deck that steps the phase code
+       through three codes around each edge the model predicts (16 bits a code). Rows
+       model_swing_agreement and model_window_agreement at every corner (doc/notes/lane.rst).
    * - R6
      - Word alignment by rotation waited up to 15 UI and broke the latency budget.
      - medium
@@ -141,14 +145,19 @@ Findings of the review of the landed transmitter and clocking
      - The strobe has its own enable. Trim runs on the receive die alone, with a mute input on the
        preamp that shorts its inputs to their common mode.
      - The slice level gives the strobe transmitter its own enable (``strobe_enable``), and the
-       lane drives both. The preamp has no mute input yet and the trim deck does not exist, so the
-       trim case is not covered yet (open item trim-bench).
+       lane drives both. The preamp's ``mute`` opens series switches between the terminals and
+       the pair gates and holds the gates at their common mode, because a short across the
+       terminals leaves up to 12 % of a lobe (doc/notes/receiver.rst). The trim bench runs with
+       the preamp muted and the data transmitter sending. The logic's trim case is not built.
    * - R11
      - The strobe-to-window path drifts about 125 ps over 80 K against a half window of about
        110 ps, so a code trained cold fails hot.
      - high
      - The model prints the shift of the window centre; the sequencer re-centres on command.
-     - Not covered yet: the model and the sequencer do not exist.
+     - The model bench prints drift_ps from the strobe, window and data paths as built at 0 and
+       105 C and 1.71 and 1.89 V: 234 to 308 ps against a half window of 92 to 139 ps, mostly
+       from the supply (doc/notes/drift.rst). The own row window_drift_margin is open. The
+       re-centre on command comes with the sequencer, which is not built.
    * - R12
      - Nothing timed the hand-offs between the logic and the serialiser and deserialiser cells.
      - high
@@ -162,8 +171,12 @@ Findings of the review of the landed transmitter and clocking
      - high
      - The divider bench takes the comparator's measured delay range; the divider's clock follows
        the comparator clocks where needed.
-     - Divider bench with data at both ends of the measured comparator delay range, every corner;
-       lane at slow.
+     - The divider bench clocks two comparators with their trim DACs from the window generator,
+       with large and small inputs, so the decisions reach the deserialiser latches at both ends
+       of the comparator's delay range as built at every corner (147 to 327 ps). Set-up left is
+       at least 302 ps and hold at least 198 ps; the same holds at slow and 0 C and at fast,
+       105 C and 1.71 V (doc/notes/clocking.rst). The divider is clocked through copies of the
+       window generator's gates. The lane at slow carries PRBS7 with no error.
    * - R14
      - The CPU budget left out the landed benches.
      - medium
