@@ -26,7 +26,7 @@ NEAR_CONFIG = build/near/agocoil_near.toml
 
 lane-near: build
 	mkdir -p $(dir $(NEAR_CONFIG))
-	sed 's|^command = "python3 benches/lane.py"$$|command = "python3 benches/lane.py --coupling 0.85 --drive 0"|' \
+	sed 's|^command = "python3 benches/link.py lane"$$|command = "python3 benches/link.py lane --coupling 0.85 --drive 0"|' \
 	  signoff/agocoil.toml > $(NEAR_CONFIG)
 	grep -q -- '--coupling 0.85' $(NEAR_CONFIG)
 	signoff sim $(NEAR_CONFIG) lane --corner $(CORNER)

@@ -19,64 +19,60 @@ Bench
   logic and its route.
 - Supplies. The data transmitter, the data receiver and the two halves of the strobe path have
   their own sources at the corner's vdd, so each part's energy is read apart.
-- Codes. Both trim DACs sit at mid-scale (code 16), because no trim search exists yet. The phase
-  code comes from a short search of the bench's own.
+- Codes. Both trim DACs sit at mid-scale (code 16), because the sequencer is not built. The phase
+  code is the centre of the model's window at the same corner (doc/notes/model.rst).
 
-Phase search
-------------
+The bench is ``benches/link.py lane``. It first runs the model's block decks at the corner (the
+model bench runs its own, and the two share no results), then starts three ngspice runs together,
+one thread each: two slice runs at the model's code and the stepping run.
 
-The search runs one bit from its serialiser to its two comparators (no strobe, no
-deserialisers), with the phase code stepped through every eighth code, each held for five
-sampling clock periods. The first period after a step is left out. For each code it takes the
-smallest comparator input differential at the comparator clock, signed by the bit sent, over both
-paths. Codes above 5 mV pass. The window edges are placed by linear interpolation of that margin
-between the sampled codes, and the centre of the widest passing run is the lane's code.
+Slice runs
+----------
 
-Comparison and energy
----------------------
+The PRBS7 sequence is split between two slice runs, so that each takes about half the wall time.
+Each run sends 11 words: two to settle, eight to compare and one so that the last word can be
+read. The second run starts 64 bits further along the sequence than the first, and each starts
+its settling words early, so every compared bit has its true predecessors. Together they compare
+128 bits, which cover all 127 positions of the sequence (figure ``prbs7_positions_compared``).
 
-The lane runs 22 words: three to settle, eighteen to compare, and one so that the last word can
-be read. Each word is read from the deserialiser outputs three quarters of a word clock after its
-rising edge, in both path orders. The checker seeds on the first seven bits after the settling
-words, and the bits after those are aligned to the bits sent by the offset with fewest errors; the
-order with fewer errors is kept. A missing word clock, a failed simulation or an ngspice error
-stops the bench with a message. Energy is taken from the four supplies over the compared words,
-with the two strobe supplies weighted by a sixteenth, and divided by the bits in that span.
+Each word is read from the deserialiser outputs three quarters of a word clock after its rising
+edge, in both path orders. Words read before the settling words have passed are left out, by
+time, because the word clock starts later at slow. The rest are aligned to the bits sent by the
+offset with fewest errors, and the order with fewer errors is kept. A missing word clock, a failed
+simulation or an ngspice error stops the bench with a message. Energy is taken from the four
+supplies over the compared words, with the two strobe supplies weighted by a sixteenth, and
+divided by the bits in that span.
 
-Results
--------
+Model against transistors
+-------------------------
 
-Schematic with estimated junction and wire loads, far die (k = 0.3), 4 mA code, trims at 16. Runs
-of ``signoff sim`` with the project configuration (typical) and copies of it (slow and fast).
+Following design review R5, the model runs under the lane's own conditions for these figures:
+the comparators' offset at trim code 16 (from the model's trim deck), no noise, the same bits and
+the same codes.
 
-=======================  ========  ========  ========
-Figure                   typical   slow      fast
-=======================  ========  ========  ========
-phase code               45        8         16
-search window (codes)    14.8      11.7      11.4
-bit_errors               0         0         0
-bits_compared            137       129       137
-energy_pj_per_bit        9.65      8.65      11.08
-transmitter, pJ/bit      3.04      2.63      3.60
-receiver, pJ/bit         6.22      5.68      7.01
-strobe path, pJ/UI       6.25      5.36      7.59
-cpu_seconds_per_bit      9.5       7.9       10.1
-lane_cpu_seconds         1670      1395      1785
-=======================  ========  ========  ========
+- Swing. The smallest comparator input differential at the comparator clock over the compared
+  bits of both slice runs, signed by the bit sent, against the smallest dV of the model over the
+  same bits at the same code. Each decision's bit is found from its window opening and the
+  model's opening for that path and code.
+- Window. The stepping run sends PRBS7 through one bit up to its comparators (no strobe, no
+  deserialisers) and steps the phase code through three codes around each window edge that the
+  model predicts under the lane's conditions, each held for nine sampling clock periods (16
+  decisions), of which the first period is left out. For each code it takes the smallest signed
+  differential over both paths, in the transistors and in the model on the same bits, and places
+  each edge where that margin crosses zero, by linear interpolation between the stepped codes.
+  Where the stepped codes do not bracket an edge it is extrapolated from the two codes nearest
+  zero, and ``window_edges_extrapolated`` is 1.
 
-The strobe path figure is its whole energy per UI; a sixteenth of it is in the total. The CPU
-times were taken with five to seven other simulations on the same eight cores. The comparator
-inputs at typical are plotted in doc/plots/lane_integrator.png: every decision sees 84 to 86 mV.
-
-The search window is 11.4 to 14.8 codes (0.36 to 0.46 UI) wide at the 5 mV threshold. It is read
-from only eight codes, so its edges are rough. The window from a phase stepping run around each
-predicted edge comes with the model.
+``swing_agreement_pct`` and ``window_agreement_pct`` are the magnitudes of the model's difference
+from the transistors, in percent of the transistor figure.
 
 Near die
 --------
 
 ``make lane-near`` runs the same bench at k = 0.85 and the 2 mA code, outside ``signoff run``
-because it costs as much as the lane. Runs of ``make lane-near`` at each corner (schematic):
+because it costs as much as the lane. The runs below were made with the earlier bench (its own
+phase search over every eighth code, one run of 22 words), before the preamp's mute switches and
+the driver's 4 kohm and 220 ohm resistors, at each corner (schematic):
 
 =======================  ========  ========  ========
 Figure                   typical   slow      fast
@@ -95,7 +91,7 @@ What was not run
 ----------------
 
 - No mismatch, no noise and no supply noise. ngspice's devices are silent in transient, so 0 errors
-  in 129 to 137 bits proves no low error rate.
-- The trim codes and the phase code that the logic would find on the model, which do not exist
-  yet.
+  in 128 bits proves no low error rate.
+- The trim codes and the phase code that the logic would find on the model, because the logic is
+  not built.
 - The codes of 6 and 12 mA.
