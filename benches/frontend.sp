@@ -210,5 +210,7 @@ ac lin 3 10meg 1.6g
 let amp = v(ampp) - v(ampn)
 let rx = v(rxp) - v(rxn)
 write frontend_gain.raw amp rx
+* CPU of the run, read by CI
+rusage time
 .endc
 .end
