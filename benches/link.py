@@ -52,6 +52,7 @@ def model_bench(header, netlist, folder, vdd, corner, arguments):
         show(f"rho_{path}", params.rho[path])
     show("i_code_ma", params.i_code_ma)
     show("trim_step_mv", 1e3 * params.trim_step_v)
+    show("comparator_offset_at_code16_mv", 1e3 * table["lane_offset_v"])
     show("code_step_ps", 1e12 * params.code_step_s)
     show("window_first_edge_code", figures["window_edges_codes"][0])
     show("window_last_edge_code", figures["window_edges_codes"][1])
