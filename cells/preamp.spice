@@ -21,8 +21,12 @@ XMI1 mute_b mute vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as
 XMI2 mute_b mute vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 for equal edges
 XMI3 mute_d mute_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the 130 fF of the series gates at vss
 XMI4 mute_d mute_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 for equal edges
-XSP gp mute_d inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ series switch, 230 ohm at cm, where an nfet has 0.6 V of drive; shared drain on the gate side
-XSN gn mute_d inn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matched to XSP
+* Each series switch is two single-finger devices, because the two-finger model left gp at
+* hundreds of volts in transient at ss and 0 C
+XSP1 gp mute_d inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half of the series switch, 230 ohm with XSP2 at cm, where an nfet has 0.6 V of drive
+XSP2 gp mute_d inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XSP1
+XSN1 gn mute_d inn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XSP1
+XSN2 gn mute_d inn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XSP1
 XHP gp mute_b cm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at cm while muted, 5 fF on it otherwise
 XHN gn mute_b cm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XHP
 XHE gp mute_b gn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equaliser, clears the differential that leaks through the open series switches

@@ -243,6 +243,11 @@ Receive front end
 - The series pfets of the mute were first simulated with drain and source perimeters that
   counted half a finger's width per edge, about 1.4 fF less sidewall on each node than drawn.
 
+- At ss, 0 C and 1.71 V the frontend bench read no decision: the mute's series pfets, each one
+  device of two fingers (40 um), drove the pair gates to hundreds of volts in transient, the
+  kit's two-finger model failing as kit notes warn for some multi-finger sizes. Each series
+  switch is now two single-finger devices of 20 um, and the preamp passes the lobes there again.
+
 Lane
 ----
 
