@@ -326,3 +326,39 @@ bias          4     10 s                              12 s
 
 The 24 runs took 111 CPU minutes and about 36 minutes of wall time. The reference and scratch runs
 named above took about 26 CPU minutes more.
+
+Runs after the preamp mute and the driver's new resistors
+---------------------------------------------------------
+
+The preamp gained its mute switches and the coil driver its 4 kohm bias resistors and 220 ohm
+shunt after the runs above, so the benches of those blocks ran again at the crossings, from
+copies of the configuration whose limits file adds the four crossings to the locked corners
+(``signoff sim``, schematic). The interpolator and divider benches ran again at slow_cold and
+fast_hot_low after their own changes (doc/notes/clocking.rst); every row holds there.
+
+============  =======================  ==============  ==============  ==============  =================  ==================
+Bench         Figure                   Limit           slow_cold       fast_hot_low    slow_passives_low  fast_passives_high
+============  =======================  ==============  ==============  ==============  =================  ==================
+driver        glitch_pct               at most 10                                      2.60               1.58
+\             ring_pct                 at most 10                                      5.30               2.08
+\             bit_errors               0                                               0 of 45            0 of 44
+\             pulse_min_ps             at least 306.5  285.5 *         332.1           314.7              315.0
+\             pulse_max_ps             at most 318.5   291.3           333.4 *         315.8              315.6
+frontend      integrated_mv            at least 40     59.2 / 82.8     56.8 / 79.8                        
+\             precharge_margin_ps      at least 150    213 / 213       210 / 210
+\             latency_ui               at most 3       1.67 / 1.66     1.42 / 1.41
+\             bit_errors               0               0 / 0           0 / 0
+strobe        duty_pct                 40 to 60                        50.4 / 50.4
+\             missed_edges             0                               0 / 0
+\             delay_spread_ps          at most 60                      9.8 / 9.5
+============  =======================  ==============  ==============  ==============  =================  ==================
+
+The pulse widths at slow_cold and fast_hot_low come from the driver bench's rows at slow with
+temp = 0 and at fast with temp = 105 and vdd = 1.71, which run in CI; the figures here are from
+the driver runs at the passive crossings, whose ``--at`` variants reach the same conditions.
+
+- At slow_cold the first frontend runs read no decision at all: the mute's two-finger series
+  switches diverged in transient (design notes, receive front end). With single-finger switches
+  the figures above hold.
+- The frontend run at fast_hot_low and the strobe run there were made with device bypass in the
+  deck, which the frontend bench no longer uses; its swing can be off by about a millivolt.
