@@ -353,9 +353,10 @@ strobe        duty_pct                 40 to 60                        50.4 / 50
 \             delay_spread_ps          at most 60                      9.8 / 9.5
 ============  =======================  ==============  ==============  ==============  =================  ==================
 
-The pulse widths at slow_cold and fast_hot_low come from the driver bench's rows at slow with
-temp = 0 and at fast with temp = 105 and vdd = 1.71, which run in CI; the figures here are from
-the driver runs at the passive crossings, whose ``--at`` variants reach the same conditions.
+The pulse widths in the slow_cold and fast_hot_low columns come from the ``--at`` variants of the
+driver runs at the passive crossings: ss at 0 C and 1.71 V with passives low, and ff at 105 C and
+1.71 V with passives high. The rows pulse_width_slow_cold and pulse_width_fast_hot run the same
+conditions with the locked corners' passives in CI.
 
 - At slow_cold the first frontend runs read no decision at all: the mute's two-finger series
   switches diverged in transient (design notes, receive front end). With single-finger switches
