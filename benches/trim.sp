@@ -4,68 +4,57 @@ trim bench: offset trim of both receive paths with the preamp muted and the tran
 .param coupling=0.3
 .param code0=1 code1=0
 
+* SAMPLING PHASE
+* Delay of the receive clock pair after the transmit clock. The muted trim does not depend on it,
+* and 260 ps is the frontend search's choice at typical.
+.param rxphase=260p
+
 .include sources.spice
 .include ../cells/bias.spice
 .include ../cells/preamp.spice
-.include ../cells/phase_interpolator.spice
 .include ../cells/window_generator.spice
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
 .include ../cells/trim_dac.spice
 .include ../cells/deserialiser.spice
 .include ../cells/clock_divider.spice
-.include ../cells/serialiser.spice
 .include ../cells/pulse_generator.spice
 .include ../cells/coil_driver.spice
-.include ../cells/levels/transmitter.spice
 .include ../channel/coil_pair.spice
 
 * DATA
-* PRBS7 from its ninth bit, ten words with the nibble timing of the 2:1 stage, so the driver
-* sends until the last decision
-Vd0 d0_drive 0 pwl(0n 0 8.6n 0 8.64n {vdd} 13.6n {vdd} 13.64n 0 18.6n 0 18.64n {vdd} 28.6n {vdd} 28.64n 0 38.6n 0 38.64n {vdd})
-Rd0 d0_drive d0 200
-Vd1 d1_drive 0 pwl(0n 0 3.6n 0 3.64n {vdd} 28.6n {vdd} 28.64n 0 33.6n 0 33.64n {vdd} 38.6n {vdd} 38.64n 0)
-Rd1 d1_drive d1 200
-Vd2 d2_drive 0 pwl(0n 0 8.6n 0 8.64n {vdd} 13.6n {vdd} 13.64n 0 23.6n 0 23.64n {vdd} 28.6n {vdd} 28.64n 0 38.6n 0 38.64n {vdd})
-Rd2 d2_drive d2 200
-Vd3 d3_drive 0 pwl(0n {vdd} 8.6n {vdd} 8.64n 0 13.6n 0 13.64n {vdd} 33.6n {vdd} 33.64n 0 38.6n 0 38.64n {vdd})
-Rd3 d3_drive d3 200
-Vd4 d4_drive 0 pwl(0n {vdd} 6.1n {vdd} 6.14n 0 16.1n 0 16.14n {vdd} 21.1n {vdd} 21.14n 0 26.1n 0 26.14n {vdd} 41.1n {vdd} 41.14n 0 46.1n 0 46.14n {vdd})
-Rd4 d4_drive d4 200
-Vd5 d5_drive 0 pwl(0n 0 11.1n 0 11.14n {vdd} 16.1n {vdd} 16.14n 0 21.1n 0 21.14n {vdd} 26.1n {vdd} 26.14n 0 31.1n 0 31.14n {vdd} 36.1n {vdd} 36.14n 0 41.1n 0 41.14n {vdd})
-Rd5 d5_drive d5 200
-Vd6 d6_drive 0 pwl(0n 0 26.1n 0 26.14n {vdd} 31.1n {vdd} 31.14n 0)
-Rd6 d6_drive d6 200
-Vd7 d7_drive 0 pwl(0n 0 6.1n 0 6.14n {vdd} 11.1n {vdd} 11.14n 0 16.1n 0 16.14n {vdd} 21.1n {vdd} 21.14n 0 36.1n 0 36.14n {vdd})
-Rd7 d7_drive d7 200
+* PRBS7 at the driver's data input in place of the serialiser, one bit a UI. Each edge comes a
+* quarter UI before its pulse starts, where the serialiser's edge lands at typical.
+Vdata data_drive 0 pwl(0n {vdd} 5.0425n {vdd} 5.0825n 0 8.7925n 0 8.8325n {vdd}
++ 9.4175n {vdd} 9.4575n 0 12.5425n 0 12.5825n {vdd} 13.7925n {vdd} 13.8325n 0
++ 16.2925n 0 16.3325n {vdd} 16.9175n {vdd} 16.9575n 0 17.5425n 0 17.5825n {vdd}
++ 18.1675n {vdd} 18.2075n 0 20.0425n 0 20.0825n {vdd} 22.5425n {vdd} 22.5825n 0
++ 23.7925n 0 23.8325n {vdd} 24.4175n {vdd} 24.4575n 0 26.2925n 0 26.3325n {vdd}
++ 26.9175n {vdd} 26.9575n 0 27.5425n 0 27.5825n {vdd} 28.7925n {vdd} 28.8325n 0
++ 30.0425n 0 30.0825n {vdd} 31.9175n {vdd} 31.9575n 0 32.5425n 0 32.5825n {vdd}
++ 33.1675n {vdd} 33.2075n 0 33.7925n 0 33.8325n {vdd} 34.4175n {vdd} 34.4575n 0
++ 35.6675n 0 35.7075n {vdd})
+Rdata data_drive data 200
 
 * TRANSMITTER
-xph0 ph0 0 bench_clock delay={t0-5n} period=5n
-xph1 ph1 0 bench_clock delay={t0+1*ui-5n} period=5n
-xph2 ph2 0 bench_clock delay={t0+2*ui-5n} period=5n
-xph3 ph3 0 bench_clock delay={t0+3*ui-5n} period=5n
-xph4 ph4 0 bench_clock delay={t0+4*ui-5n} period=5n
-xph5 ph5 0 bench_clock delay={t0+5*ui-5n} period=5n
-xph6 ph6 0 bench_clock delay={t0+6*ui-5n} period=5n
-xph7 ph7 0 bench_clock delay={t0+7*ui-5n} period=5n
 xtxclock txclk txclk90 0 bench_txclock
 xenable enable 0 bench_level level={vdd}
 xcode0 code0 0 bench_level level={code0*vdd}
 xcode1 code1 0 bench_level level={code1*vdd}
 Vtx vdd_tx 0 {vdd}
-xtx d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable code0 code1
-+ coilp coiln vdd_tx 0 transmitter
+xpulse_generator txclk txclk90 enable pulse pulseb vdd_tx 0 pulse_generator
+xcoil_driver data pulse pulseb code0 code1 coilp coiln vdd_tx 0 coil_driver
+Cw_data data 0 5.5f
+Cw_pulse pulse 0 3.5f
+Cw_pulseb pulseb 0 3.5f
+Cw_coilp coilp 0 4f
+Cw_coiln coiln 0 4f
 xpair coilp coiln rxp rxn 0 coil_pair k={coupling}
 
 * RECEIVE CLOCKS AND CODES
-xrxphases q0 q1 q2 q3 q4 q5 q6 q7 0 bench_rxphases
-xp0 p0 0 bench_level level=0
-xp1 p1 0 bench_level level=0
-xp2 p2 0 bench_level level=0
-xp3 p3 0 bench_level level=0
-xp4 p4 0 bench_level level=0
-xp5 p5 0 bench_level level=0
+* Two clocks in quadrature stand in for the phase interpolator. They start one period early.
+xsclk sclk 0 bench_clock delay={t0+txclk_delay+rxphase-1.25n} period=1.25n
+xsclk90 sclk90 0 bench_clock delay={t0+txclk_delay+rxphase-1.25n+ui/2} period=1.25n
 xmute mute 0 bench_level level={vdd}
 xta0 ta0 0 bench_level level=0
 xta1 ta1 0 bench_level level=0
@@ -80,7 +69,7 @@ xtb4 tb4 0 bench_level level={vdd}
 
 * OFFSET PROBE
 * A differential at the preamp output through 20 kohm, at rest at the output's own level, sets
-* the held differential for the ramps at the final code and at both ends of the trim.
+* the held differential for the threshold searches after the trim search.
 Vprobep probep_drive 0 {2*vdd/3}
 Rprobep probep_drive ampp 20k
 Vproben proben_drive 0 {2*vdd/3}
@@ -97,7 +86,6 @@ Cgainn gainn_drive rxn 1f
 Vrx vdd 0 {vdd}
 xbias nbias vdd 0 bias
 xpreamp rxp rxn nbias mute ampp ampn vdd 0 preamp
-xinterpolator q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 sclk sclk90 vdd 0 phase_interpolator
 xwindows sclk sclk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd 0 window_generator
 xintegrator_a ampp ampn nbias intg_a pchgb_a track_a samp_a samn_a vdd 0 integrator
 xcomparator_a samp_a samn_a cmp_a trimp_a trimn_a dec_a decb_a vdd 0 comparator
@@ -140,165 +128,245 @@ set num_threads=1
 save v(rxp) v(rxn) v(vdd) v(cmp_a) v(cmp_b) v(dec_a) v(dec_b) v(samp_a) v(samn_a) v(samp_b) v(samn_b)
 + v(ampp) v(ampn) v(probep_drive) v(proben_drive) v(xintegrator_a.gp) v(xintegrator_a.gn)
 + v(xintegrator_b.gp) v(xintegrator_b.gn) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
++ v(data) v(pulse)
 
 * SCHEDULE
-* Decision 0 of each path settles, 1 to 5 are the search, 6 to 21 run at the final code with the
-* probe rising and then falling, and 22 to 31 run at code 0 and then code 31 with the probe rising.
+* Each path makes 5 decisions of the trim search, then 9 at the final code, where the probe looks
+* for the comparator's two thresholds (after a 0 and after a 1), and 5 at the next code up, where
+* it looks for their common shift.
 let period = 1.25n
-let read = 0.8n
-let last = 31
-* The probe moves the held differential by about 0.095 V a volt and reaches the integrator gates
-* through a coupling of 5.1 ns. The end ramps are aimed with a guess of 5 mV a code, and asked
-* for 1.3 times their targets, because the large step into them arrives short.
-let probe_gain = 0.095
-let end_boost = 1.3
+* A decision is read just after its comparator clock falls, where an undecided comparator has
+* fallen back to its reset. The probe then moves after the other path's window and about
+* 0.25 ns ahead of this path's next one, which the integrator gates need to settle.
+let read = 0.7n
+let searching = 5
+let at_final = 9
+let at_next = 5
+let last = searching + at_final + at_next
+* The probe moves the held differential by about 0.08 V a volt and reaches the integrator gates
+* through a coupling of 5.1 ns, so each change is sized for the level in the middle of the
+* path's next window, after the earlier changes have decayed. The gates have not quite settled
+* there, and a change lands about 6 % short.
+let probe_gain = 0.08
+let shortfall = 0.06
 let tau = 5.1n
-let lead = 0.6n
+let lead = 0.4n
+* brackets in volts of held differential from the level at rest
+let low_start = -14m
+let high_start = 22m
+let resolution = 1.5m
 let step_guess = 5m
+let reach = 7m
+let margin = 2m
+
+* PATH STATE
+* Two entries a path (A first), four for the brackets (path A after a 0, after a 1, then B). At
+* the next code the first bracket of a path holds the shift.
+let first = vector(2)
+let base = 0*vector(2)
+let code = 16 + 0*vector(2)
+let previous = 0*vector(2)
+let rest = 0*vector(2)
+let low = low_start + 0*vector(4)
+let high = high_start + 0*vector(4)
+let centre = 0*vector(4)
+let aim = 0*vector(2)
+let correction = 0*vector(2)
 let supply = 0
-let centre = 0
+let midpoint = 0
 let half = 0
-let first_a = 0
-let first_b = 0
+let probe = 0
+let level = 0
+let change = 0
+let changed = 0
 let index = 0
+let path = 0
+let clock = 0
 let when = 0
 let out = 0
-let trial = 0
-let base_a = 0
-let base_b = 0
-let code_a = 16
-let code_b = 16
-let bit = 0
-let level = 0
+let held = 0
+let offset = 0
+let slot = 0
+let other = 0
 let target = 0
-let previous = 0
-let probe = 0
-let spread = 0
-let low = 0
+let next = 0
+let neighbour = 0
+let shift = 0
+let bit = 0
+let value = 0
+* One window of each path goes by before the search, so that the first search decision does not
+* come from the operating point.
+let start = 2n
+let finish = start + (last + 2)*period
 
-let start = 4.2n
 stop when time = $&start
-tran 20p 47n
+tran 20p $&finish
 let supply = v(vdd)[0]
-let centre = 2*supply/3
+let midpoint = 2*supply/3
 let half = supply/2
 meas tran first_a when v(cmp_a)=$&half rise=1
 meas tran first_b when v(cmp_b)=$&half rise=1
-if first_a + read lt start
-  let first_a = first_a + period
+let first[0] = first_a
+let first[1] = first_b
+while first[0] + read lt start
+  let first[0] = first[0] + period
 end
-while first_b lt first_a
-  let first_b = first_b + period
+while first[1] lt first[0]
+  let first[1] = first[1] + period
 end
-let index = 0
+
 while index < last
-  * PATH A: DECISION, NEXT CODE, PROBE
-  let when = first_a + index*period + read
-  stop when time = $&when
-  resume
-  let out = v(dec_a)[length(v(dec_a))-1] gt half
-  if index ge 1 and index le 5
-    let trial = base_a + 32/2^index
-    if out eq 0
-      let base_a = trial
+  let path = 0
+  while path < 2
+    * DECISION AND HELD DIFFERENTIAL
+    let clock = first[path] + index*period
+    let when = clock + read
+    stop when time = $&when
+    resume
+    if path eq 0
+      let out = v(dec_a)[length(v(dec_a))-1] gt half
+      meas tran held_p find v(samp_a) at=$&clock
+      meas tran held_n find v(samn_a) at=$&clock
+    else
+      let out = v(dec_b)[length(v(dec_b))-1] gt half
+      meas tran held_p find v(samp_b) at=$&clock
+      meas tran held_n find v(samn_b) at=$&clock
     end
-  end
-  if index lt 5
-    let code_a = base_a + 16/2^index
-  else
-    let code_a = base_a
-  end
-  if index ge 21
-    let code_a = 0
-  end
-  if index ge 26
-    let code_a = 31
-  end
-  let bit = floor(code_a/1) - 2*floor(code_a/2)
-  let level = supply*bit
-  alter @v.xta0.vsource[dc] = $&level
-  let bit = floor(code_a/2) - 2*floor(code_a/4)
-  let level = supply*bit
-  alter @v.xta1.vsource[dc] = $&level
-  let bit = floor(code_a/4) - 2*floor(code_a/8)
-  let level = supply*bit
-  alter @v.xta2.vsource[dc] = $&level
-  let bit = floor(code_a/8) - 2*floor(code_a/16)
-  let level = supply*bit
-  alter @v.xta3.vsource[dc] = $&level
-  let bit = floor(code_a/16) - 2*floor(code_a/32)
-  let level = supply*bit
-  alter @v.xta4.vsource[dc] = $&level
+    let held = held_p - held_n
 
-  * the probe target for the next decision, in volts of held differential
-  let target = 0
-  if index ge 5 and index lt 13
-    let target = -8m + 22m*(index - 5)/7
-  end
-  if index ge 13 and index lt 21
-    let target = 12m - 24m*(index - 13)/7
-  end
-  let spread = step_guess*abs(base_a - base_b)/2 + 35m
-  if index ge 21 and index lt 26
-    let low = step_guess*(base_a + base_b)/2 - spread
-    let target = end_boost*(low + 2*spread*(index - 21)/4)
-  end
-  if index ge 26
-    let low = -step_guess*(62 - base_a - base_b)/2 - spread
-    let target = end_boost*(low + 2*spread*(index - 26)/4)
-  end
-  * The preamp output reaches the integrator through its coupling cap, so each change is sized
-  * for the level a short time into the next window, after the earlier changes have decayed.
-  let probe = probe + (target - previous*exp(-period/tau))*exp(lead/tau)/probe_gain
-  let previous = target
-  let level = centre + probe/2
-  alter vprobep dc = $&level
-  let level = centre - probe/2
-  alter vproben dc = $&level
-
-  * PATH B: DECISION, NEXT CODE
-  let when = first_b + index*period + read
-  stop when time = $&when
-  resume
-  let out = v(dec_b)[length(v(dec_b))-1] gt half
-  if index ge 1 and index le 5
-    let trial = base_b + 32/2^index
-    if out eq 0
-      let base_b = trial
+    * TRIM SEARCH
+    * A trial code is kept when the comparator still says 0 at it.
+    if index lt searching
+      if out eq 0
+        let base[path] = code[path]
+      end
+      let rest[path] = rest[path] + held/searching
     end
+
+    * THRESHOLD BRACKETS
+    * A decision narrows the bracket of the threshold that the previous decision selected. The
+    * memory lowers the threshold after a 1, so each bracket also bounds the other from one side.
+    if index ge searching
+      let offset = held - rest[path]
+      let correction[path] = correction[path] + offset - aim[path]
+      let slot = 2*path + previous[path]
+      if index ge searching + at_final
+        let offset = offset - centre[slot]
+        let slot = 2*path
+      end
+      if out eq 1 and offset lt high[slot]
+        let high[slot] = offset
+      end
+      if out eq 0 and offset gt low[slot]
+        let low[slot] = offset
+      end
+      if index lt searching + at_final
+        if high[2*path] lt high[2*path+1]
+          let high[2*path+1] = high[2*path]
+        end
+        if low[2*path+1] gt low[2*path]
+          let low[2*path] = low[2*path+1]
+        end
+      end
+    end
+    let previous[path] = out
+
+    * NEXT CODE
+    let next = index + 1
+    if next lt searching
+      let code[path] = base[path] + 16/2^next
+    end
+    if next eq searching
+      let code[path] = base[path]
+    end
+    if next eq searching + at_final
+      let centre[2*path] = (low[2*path] + high[2*path])/2
+      let centre[2*path+1] = (low[2*path+1] + high[2*path+1])/2
+      let neighbour = base[path] + 1
+      if base[path] eq 31
+        let neighbour = 30
+      end
+      let code[path] = neighbour
+      let shift = -(neighbour - base[path])*step_guess
+      let low[2*path] = shift - reach
+      let high[2*path] = shift + reach
+    end
+    if path eq 0
+      let bit = floor(code[0]/1) - 2*floor(code[0]/2)
+      let value = supply*bit
+      alter @v.xta0.vsource[dc] = $&value
+      let bit = floor(code[0]/2) - 2*floor(code[0]/4)
+      let value = supply*bit
+      alter @v.xta1.vsource[dc] = $&value
+      let bit = floor(code[0]/4) - 2*floor(code[0]/8)
+      let value = supply*bit
+      alter @v.xta2.vsource[dc] = $&value
+      let bit = floor(code[0]/8) - 2*floor(code[0]/16)
+      let value = supply*bit
+      alter @v.xta3.vsource[dc] = $&value
+      let bit = floor(code[0]/16) - 2*floor(code[0]/32)
+      let value = supply*bit
+      alter @v.xta4.vsource[dc] = $&value
+    else
+      let bit = floor(code[1]/1) - 2*floor(code[1]/2)
+      let value = supply*bit
+      alter @v.xtb0.vsource[dc] = $&value
+      let bit = floor(code[1]/2) - 2*floor(code[1]/4)
+      let value = supply*bit
+      alter @v.xtb1.vsource[dc] = $&value
+      let bit = floor(code[1]/4) - 2*floor(code[1]/8)
+      let value = supply*bit
+      alter @v.xtb2.vsource[dc] = $&value
+      let bit = floor(code[1]/8) - 2*floor(code[1]/16)
+      let value = supply*bit
+      alter @v.xtb3.vsource[dc] = $&value
+      let bit = floor(code[1]/16) - 2*floor(code[1]/32)
+      let value = supply*bit
+      alter @v.xtb4.vsource[dc] = $&value
+    end
+
+    * NEXT PROBE
+    * Bisect the bracket that this decision selects. Once it is narrower than the resolution and
+    * the other is not, aim past its known side, so that the decision comes out the other way.
+    * At the next code, bisect the shift from the threshold that this decision selects.
+    let target = 0
+    if next ge searching
+      let slot = 2*path + out
+      let other = 2*path + 1 - out
+      let aim[path] = (low[slot] + high[slot])/2
+      if high[slot] - low[slot] lt resolution and high[other] - low[other] ge resolution
+        if out eq 0
+          let aim[path] = high[slot] + margin
+        else
+          let aim[path] = low[slot] - margin
+        end
+      end
+      if next ge searching + at_final
+        let aim[path] = centre[slot] + (low[2*path] + high[2*path])/2
+      end
+      * The probe is shared, and the steps for the other path land each aim about a millivolt off,
+      * so the error of the last landing of this path is taken off the next.
+      let target = aim[path] - correction[path]
+    end
+    let level = level*exp(-(when - changed)/tau)
+    let change = (target*exp(lead/tau) - level)/(1 - shortfall)
+    let probe = probe + change/probe_gain
+    let level = level + change
+    let changed = when
+    let value = midpoint + probe/2
+    alter vprobep dc = $&value
+    let value = midpoint - probe/2
+    alter vproben dc = $&value
+    let path = path + 1
   end
-  if index lt 5
-    let code_b = base_b + 16/2^index
-  else
-    let code_b = base_b
-  end
-  if index ge 21
-    let code_b = 0
-  end
-  if index ge 26
-    let code_b = 31
-  end
-  let bit = floor(code_b/1) - 2*floor(code_b/2)
-  let level = supply*bit
-  alter @v.xtb0.vsource[dc] = $&level
-  let bit = floor(code_b/2) - 2*floor(code_b/4)
-  let level = supply*bit
-  alter @v.xtb1.vsource[dc] = $&level
-  let bit = floor(code_b/4) - 2*floor(code_b/8)
-  let level = supply*bit
-  alter @v.xtb2.vsource[dc] = $&level
-  let bit = floor(code_b/8) - 2*floor(code_b/16)
-  let level = supply*bit
-  alter @v.xtb3.vsource[dc] = $&level
-  let bit = floor(code_b/16) - 2*floor(code_b/32)
-  let level = supply*bit
-  alter @v.xtb4.vsource[dc] = $&level
   let index = index + 1
 end
-let when = first_b + last*period + read + 0.1n
+let when = when + 0.1n
 stop when time = $&when
 resume
-echo "search: final codes $&base_a and $&base_b"
+let final_a = base[0]
+let final_b = base[1]
+echo "search: final codes $&final_a and $&final_b"
 
 * RECORD
 let hold_a = v(samp_a) - v(samn_a)
@@ -308,7 +376,7 @@ let gate_b = v(xintegrator_b.gp) - v(xintegrator_b.gn)
 let amp = v(ampp) - v(ampn)
 let probe_drive = v(probep_drive) - v(proben_drive)
 write trim.raw v(vdd) v(cmp_a) v(cmp_b) v(dec_a) v(dec_b) hold_a hold_b gate_a gate_b amp probe_drive
-+ v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
++ v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(data) v(pulse)
 
 * GAIN ANALYSIS
 * Unmuted and with the probe at rest, at the operating point of the same sample: the preamp's
@@ -316,13 +384,14 @@ write trim.raw v(vdd) v(cmp_a) v(cmp_b) v(dec_a) v(dec_b) hold_a hold_b gate_a g
 * because ngspice checks them in every later analysis.
 delete all
 alter @v.xmute.vsource[dc] = 0
-alter vprobep dc = $&centre
-alter vproben dc = $&centre
+alter vprobep dc = $&midpoint
+alter vproben dc = $&midpoint
 ac lin 3 10meg 1.6g
 let amp = v(ampp) - v(ampn)
 let rx = v(rxp) - v(rxn)
 let gate_a = v(xintegrator_a.gp) - v(xintegrator_a.gn)
 let gate_b = v(xintegrator_b.gp) - v(xintegrator_b.gn)
 write trim_gain.raw amp rx gate_a gate_b
+rusage time
 .endc
 .end

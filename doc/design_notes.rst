@@ -248,6 +248,28 @@ Receive front end
   kit's two-finger model failing as kit notes warn for some multi-finger sizes. Each series
   switch is now two single-finger devices of 20 um, and the preamp passes the lobes there again.
 
+- The first trim bench (transmitter with its serialiser, the whole receive path with the phase
+  interpolator, 31 decisions a path) cost about 7 CPU minutes a sample, so the 30 samples would
+  have added about 210 CPU minutes to a signoff run. Bench clocks in quadrature now stand in for
+  the interpolator and a bench data source for the serialiser (the pulse generator, driver and
+  coil pair keep sending), and the schedule is 19 decisions a path: the 5 search steps, then
+  bisections of the thresholds at the final code and at the next code up. It takes about
+  1.1 CPU minutes a sample.
+- Device bypass saved 17 % of the trim bench but moved the held differential at rest by 1.35 mV
+  over five decisions, against 0.03 mV without it, so the trim, frontend and lane decks run
+  without it.
+- The trim probe is shared by both paths and moved twice a period, and each change landed 0.15 ns
+  before the other path's window, where the integrator gates take about 0.3 ns to settle. The
+  decisions are read 0.7 ns after the comparator clock and each landing error is taken off the
+  next aim.
+- In a simulation of the bisection, 2 to 6 % of the runs never saw a 1 after a 1 or a 0 after a
+  0, so one threshold had one side only. Because the comparator's memory lowers its threshold
+  after a 1 at every corner, the post script closes each bracket with the other's decisions and
+  reports the farthest edge.
+- ngspice draws each device's mismatch in netlist order, so a sample number gives other devices
+  in decks with other cells. The new schedule was compared with the old deck's figures on the
+  old netlist.
+
 Lane
 ----
 

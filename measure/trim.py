@@ -1,5 +1,5 @@
 """Figures of the trim bench: the code each path's search found, the offset left at that code and
-the reach of the trim DAC, all from the decisions and the held differential of the run."""
+the step of the trim DAC, all from the decisions and the held differential of the run."""
 
 import os
 import sys
@@ -13,18 +13,19 @@ from measure.edges import crossings
 PATHS = ("a", "b")
 BITS = 5
 MIDSCALE = 16
-# Decisions of each path in the order that the control section of the deck makes them, after
-# those at mid-scale that let the path settle
+# Decisions of each path in the order that the control section of the deck makes them
 SEARCH = BITS
-RISING = 8
-FALLING = 8
-ENDS = 5
+AT_FINAL = 9
+AT_NEXT = 5
 # The decision is read this long after the comparator clock rises, as the control section does.
-READ_DELAY = 0.8e-9
+READ_DELAY = 0.7e-9
 # The gate differential of the integrator is averaged over this span ahead of the comparator clock.
 WINDOW = 0.3e-9
 # Largest spread of the held differential over the search, where the probe is at rest
 REST_SPREAD = 1e-3
+# The two thresholds need not shift by exactly the same amount to the next code, so the decisions
+# there may cross by this much.
+CROSSING = 1e-3
 # The preamp gain is read at the lowest frequency of the gain analysis, and the coupling into the
 # integrator gates at the highest, in the band of the lobes.
 GAIN_FREQUENCY = 100e6
@@ -77,22 +78,43 @@ def search(records, path):
     return base
 
 
-def threshold(records, rising, path, what):
-    """Held differential at which the decisions turn, midway between the last decision of one
-    sign and the first of the other. The turn must happen once."""
-    before, after = (0, 1) if rising else (1, 0)
-    outs = [record["out"] for record in records]
-    turns = [index for index in range(1, len(outs)) if outs[index] != outs[index - 1]]
-    if outs[0] != before or len(turns) != 1:
-        span = f"{1e3 * records[0]['held']:.1f} to {1e3 * records[-1]['held']:.1f} mV"
-        raise TrimError(f"path {path}: the decisions of the {what} ramp ({span}) are {outs}, "
-                        f"not one turn from {before} to {after}")
-    turn = turns[0]
-    return (records[turn - 1]["held"] + records[turn]["held"]) / 2
+def split(records, before, rest, reference=None):
+    """Held differentials from the level at rest of the decisions at one code, by the previous
+    decision (the comparator's memory selects its threshold by it) and by the decision itself.
+    With a reference, each is taken from the reference of its previous decision."""
+    found = {(state, out): [] for state in (0, 1) for out in (0, 1)}
+    for previous, record in zip([before] + records[:-1], records):
+        state = previous["out"]
+        offset = record["held"] - rest - (reference[state] if reference else 0.0)
+        found[(state, record["out"])].append(offset)
+    return found
+
+
+def final_thresholds(records, before, rest, path, code):
+    """Brackets of the threshold after a 0 and after a 1. The memory lowers the threshold after
+    a 1, so a 0 after a 1 also bounds the threshold after a 0 from below, and a 1 after a 0 bounds
+    the threshold after a 1 from above."""
+    seen = split(records, before, rest)
+    for state in (0, 1):
+        if seen[(state, 0)] and seen[(state, 1)] and max(seen[(state, 0)]) >= min(seen[(state, 1)]):
+            raise TrimError(f"path {path}: at code {code} after a {state} a decision of 0 at "
+                            f"{1e3 * max(seen[(state, 0)]):.2f} mV lies above one of 1 at "
+                            f"{1e3 * min(seen[(state, 1)]):.2f} mV")
+    if not seen[(0, 1)] or not seen[(1, 0)]:
+        raise TrimError(f"path {path}: the decisions at code {code} never turned both ways, so a threshold "
+                        "lies beyond the probe's reach")
+    after_zero = (max(seen[(0, 0)] + seen[(1, 0)]), min(seen[(0, 1)]))
+    after_one = (max(seen[(1, 0)]), min(seen[(1, 1)] + seen[(0, 1)]))
+    for state, (below, above) in enumerate((after_zero, after_one)):
+        if below >= above:
+            raise TrimError(f"path {path}: at code {code} the threshold after a {state} would lie above "
+                            f"{1e3 * below:.2f} mV and below {1e3 * above:.2f} mV, so the memory does not "
+                            "lower the threshold after a 1")
+    return {0: after_zero, 1: after_one}
 
 
 def slope(records, path):
-    """Held differential per volt of integrator gate differential, fitted over the probe ramps."""
+    """Held differential per volt of integrator gate differential, fitted over the probe decisions."""
     gate = np.array([record["gate"] for record in records])
     held = np.array([record["held"] for record in records])
     if np.ptp(gate) < 1e-3:
@@ -107,44 +129,47 @@ def measure_path(time, vectors, level, path):
     moved = [index for index, record in enumerate(records) if record["code"] != MIDSCALE]
     if not moved or moved[0] == 0:
         raise TrimError(f"path {path}: the code never leaves mid-scale after a decision there")
-    needed = SEARCH + RISING + FALLING + 2 * ENDS
+    needed = SEARCH + AT_FINAL + AT_NEXT
     records = records[moved[0] - 1:]
     if len(records) < needed:
         raise TrimError(f"path {path}: {len(records)} decisions from the start of the search, {needed} expected")
-    records = records[:needed]
-    searched, records = records[:SEARCH], records[SEARCH:]
-    final, records = records[:RISING + FALLING], records[RISING + FALLING:]
-    low_end, high_end = records[:ENDS], records[ENDS:]
+    searched = records[:SEARCH]
+    final = records[SEARCH:SEARCH + AT_FINAL]
+    following = records[SEARCH + AT_FINAL:needed]
 
     code = search(searched, path)
-    if any(record["code"] != code for record in final):
-        raise TrimError(f"path {path}: the final decisions did not all run at code {code}")
-    for end, records_at in ((0, low_end), (2 ** BITS - 1, high_end)):
-        if any(record["code"] != end for record in records_at):
-            raise TrimError(f"path {path}: the decisions for the end of the range did not all run at code {end}")
+    neighbour = code + 1 if code < 2 ** BITS - 1 else code - 1
+    for what, wanted, records_at in (("final", code, final), ("next", neighbour, following)):
+        if any(record["code"] != wanted for record in records_at):
+            raise TrimError(f"path {path}: the decisions at the {what} code did not all run at code {wanted}")
 
     rest = [record["held"] for record in searched]
     if np.ptp(rest) > REST_SPREAD:
         raise TrimError(f"path {path}: the held differential moved by {1e3 * np.ptp(rest):.2f} mV during the "
                         "search, where nothing but the muted input reaches it")
     zero = float(np.mean(rest))
-    up = threshold(final[:RISING], True, path, "rising")
-    down = threshold(final[RISING:], False, path, "falling")
-    found = {"code": code, "residual": max(abs(up - zero), abs(down - zero)), "memory": up - down}
 
-    # A path whose end ramps miss their thresholds still has its residual offset; the reach of the
-    # trim then comes from the other path.
-    try:
-        top = threshold(low_end, True, path, "code 0")
-        bottom = threshold(high_end, True, path, "code 31")
-    except TrimError as error:
-        found["missed"] = str(error)
+    # The memory moves the threshold with the last decision, and data of either sign can come
+    # before any bit, so the residual is the farthest that either threshold can lie from rest.
+    at_final = final_thresholds(final, searched[-1], zero, path, code)
+    middle = {state: sum(bracket) / 2 for state, bracket in at_final.items()}
+    found = {"code": code, "residual": max(abs(edge) for bracket in at_final.values() for edge in bracket),
+             "memory": middle[0] - middle[1]}
+
+    # The decisions at the next code bracket the shift of both thresholds together. A path whose
+    # decisions there do not still has its residual offset, and the step then comes from the other.
+    seen = split(following, final[-1], zero, middle)
+    below = seen[(0, 0)] + seen[(1, 0)]
+    above = seen[(0, 1)] + seen[(1, 1)]
+    if not below or not above or max(below) - min(above) > CROSSING:
+        found["missed"] = f"path {path}: the decisions at code {neighbour} do not bracket the shift of the threshold"
         return found
-    if top <= bottom:
-        raise TrimError(f"path {path}: code 0 turns at {1e3 * top:.1f} mV and code 31 at {1e3 * bottom:.1f} mV, "
-                        "so the trim works the wrong way")
-    found["range"] = top - bottom
-    found["integrator_gain"] = slope(final + low_end + high_end, path)
+    step = (max(below) + min(above)) / 2 / (code - neighbour)
+    if step <= 0:
+        raise TrimError(f"path {path}: the threshold moves by {1e3 * step:.2f} mV from code {code} to code "
+                        f"{neighbour}, so the trim works the wrong way")
+    found["step"] = step
+    found["integrator_gain"] = slope(final + following, path)
     return found
 
 
@@ -173,20 +198,22 @@ def measure(folder):
         figures[f"residual_offset_mv_{path}"] = 1e3 * found["residual"]
         figures[f"comparator_memory_mv_{path}"] = 1e3 * found["memory"]
     figures["residual_offset_mv"] = max(figures[f"residual_offset_mv_{path}"] for path in PATHS)
-    reached = {path: found for path, found in paths.items() if "range" in found}
+    reached = {path: found for path, found in paths.items() if "step" in found}
     if not reached:
         raise TrimError("; ".join(found["missed"] for found in paths.values()))
     for found in paths.values():
         if "missed" in found:
             print(f"trim: {found['missed']}; the step and range are the other path's", file=sys.stderr)
-    # the coarsest path sets the step, the narrowest the range
-    steps = {path: found["range"] / (2 ** BITS - 1) for path, found in reached.items()}
-    coarse, narrow = max(steps, key=steps.get), min(steps, key=steps.get)
+    # The coarsest path sets the step and the finest the range, which takes the step at the final
+    # code for every code.
+    steps = {path: found["step"] for path, found in reached.items()}
+    coarse, fine = max(steps, key=steps.get), min(steps, key=steps.get)
     referred = {path: preamp * coupling[path] * found["integrator_gain"] for path, found in reached.items()}
+    span = 2 ** BITS - 1
     figures["trim_step_mv"] = 1e3 * steps[coarse]
-    figures["trim_range_mv"] = 1e3 * paths[narrow]["range"]
+    figures["trim_range_mv"] = 1e3 * span * steps[fine]
     figures["trim_step_input_mv"] = 1e3 * steps[coarse] / referred[coarse]
-    figures["trim_range_input_mv"] = 1e3 * paths[narrow]["range"] / referred[narrow]
+    figures["trim_range_input_mv"] = 1e3 * span * steps[fine] / referred[fine]
     figures["preamp_gain"] = preamp
     return figures
 

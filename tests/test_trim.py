@@ -12,16 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 PERIOD = 1.25e-9
 STEP = 5e-12
-# Path B's first clock comes before the control section starts, so it settles one decision longer.
-SETTLE = {"a": 1, "b": 2}
-FIRST = {"a": 3.6e-9, "b": 2.95e-9}
-SCHEDULE = trim.SEARCH + trim.RISING + trim.FALLING + 2 * trim.ENDS
+SETTLE = {"a": 1, "b": 1}
+FIRST = {"a": 1.97e-9, "b": 2.59e-9}
+SCHEDULE = trim.SEARCH + trim.AT_FINAL + trim.AT_NEXT
+# bisection of the control section, in volts of held differential from the level at rest
+LOW, HIGH, RESOLUTION, MARGIN = -14e-3, 22e-3, 1.5e-3, 2e-3
+STEP_GUESS, REACH = 5e-3, 7e-3
 
 # SYNTHETIC RUN
 # A comparator whose threshold at the held differential falls by a fixed step per code from its
 # value at code 16, and moves by half its memory against the last decision. The integrator adds
 # its own offset to a held differential that is a fixed multiple of the gate differential. The
-# search and the probe targets follow the control section of the deck.
+# search and the probe follow the control section of the deck, with every probe landing on its aim.
 
 
 def comparator(offset, memory, step):
@@ -30,44 +32,51 @@ def comparator(offset, memory, step):
     return threshold
 
 
-def targets(base, step):
-    """Probe target of each decision, in volts of held differential, as the deck sets them but
-    with the end ramps aimed with the true step."""
-    values = [0.0] * trim.SEARCH
-    values += [-8e-3 + 22e-3 * index / 7 for index in range(trim.RISING)]
-    values += [12e-3 - 24e-3 * index / 7 for index in range(trim.FALLING)]
-    spread = step * abs(base["a"] - base["b"]) / 2 + 35e-3
-    low = step * (base["a"] + base["b"]) / 2 - spread
-    values += [low + 2 * spread * index / 4 for index in range(trim.ENDS)]
-    low = -step * (62 - base["a"] - base["b"]) / 2 - spread
-    values += [low + 2 * spread * index / 4 for index in range(trim.ENDS)]
-    return values
-
-
-def code_of(step, found, base):
-    """Code of a step of the schedule; the search is steps 0 to 4."""
-    if step < 0:
-        return trim.MIDSCALE
-    if step < trim.SEARCH:
-        return found + (trim.MIDSCALE >> step)
-    if step < trim.SEARCH + trim.RISING + trim.FALLING:
-        return base
-    return 0 if step < SCHEDULE - trim.ENDS else 2 ** trim.BITS - 1
-
-
-def run_path(threshold, rest, probe, settle, base=None, flip=None):
+def run_path(threshold, rest, settle, flip=None):
     """Code, held differential, probe and decision of every decision of one path, and its final code."""
-    records, found, last = [], 0, 0
-    for step in range(-settle, SCHEDULE):
-        code = code_of(step, found, found if base is None else base)
-        target = probe[step] if step >= 0 else 0.0
-        decision = int(rest + target > threshold(code, last))
-        if 0 <= step < trim.SEARCH and decision == 0:
-            found = code
-        # a flipped decision is one that the search did not act on
-        records.append((code, rest + target, target, 1 - decision if flip == step else decision))
+    records, base, last, code, aim = [], 0, 0, trim.MIDSCALE, 0.0
+    for _ in range(settle):
+        last = int(rest > threshold(code, last))
+        records.append((code, rest, 0.0, last))
+    low, high, centre = [LOW, LOW], [HIGH, HIGH], [0.0, 0.0]
+    for index in range(SCHEDULE):
+        decision = int(rest + aim > threshold(code, last))
+        if index < trim.SEARCH and decision == 0:
+            base = code
+        elif trim.SEARCH <= index < trim.SEARCH + trim.AT_FINAL:
+            if decision:
+                high[last] = min(high[last], aim)
+            else:
+                low[last] = max(low[last], aim)
+            high[1], low[0] = min(high), max(low)
+        elif index >= trim.SEARCH + trim.AT_FINAL:
+            if decision:
+                high[0] = min(high[0], aim - centre[last])
+            else:
+                low[0] = max(low[0], aim - centre[last])
+        # a flipped decision is one that the control section did not act on
+        records.append((code, rest + aim, aim, 1 - decision if flip == index else decision))
         last = decision
-    return records, found
+
+        following = index + 1
+        if following < trim.SEARCH:
+            code = base + (trim.MIDSCALE >> following)
+        elif following == trim.SEARCH:
+            code = base
+        elif following == trim.SEARCH + trim.AT_FINAL:
+            neighbour = base + 1 if base < 2 ** trim.BITS - 1 else base - 1
+            centre = [(low[state] + high[state]) / 2 for state in (0, 1)]
+            guess = -(neighbour - base) * STEP_GUESS
+            low, high = [guess - REACH, 0.0], [guess + REACH, 0.0]
+            code = neighbour
+        aim = 0.0
+        if trim.SEARCH <= following < trim.SEARCH + trim.AT_FINAL:
+            aim = (low[last] + high[last]) / 2
+            if high[last] - low[last] < RESOLUTION and high[1 - last] - low[1 - last] >= RESOLUTION:
+                aim = high[last] + MARGIN if last == 0 else low[last] - MARGIN
+        elif following >= trim.SEARCH + trim.AT_FINAL:
+            aim = centre[last] + (low[0] + high[0]) / 2
+    return records, base
 
 
 def make_run(folder, offsets=None, memory=None, rest=None, step=6e-3, gain=3.1, preamp=4.0, coupling=0.86,
@@ -75,18 +84,13 @@ def make_run(folder, offsets=None, memory=None, rest=None, step=6e-3, gain=3.1, 
     offsets = {"a": 2e-3, "b": -25e-3, **(offsets or {})}
     memory = {"a": 4e-3, "b": 4e-3, **(memory or {})}
     rest = {"a": 1e-3, "b": -2e-3, **(rest or {})}
-    thresholds = {path: comparator(offsets[path], memory[path], step) for path in trim.PATHS}
-
-    # the search runs at rest, so a first pass gives the final codes that the probe targets follow
-    base = {path: run_path(thresholds[path], rest[path], [0.0] * SCHEDULE, SETTLE[path])[1] for path in trim.PATHS}
-    probe = targets(base, step)
-
     stop = stop or max(FIRST[path] + (SETTLE[path] + SCHEDULE) * PERIOD for path in trim.PATHS)
     time = np.arange(0.0, stop, STEP)
     vectors = {"time": time, "vdd": np.full_like(time, VDD)}
+    base = {}
     for path in trim.PATHS:
-        records, _ = run_path(thresholds[path], rest[path], probe, SETTLE[path], base[path],
-                              flip[1] if flip and flip[0] == path else None)
+        threshold = comparator(offsets[path], memory[path], step)
+        records, base[path] = run_path(threshold, rest[path], SETTLE[path], flip[1] if flip and flip[0] == path else None)
         clock, out, held, gate = (np.zeros_like(time) for _ in range(4))
         bits = [np.zeros_like(time) for _ in range(trim.BITS)]
         for index, (code, level, target, decision) in enumerate(records):
@@ -124,6 +128,20 @@ def expected_residual(offset, memory, rest, step, code):
     return max(abs(centre + memory / 2 - rest), abs(centre - memory / 2 - rest))
 
 
+def expected_residual(offset, memory, rest, step, code):
+    centre = offset - step * (code - trim.MIDSCALE)
+    return max(abs(centre + memory / 2 - rest), abs(centre - memory / 2 - rest))
+
+
+def force_decisions(folder, path, first, count, value):
+    """Decisions first to first + count - 1 of the schedule read value, as the control section did not see them."""
+    vectors = raw.read(folder / "trim.raw")
+    start = FIRST[path] + (SETTLE[path] + first) * PERIOD
+    late = (vectors["time"] > start) & (vectors["time"] < start + count * PERIOD)
+    vectors[f"dec_{path}"] = np.where(late, VDD * value, vectors[f"dec_{path}"])
+    write_binary(folder / "trim.raw", vectors)
+
+
 # KNOWN ANSWERS
 
 
@@ -134,13 +152,14 @@ def test_known_answer(tmp_path):
     assert (figures["code_a"], figures["code_b"]) == (base["a"], base["b"])
     assert base["a"] in (15, 16) and base["b"] in (11, 12)
     for path, offset, rest in (("a", 2e-3, 1e-3), ("b", -25e-3, -2e-3)):
+        # the figure is the farther edge of the brackets, so it lies above the true offset
         wanted = 1e3 * expected_residual(offset, 4e-3, rest, 6e-3, base[path])
-        assert figures[f"residual_offset_mv_{path}"] == pytest.approx(wanted, abs=1.5)
-        assert figures[f"comparator_memory_mv_{path}"] == pytest.approx(4, abs=3)
-    assert figures["trim_step_mv"] == pytest.approx(6, rel=0.08)
-    assert figures["trim_range_mv"] == pytest.approx(186, rel=0.08)
+        assert wanted - 0.05 < figures[f"residual_offset_mv_{path}"] < wanted + 1.5
+        assert figures[f"comparator_memory_mv_{path}"] == pytest.approx(4, abs=1.5)
+    assert figures["trim_step_mv"] == pytest.approx(6, abs=1.2)
+    assert figures["trim_range_mv"] == pytest.approx(31 * figures["trim_step_mv"], rel=0.25)
     # 3.1 in the integrator, 0.86 in its coupling and 4 in the preamp
-    assert figures["trim_step_input_mv"] == pytest.approx(6 / (3.1 * 0.86 * 4), rel=0.08)
+    assert figures["trim_step_input_mv"] == pytest.approx(figures["trim_step_mv"] / (3.1 * 0.86 * 4), rel=0.02)
     assert figures["preamp_gain"] == pytest.approx(4, rel=1e-6)
 
 
@@ -149,7 +168,8 @@ def test_worst_path_is_taken_from_either(tmp_path, large):
     folder, _ = make_run(tmp_path, memory={large: 10e-3})
     figures = trim.measure(folder)
     other = "b" if large == "a" else "a"
-    assert figures[f"residual_offset_mv_{large}"] > figures[f"residual_offset_mv_{other}"] + 3
+    assert figures[f"comparator_memory_mv_{large}"] == pytest.approx(10, abs=1.5)
+    assert figures[f"residual_offset_mv_{large}"] > figures[f"residual_offset_mv_{other}"] + 1.5
     assert figures["residual_offset_mv"] == figures[f"residual_offset_mv_{large}"]
 
 
@@ -162,9 +182,16 @@ def test_large_offsets_of_either_sign_reach_their_codes(tmp_path, offset):
     assert figures["residual_offset_mv_a"] < 8
 
 
-def test_doubled_step_is_seen(tmp_path):
-    folder, _ = make_run(tmp_path, step=12e-3)
-    assert trim.measure(folder)["trim_step_mv"] == pytest.approx(12, rel=0.08)
+def test_larger_step_is_seen(tmp_path):
+    folder, _ = make_run(tmp_path, step=9e-3)
+    assert trim.measure(folder)["trim_step_mv"] == pytest.approx(9, abs=1.2)
+
+
+def test_top_code_takes_its_step_from_the_code_below(tmp_path):
+    folder, base = make_run(tmp_path, offsets={"a": 76e-3, "b": 76e-3}, step=5e-3)
+    figures = trim.measure(folder)
+    assert base == {"a": 31, "b": 31}
+    assert figures["trim_step_mv"] == pytest.approx(5, abs=1.2)
 
 
 # BROKEN INPUT
@@ -219,40 +246,42 @@ def test_search_off_its_rule_fails(tmp_path):
         trim.measure(folder)
 
 
-def test_ramp_that_never_turns_fails(tmp_path):
-    # an offset far beyond the probe's reach at the final code
-    folder, _ = make_run(tmp_path, rest={"a": 40e-3})
-    vectors = raw.read(folder / "trim.raw")
-    vectors["dec_a"] = np.where(vectors["time"] > FIRST["a"] + (SETTLE["a"] + trim.SEARCH) * PERIOD, VDD, vectors["dec_a"])
-    write_binary(folder / "trim.raw", vectors)
-    with pytest.raises(trim.TrimError, match="path a"):
+def test_threshold_beyond_reach_fails(tmp_path):
+    # every decision at the final code of path A reads 1
+    folder, _ = make_run(tmp_path)
+    force_decisions(folder, "a", trim.SEARCH, trim.AT_FINAL, 1)
+    with pytest.raises(trim.TrimError, match="path a: the decisions at code .* never turned both ways"):
         trim.measure(folder)
 
 
-def force_high_ends(folder, paths):
-    """Every decision at code 31 of the given paths reads 1, as when the ramp starts too high."""
+def test_crossed_decisions_fail(tmp_path):
+    # a 0 above a 1 after the same decision can't come from one threshold
+    folder, _ = make_run(tmp_path)
     vectors = raw.read(folder / "trim.raw")
-    for path in paths:
-        late = vectors["time"] > FIRST[path] + (SETTLE[path] + SCHEDULE - trim.ENDS - 0.5) * PERIOD
-        vectors[f"dec_{path}"] = np.where(late, VDD, vectors[f"dec_{path}"])
-    write_binary(folder / "trim.raw", vectors)
+    records = trim.decisions(vectors["time"], vectors, VDD / 2, "a")
+    final = records[SETTLE["a"] + trim.SEARCH:SETTLE["a"] + trim.SEARCH + trim.AT_FINAL]
+    highest = max(range(len(final)), key=lambda index: final[index]["held"])
+    assert final[highest]["out"] == 1
+    force_decisions(folder, "a", trim.SEARCH + highest, 1, 0)
+    with pytest.raises(trim.TrimError, match="path a: at code 16 after a . a decision of 0"):
+        trim.measure(folder)
 
 
-@pytest.mark.parametrize("missed, kept", [("a", "b"), ("b", "a")])
-def test_end_ramp_missed_on_one_path_leaves_the_other(tmp_path, missed, kept):
+@pytest.mark.parametrize("missed", ["a", "b"])
+def test_next_code_missed_on_one_path_leaves_the_other(tmp_path, missed):
     folder, _ = make_run(tmp_path, step=5e-3)
     wanted = trim.measure(folder)
-    force_high_ends(folder, [missed])
+    force_decisions(folder, missed, trim.SEARCH + trim.AT_FINAL, trim.AT_NEXT, 1)
     figures = trim.measure(folder)
     assert figures["residual_offset_mv"] == pytest.approx(wanted["residual_offset_mv"])
-    assert figures["trim_range_mv"] == pytest.approx(155, rel=0.08)
-    assert figures["trim_step_mv"] == pytest.approx(5, rel=0.08)
+    assert figures["trim_step_mv"] == pytest.approx(5, abs=1.2)
 
 
-def test_end_ramps_missed_on_both_paths_fail(tmp_path):
+def test_next_code_missed_on_both_paths_fails(tmp_path):
     folder, _ = make_run(tmp_path)
-    force_high_ends(folder, ["a", "b"])
-    with pytest.raises(trim.TrimError, match="code 31"):
+    for path in trim.PATHS:
+        force_decisions(folder, path, trim.SEARCH + trim.AT_FINAL, trim.AT_NEXT, 1)
+    with pytest.raises(trim.TrimError, match="do not bracket the shift"):
         trim.measure(folder)
 
 

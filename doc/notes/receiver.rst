@@ -257,91 +257,152 @@ Trim bench
 ----------
 
 ``benches/trim.sp`` trims both paths of one mismatch sample with the preamp muted, as the
-sequencer will on the receive die. The transmitter cells and the coil pair send PRBS7 from
-bench sources the whole time, at the far die and the 4 mA code by default (``coupling``,
-``code0`` and ``code1`` as in the frontend bench). The receive side is the bias, the preamp with
-``mute`` high, the phase interpolator at code 0 on the eight bench phases, the window generator,
-both integrators, both comparators with their trim DACs, the deserialisers as loads and the
-divider's input gate on ``sclk``. Every code and level comes through a 1 kohm bench source.
+sequencer will on the receive die. The pulse generator, the coil driver and the coil pair keep
+sending PRBS7 the whole time, at the far die and the 4 mA code by default (``coupling``,
+``code0`` and ``code1`` as in the frontend bench). The data comes from a bench source (200 ohm,
+40 ps edges) at the driver's data input in place of the serialiser, with each edge a quarter UI
+before its pulse, where the serialiser puts it at typical. The receive side is the bias, the
+preamp with ``mute`` high, the window generator, both integrators, both comparators with their
+trim DACs, the deserialisers as loads and the divider's input gate on ``sclk``. Two
+``bench_clock`` sources in quadrature stand in for the phase interpolator, because the muted
+trim does not depend on the sampling phase. Every code and level comes through a 1 kohm bench
+source.
 
-The control section runs one transient and stops it 0.8 ns after each comparator clock, reads the
-decision, sets the next code with ``alter`` and resumes. Each path has, in order:
+The control section runs one transient and stops it 0.7 ns after each comparator clock, just
+after the clock falls, where an undecided comparator has fallen back to its reset. It reads the
+decision and the held differential, sets the next code with ``alter`` and resumes. Each path
+has, after one settling window:
 
-- one decision at code 16 to settle,
 - five steps of successive approximation starting at 16, one decision a step. A trial code is
   kept when the comparator still says 0 at it,
-- sixteen decisions at the final code, with the probe rising for eight and falling for eight,
-- five decisions at code 0 and five at code 31, with the probe rising.
+- nine decisions at the final code, which bisect the comparator's two thresholds,
+- five decisions at the next code up (30 when the final code is 31), which bisect the shift of
+  both thresholds to that code.
 
 ngspice transient is noiseless, so a single decision stands for the vote of 16 that the logic
 takes. The probe is a differential at the preamp outputs, driven through 20 kohm from two bench
 sources that rest at 2/3 vdd. The preamp input can't carry it, because the mute opens that input
-and the winding shorts the terminals below about 2 GHz. Each probe step is sized for its level a
-short time into the next window, after the earlier steps have decayed through the integrator's
-coupling capacitors. The probe is shared by both paths, so both run their ramps together.
+and the winding shorts the terminals below about 2 GHz.
+
+The comparator's memory moves its threshold with its last decision (1 to 9 mV over the
+corners), so the bisection keeps two brackets, one for the threshold after a 0 and one for the
+threshold after a 1:
+
+- every decision narrows the bracket that the decision before it selects,
+- the next probe is aimed at the middle of the bracket that the decision just made selects. Once
+  that bracket is narrower than 1.5 mV and the other is not, the probe is aimed 2 mV past its
+  known side, so the next decision turns to the other threshold,
+- the memory lowers the threshold after a 1 at every corner, so a 0 after a 1 also bounds the
+  threshold after a 0 from below, and a 1 after a 0 bounds the threshold after a 1 from above.
+  Each bracket is closed once the decisions have turned both ways.
+
+At the next code the decisions are taken against the middle of the final code's bracket that
+the previous decision selects, so all five bisect one shift.
+
+The probe is shared by both paths, so it moves twice a period, each time after the other path's
+window and about 0.25 ns before the path's own. Each move is sized for the middle of that
+window from a gain of 0.08 V of held differential per volt, the 5.1 ns coupling into the
+integrator gates and a 6 % shortfall of the last move, whose gates have not quite settled. A fit
+of one run to this model leaves 0.27 mV rms. The error of a path's last landing is taken off its
+next aim. Landing errors cost decisions but not accuracy, because the brackets are built from
+the held differentials that the comparator saw.
 
 ``measure/trim.py`` reads the held differential at each rise of ``cmp``, the code on the trim
-inputs and the decision 0.8 ns later. It checks every search step against the rule above and
-fails when a ramp at the final code does not turn exactly once. A path whose ramps at the ends
-miss their thresholds leaves the step and range to the other path, and a miss on both fails.
+inputs and the decision 0.7 ns later. It checks every search step against the rule above, and
+fails when the held differential moves by more than 1 mV over the search, when a decision of 0
+lies above one of 1 after the same decision, or when the decisions at the final code never turn
+both ways. A path whose decisions at the next code do not bracket the shift (or cross by more
+than 1 mV) leaves the step to the other path, and a miss on both fails.
 
-- ``residual_offset_mv``: where the decisions turn, midway between the last held differential of
-  one sign and the first of the other, less the held differential with the probe at rest (the
-  mean over the search). The larger of the rising and the falling ramp is taken, because the
-  comparator's memory moves its threshold with the last decision and data of either sign follows
-  either. It is printed for each path (``_a``, ``_b``) and as the worst of both. The ramp steps are
-  about 3 mV, so the figure is good to about 1.5 mV.
-- ``comparator_memory_mv_a`` and ``_b``: rising threshold less falling threshold.
-- ``trim_range_mv``: threshold at code 0 less that at code 31, from the narrower path, and
-  ``trim_step_mv``: the wider path's range over 31 codes. Both are at the comparator input.
-- ``trim_step_input_mv`` and ``trim_range_input_mv``: the same at the preamp input, divided by the
-  preamp gain, the coupling into the integrator gates at 1.6 GHz, and the integrator's held
-  differential per volt of gate differential (a straight line through the probe decisions).
-- ``preamp_gain``: from a small-signal analysis of the same sample at the end, unmuted.
-- ``code_a`` and ``code_b``: the final codes.
+==========================  ====================================================================
+Figure                      Definition
+==========================  ====================================================================
+``residual_offset_mv``      farthest edge of the two brackets at the final code from the held
+                            differential at rest (the mean over the search), worst of both
+                            paths, and for each path (``_a``, ``_b``). Data of either sign can
+                            come before any bit, so both thresholds count. The brackets are
+                            0.4 to 3.1 mV wide, and the figure lies above the true offset by up
+                            to that.
+``comparator_memory_mv``    middle of the bracket after a 0 less that after a 1, each path
+``trim_step_mv``            shift of the thresholds from the final code to the next, per code,
+                            from the coarser path, at the comparator input
+``trim_range_mv``           31 steps of the finer path. It assumes a linear DAC, and the model
+                            bench's trim deck measures the step at codes 15 and 17 only.
+``trim_step_input_mv``,     the same at the preamp input, divided by the preamp gain, the
+``trim_range_input_mv``     coupling into the integrator gates at 1.6 GHz, and the integrator's
+                            held differential per volt of gate differential (a straight line
+                            through the probe decisions)
+``preamp_gain``             from a small-signal analysis of the same sample at the end, unmuted
+``code_a``, ``code_b``      the final codes
+==========================  ====================================================================
 
 Results of ``signoff sim`` with the trim bench at typical, schematic with estimated wire loads,
-one mismatch sample a line. Samples 1 to 4 and 6 are those of the signoff run, and 20001 to
-20004 those of ``--seed 2``:
+``--samples 6``, one mismatch sample a line, and the same bench without mismatch
+(``--samples 0``):
 
 ======  =========  ===================  ==========  ============  ============  ==========
 Sample  Codes      residual_offset_mv   memory      trim_step_mv  trim_range    step at the
         (A, B)     (A, B)               (A, B)                    (mV)          preamp input
 ======  =========  ===================  ==========  ============  ============  ==========
-1       15, 12     5.3, 1.9             4.2, 1.5    4.74          123           0.48 mV
-2       15, 14     8.2, 2.0             3.7, 0.9    4.63          132           0.52 mV
-3       16, 19     7.0, 2.0             3.2, 4.1    4.31          124           0.54 mV
-4       19, 14     2.0, 2.0             1.4, 3.5    4.52          124           0.49 mV
-6       17, 15     5.1, 5.0             3.9, 3.9    4.58          129           0.47 mV
-20001   19, 15     5.9, 4.1             3.8, 3.6    4.78          132           0.45 mV
-20002   17, 19     4.5, 2.0             3.5, 4.1    4.86          142           0.68 mV
-20003   14, 16     1.8, 2.2             3.4, 4.2    4.34          129           0.55 mV
-20004   14, 23     2.5, 2.4             3.6, 1.5    4.09          108           0.46 mV
+none    15, 16     7.1, 3.0             3.7, 3.6    5.48          163           0.61 mV
+1       14, 17     3.9, 7.0             3.8, 4.6    5.17          122           0.54 mV
+2       11, 12     3.3, 5.3             3.2, 3.5    5.31          111           0.61 mV
+3       12, 15     2.7, 5.6             2.6, 4.3    5.93          153           0.70 mV
+4       15, 14     5.7, 2.9             4.3, 3.2    6.21          139           0.72 mV
+5       15, 14     3.2, 2.7             3.6, 2.7    6.35          112           0.70 mV
+6       19, 12     2.9, 5.3             2.5, 3.3    4.23          117           0.44 mV
 ======  =========  ===================  ==========  ============  ============  ==========
 
-The worst offset left is 8.2 mV (sample 2, path A), against the specification's 12 mV. These are
-5 of the 30 samples that signoff runs and 4 of a second draw, not the row itself. The samples of
-the second draw come from the deck as it stands, whose end ramps ask for 1.3 times their targets
-(before, path A of samples 20003 and 20004 stayed above its threshold at code 31). The others
-come from the deck before that change, which leaves the offset figures as they are. The ramps at
-the ends are about 20 mV apart, so the step is good to about 5 %. The preamp gain of the samples
-at 10 MHz is 3.81 to 4.30.
+The worst offset left is 7.1 mV, against the specification's 12 mV. The preamp gain of the
+samples at 10 MHz is 4.05 to 4.25.
+
+A sample number does not give the same devices as in the deck before, which held the serialiser and
+the phase interpolator, because ngspice draws the mismatch of each device in netlist order. We
+compared the two schedules on the old netlist instead: the control section above on the deck with
+the serialiser and the interpolator (started at 4.2 ns, after their first clocks), against the
+figures of the old schedule, which ramped the probe through 16 decisions at the final code and 5 at
+each end of the trim:
+
+======  ==============  ==========================  ==========================
+Sample  Codes (A, B)    Old: residual (A, B)        New: residual (A, B)
+======  ==============  ==========================  ==========================
+1       15, 12          5.3, 1.9                    7.0, 3.3
+2       15, 14          8.2, 2.0                    6.8, 4.1
+3       16, 19          7.0, 2.0                    7.7, 2.7
+4       19, 14          2.0, 2.0                    3.5, 2.7
+======  ==============  ==========================  ==========================
+
+Both schedules end at the same codes. In each path the brackets of the new schedule overlap those
+of the old ramps (about 3 mV steps) for both thresholds. In sample 3 the search of path A began at
+the first window after the operating point, because the old netlist's first clocks come later, and
+the post script rejected its held differential at rest (1.12 mV of spread). Its figure takes the
+level at rest from the other four search decisions.
+
+The old figure is the middle of its ramp step and the new one the far edge of its bracket, so each
+can lie above the other by up to a step. Path A of sample 2 has its threshold after a 0 between
+6.64 and 6.81 mV from both runs together, where the old deck gave 8.2 mV and the new one 6.8 mV.
 
 - The search leaves the code whose decision at rest is still 0, so the offset left is one-sided
   and reaches a whole step near mid-scale (about 6 mV there) plus half the comparator's memory.
-- While muted, the held differential at rest moves by at most 0.15 mV over the search, with the
+- While muted, the held differential at rest moves by at most 0.12 mV over the search, with the
   transmitter sending PRBS7 at the far die and the 4 mA code.
-- Large offsets reach their codes. Sample 1 ends at codes 15 and 12 at rest. With the probe held
-  at +45 mV of held differential through the search it ends at 6 and 2, and at -45 mV at 24
-  and 19. In each run the decisions at the final code and at the next one bracket the held
-  differential.
-- The reach of the trim is +-54 to +-71 mV at the comparator input, from a range of 108 to
-  142 mV, against the estimated 3 sigma of 54 mV above. The narrowest path leaves no margin
-  over that estimate. The step is the mean over the range; near mid-scale it is larger.
-- One sample costs about 7 CPU minutes: 45 ns of simulated time at about 9.5 CPU seconds a
-  nanosecond with eight simulations on the machine. That is ten times the 0.7 minutes planned,
-  so 30 samples add about 210 CPU minutes to a signoff run. The 21 decisions of the search and
-  the final code alone would take 31 ns.
+- The bracket after a 0 is the wider one (1.1 to 3.1 mV against 0.4 to 1.4 mV), because a 1
+  after a 1 keeps the bisection on the threshold after a 1.
+- The step from the final code to the next is the local step near the final code. The
+  comparator bench gives 6.0 mV near 16 and 5.4 mV as the mean from code 0 to code 31 at
+  typical, so 31 local steps near mid-scale overstate the range by about 10 %.
+
+One sample costs 63 to 70 CPU seconds of ngspice analysis (about 1.1 CPU minutes, with two of
+these runs and other simulations on the machine), so 30 samples take about 33 CPU minutes. The
+deck before took about 7 minutes a sample. Two changes make the difference:
+
+- the circuit: without the phase interpolator and the serialiser, the same schedule takes 63
+  to 70 s in place of 181 s on the old netlist, whose control section starts 2.2 ns later,
+- the schedule: 19 decisions a path after the settling window (25.9 ns of simulated time) in
+  place of 32 (about 45 ns).
+
+Device bypass saved a further 17 % but moved the held differential at rest by 1.35 mV, so it is
+not used. The gain analysis at the end is an operating point and three frequencies, and is kept.
 
 Loads and timing at the cell boundaries
 ---------------------------------------
