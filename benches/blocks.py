@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.decks import CLOCK, T0, UI, DeckError, code_sources, head, pwl, serialiser_data, simulate  # noqa: E402
+from benches.decks import CLOCK, T0, UI, DeckError, code_sources, environment, head, pwl, serialiser_data, simulate  # noqa: E402
 from measure import raw, response  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import prbs  # noqa: E402
@@ -463,12 +463,7 @@ def measure(header, netlist, folder, vdd, corner, coupling=0.3, drive=1):
 
 
 def main():
-    try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        sys.exit(f"blocks: ${missing.args[0]} is not set")
+    header, netlist, folder, vdd, corner = environment("blocks")
     parameters, checks = measure_all(header, netlist, folder, vdd, corner)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for name, value in parameters.items():

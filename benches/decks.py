@@ -1,7 +1,9 @@
 """Deck pieces shared by the command benches: bench sources and one ngspice run."""
 
+import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 from measure import raw
@@ -20,6 +22,15 @@ LEVELS = ("cells/levels/transmitter.spice", "cells/levels/receiver.spice", "cell
 
 class DeckError(RuntimeError):
     pass
+
+
+def environment(script):
+    """Paths, supply and corner of the run from signoff's environment; a missing one ends the script."""
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        return header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        sys.exit(f"{script}: ${missing.args[0]} is not set")
 
 
 def head(title, header, netlist):

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.decks import CLOCK, T0, UI, DeckError, head  # noqa: E402
+from benches.decks import CLOCK, T0, UI, DeckError, environment, head  # noqa: E402
 from measure import drift, raw  # noqa: E402
 
 # CONDITIONS AND SPANS
@@ -231,11 +231,7 @@ def measure(header, netlist, folder, vdd):
 
 
 def main():
-    try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"drift: ${missing.args[0]} is not set")
+    header, netlist, folder, vdd, _ = environment("drift")
     figures = measure(header, netlist, folder, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.decks import CLOCK, T0, UI, WORD, DeckError, code_sources, finish_all, head, serialiser_data, start  # noqa: E402
+from benches.decks import CLOCK, T0, UI, WORD, DeckError, code_sources, environment, finish_all, head, serialiser_data, start  # noqa: E402
 from measure import energy, raw  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import prbs  # noqa: E402
@@ -201,11 +201,7 @@ def main():
     parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="words compared in each slice run")
     parser.add_argument("--segments", type=int, default=1, help="slice runs along the PRBS7 sequence, run at once")
     arguments = parser.parse_args()
-    try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"lane: ${missing.args[0]} is not set")
+    header, netlist, folder, vdd, _ = environment("lane")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 

@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import os
 import resource
 import sys
 import time
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks, lane  # noqa: E402
-from benches.decks import T0, UI, DeckError, finish_all, start  # noqa: E402
+from benches.decks import T0, UI, DeckError, environment, finish_all, start  # noqa: E402
 from measure import raw  # noqa: E402
 from model import link, prbs  # noqa: E402
 
@@ -25,14 +24,6 @@ STEP_REACH = 1
 
 class LinkError(RuntimeError):
     pass
-
-
-def environment():
-    try:
-        paths = [Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
-        return (*paths, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
-    except KeyError as missing:
-        raise LinkError(f"${missing.args[0]} is not set") from None
 
 
 def show(name, value):
@@ -223,7 +214,7 @@ def main():
     parser.add_argument("--drive", type=int, choices=range(4), default=1, help="coil driver code: 2, 4, 6 or 12 mA p-p")
     parser.add_argument("--code", type=int, help="phase code of the slice runs in place of the model's")
     arguments = parser.parse_args()
-    header, netlist, folder, vdd, corner = environment()
+    header, netlist, folder, vdd, corner = environment("link")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     (model_bench if arguments.bench == "model" else lane_bench)(header, netlist, folder, vdd, corner, arguments)

@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import resource
 import sys
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks  # noqa: E402
-from benches.decks import UI  # noqa: E402
+from benches.decks import UI, environment  # noqa: E402
 from measure import raw  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import link  # noqa: E402
@@ -222,12 +221,7 @@ def main():
     parser = argparse.ArgumentParser(description="coil driver bias and shunt against the model's window")
     parser.add_argument("--points", nargs="*", metavar="BIAS/SHUNT", help="points to run, as 2000/150 or 4000/none")
     arguments = parser.parse_args()
-    try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        sys.exit(f"predistortion: ${missing.args[0]} is not set")
+    header, netlist, folder, vdd, corner = environment("predistortion")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 

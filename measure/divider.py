@@ -1,14 +1,12 @@
 """Clock divider and deserialiser figures from the raw file of benches/divider.sp."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import raw
+from measure import post, raw
 from measure.edges import crossings
-from measure.interpolator import MeasureError
+from measure.interpolator import MeasureError, time_and_level
 
 PERIOD = 1.25e-9          # clk
 WORD = 4 * PERIOD         # wclk without a slip
@@ -132,11 +130,8 @@ def decisions(time, cmp, difference, din, level):
 
 
 def measure(vectors):
-    time = raw.vector(vectors, "time").real
-    supply = float(np.median(raw.vector(vectors, "vdd").real))
-    if not 1.0 < supply < 2.5:
-        raise MeasureError(f"supply of {supply} V is not a 1.8 V corner")
-    level = supply / 2
+    time, level = time_and_level(vectors)
+    supply = 2 * level
     wclk = raw.vector(vectors, "wclk").real
     enables = [raw.vector(vectors, f"en{slot}").real for slot in range(4)]
 
@@ -187,16 +182,8 @@ def measure(vectors):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(raw.read(folder / "divider.raw"))
-    except (raw.RawError, MeasureError) as error:
-        print(f"divider: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(argv=None):
+    return post.run("divider", lambda folder: measure(raw.read(folder / "divider.raw")), (raw.RawError, MeasureError), argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Figures of the frontend bench: integrated swing, precharge margin, link latency, bit errors,
 precharge residue and preamp gain."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import raw
+from measure import post, raw
 from measure.edges import crossings
 
 UI = 625e-12
@@ -184,17 +183,9 @@ def measure(folder):
     }
 
 
-def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except (FrontendError, raw.RawError) as error:
-        print(f"frontend: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(argv=None):
+    return post.run("frontend", measure, (FrontendError, raw.RawError), argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -1,12 +1,10 @@
 """Coil current of the driver bench: glitch at data transitions, ringing, peak, width and spacing of the pulses."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import raw
+from measure import post, raw
 from measure.edges import crossings
 
 UI = 625e-12
@@ -217,16 +215,8 @@ def measure(vectors):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(raw.read(folder / "driver.raw"))
-    except (raw.RawError, GlitchError, ValueError) as error:
-        print(f"glitch: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("glitch", lambda folder: measure(raw.read(folder / "driver.raw")), (raw.RawError, GlitchError, ValueError),
+                    argv)
 
 
 if __name__ == "__main__":

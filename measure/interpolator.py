@@ -1,12 +1,10 @@
 """Phase interpolator figures from the raw file of benches/interpolator.sp."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import raw
+from measure import post, raw
 from measure.edges import crossings
 
 CODES = 64
@@ -71,13 +69,19 @@ def transfer(phase):
     return step, dnl, inl
 
 
-def measure(vectors):
-    """Figures of the interpolator and the window generator from the bench's vectors."""
+def time_and_level(vectors):
+    """The time axis and the logic threshold, half the run's supply."""
     time = raw.vector(vectors, "time").real
     supply = float(np.median(raw.vector(vectors, "vdd").real))
     if not 1.0 < supply < 2.5:
         raise MeasureError(f"supply of {supply} V is not a 1.8 V corner")
-    level = supply / 2
+    return time, supply / 2
+
+
+def measure(vectors):
+    """Figures of the interpolator and the window generator from the bench's vectors."""
+    time, level = time_and_level(vectors)
+    supply = 2 * level
     bits = [raw.vector(vectors, f"p{b}").real for b in range(6)]
     segments = code_segments(time, bits, level)
     order = [code for code, _, _ in segments]
@@ -148,16 +152,9 @@ def measure(vectors):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(raw.read(folder / "interpolator.raw"))
-    except (raw.RawError, MeasureError) as error:
-        print(f"interpolator: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(argv=None):
+    return post.run("interpolator", lambda folder: measure(raw.read(folder / "interpolator.raw")), (raw.RawError, MeasureError),
+                    argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Figures of the trim bench: the code each path's search found, the offset left at that code and
 the step of the trim DAC, all from the decisions and the held differential of the run."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import raw
+from measure import post, raw
 from measure.edges import crossings
 
 PATHS = ("a", "b")
@@ -218,17 +217,9 @@ def measure(folder):
     return figures
 
 
-def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except (TrimError, raw.RawError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(argv=None):
+    return post.run("trim", measure, (TrimError, raw.RawError), argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
