@@ -78,7 +78,10 @@ Findings of the first review
      - medium
      - One decision a step in the trim deck, one stepping run for the window, runs budgeted by
        bits.
-     - .ci/run prints its own time and each bench run's, and the lane prints cpu_seconds_per_bit and lane_cpu_seconds. The last CI run took 43.5 minutes on 8 cores, of which the lane runs took 30 to 39, so the aim of 30 minutes is not met (open item ci-time). The trim deck and the window stepping run do not exist yet.
+     - One decision a search step in the trim deck, and one stepping run on the one-bit deck for the
+       lane's window, are built. .ci/run prints its own time and each run's CPU beside the plan's
+       budget. The last CI run on a clean clone took 57 minutes on 8 cores against the aim of 30,
+       with 428 CPU minutes read under 8 to 14 runs at once (open item ci-time).
 
 Cases of the second reading
 ---------------------------
@@ -181,6 +184,8 @@ Findings of the review of the landed transmitter and clocking
      - The CPU budget left out the landed benches.
      - medium
      - CI prints each bench's time; long holds only where a phase select changes.
-     - The interpolator bench holds each code by the kind of change (3.2 to 4.5 ns) and takes
-       about 8 minutes a corner. .ci/run prints the time of every bench run and its own (43.5
-       minutes in the last run, over the aim of 30 because of the lane).
+     - The interpolator holds each code 3.25 to 4 ns by the kind of change (shorter holds left the
+       edges 1.4 to 1.8 ps from their final phase at slow) and runs with device bypass; it takes
+       6 to 8 CPU minutes a corner on a quiet machine and 10 to 11 in CI. The divider bench was
+       rebuilt with real comparators and takes 4 to 5 quiet, 6.6 to 7.4 in CI. .ci/run prints each
+       run's CPU beside the budget. The whole run took 57 minutes, not 30 (open item ci-time).

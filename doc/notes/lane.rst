@@ -66,6 +66,41 @@ the same codes.
 ``swing_agreement_pct`` and ``window_agreement_pct`` are the magnitudes of the model's difference
 from the transistors, in percent of the transistor figure.
 
+Results
+-------
+
+Schematic with estimated junction and wire loads, far die (k = 0.3), 4 mA code, trims at 16, from
+the ``signoff run`` of CI on a clean clone (the run of the commit that added the trim bench to the
+configuration).
+
+==========================  =========  ========  ========
+Figure                      typical    slow      fast
+==========================  =========  ========  ========
+phase code (model)          14         10        50
+bit_errors                  0          0         0
+bits_compared               144        128       144
+PRBS7 positions compared    127        127       127
+energy_pj_per_bit           9.64       8.64      11.12
+transmitter, pJ/bit         3.04       2.63      3.60
+receiver, pJ/bit            6.22       5.68      7.05
+strobe path, pJ/UI          6.25       5.36      7.59
+swing, transistors (mV)     82.4       57.0      109.5
+swing, model (mV)           78.4       55.0      104.8
+swing_agreement_pct         4.8        3.5       4.4
+window, transistors (codes) 14.4       14.3      15.6
+window, model (codes)       16.1       13.0      15.6
+window_agreement_pct        11.5       9.3       0.6
+edges extrapolated          1          1         0
+lane_cpu_seconds            2924       2447      3002
+lane_wall_seconds           1974       1675      2003
+==========================  =========  ========  ========
+
+The strobe path figure is its whole energy per UI; a sixteenth of it is in the total. The CPU
+and wall times were taken with up to fourteen simulations on eight cores. At typical and slow
+the model's rising edge under the lane's conditions fell outside the three stepped codes, so the
+model's edge there is extrapolated from its two codes nearest zero; the transistor edges were
+bracketed at every corner.
+
 Near die
 --------
 

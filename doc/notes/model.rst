@@ -59,24 +59,29 @@ against phase. It is an estimate under these assumptions, and it is floored at 1
 Results
 -------
 
-Model bench (``signoff sim`` at each corner, schematic with estimated loads, far die, 4 mA code).
+Model bench in the ``signoff run`` of the last CI run on a clean clone (schematic with estimated
+loads, far die, 4 mA code).
 
 =======================  =========  ========  ========
 Figure                   typical    slow      fast
 =======================  =========  ========  ========
-window_ui                0.388      0.295     0.443
-window edges (codes)     8.0, 20.4  5.1, 14.6 42.7, 56.8
+window_ui                0.392      0.295     0.443
+window edges (codes)     7.6, 20.2  5.2, 14.7 42.7, 56.9
 trained code             14         10        50
 ber_log10                -99        -99       -99
 sigma_mv                 2.24       2.30      2.41
 offset_mv (trim step)    5.92       5.55      6.70
-cursor_mv at the centre  75.8       56.6      109.1
-largest other cursor_mv  -0.24      -0.69     0.37
+I_code (mA peak)         2.24       1.82      2.57
+cursor_mv at the centre  80.2       56.2      109.2
+largest other cursor_mv  -0.20      -0.71     0.41
+rho, both paths          0.001      0.002     0.001 or less
+comparator offset at 16  -1.5 mV    -0.4 mV   -3.9 mV
 preamp_gain              4.30       4.79      4.25
 integrator_gain_per_ns   11.0       8.6       12.7
 front_end_gain_per_ns    47.5       41.3      53.8
-drift_ps                 269        308       234
-half_window_ps           121        92        139
+drift_ps                 265        309       234
+half_window_ps           123        92        139
+model_cpu_seconds        434        410       442
 =======================  =========  ========  ========
 
 The window row (0.2 UI) and the error-rate row (1e-12) are met at every corner, and the stretch
@@ -84,7 +89,7 @@ row (0.4 UI) at fast only.
 
 The signal budget of the second design review asks for preamp gain times the integrator's gm/C
 of about 23 per ns at slow, where the driver gives 1.65 mA and the damping keeps 0.89 of the lobe.
-The front end gives 41 per ns at slow, and the cursor there is 57 mV.
+The front end gives 41 per ns at slow, and the cursor there is 56 mV.
 
 The drift of the window centre between training and operating conditions is two to three times
 the half window at every corner (doc/notes/drift.rst), so the row window_drift_margin is open

@@ -62,25 +62,26 @@ The common mode moves the trip points by less than 1.5 mV between 1.0 and 1.6 V.
 mismatch samples at typical the offset of the latch has a sigma of 3.4 mV (at most 8.9 mV), and
 the smallest trip point on either side is 13 mV.
 
-The lobes and ringing at the preamp output come from the strobe bench (below), measured from the
-mean of the preamp difference because the receiver is AC coupled.
+The lobes and ringing at the preamp output come from the strobe bench in the ``signoff run`` of
+the last CI run on a clean clone (below), measured from the mean of the preamp difference because
+the receiver is AC coupled. The ringing is the largest excursion against the held state, with
+its sign.
 
 ==========================  ======  ======  ======  ======  ======  ======
 Preamp output (mV)          typical         slow            fast
 --------------------------  --------------  --------------  --------------
 coupling                    0.3     0.85    0.3     0.85    0.3     0.85
 ==========================  ======  ======  ======  ======  ======  ======
-smallest lobe peak          112     265     99      234     128     310
-largest ringing             0       0       1.3     0       0.1     0.4
+smallest lobe peak          120     280     103     244     144     341
+ringing                     -0.2    -1.7    -1.9    -1.6    -0.5    -3.1
 ==========================  ======  ======  ======  ======  ======  ======
-
-A value of 0 means that no excursion against the held state was found at all. The preamp and
+ The preamp and
 the input coupling filter the 10 % current ringing of the driver away, so ringing is no concern
 here and the lower margin is the far die at slow. With the transmitter replaced by a scaled
 source in scratch runs (115 mV lobes at slow), the delay at slow rises from 670 ps with full
 lobes to 710, 760 and 820 ps with lobes of 81, 63 and 52 mV, and with 40 mV lobes the output
-toggles on the next leading lobe instead, half a UI late. The 99 mV lobe of the far die at slow
-is therefore about twice the smallest lobe that still toggles on the trailing lobe, and its delay
+toggles on the next leading lobe instead, half a UI late. The 99 mV lobe that the far die gave at slow
+in those runs (103 mV with the driver's present resistors) is therefore about twice the smallest lobe that still toggles on the trailing lobe, and its delay
 moves by 40 ps for a lobe 30 % smaller. The latch regenerates slowly at slow because its loop gain at the
 balance point is only about 1.15 there (1.35 at typical). A cross-coupled pair of twice the
 width raised the trip points to 29 mV and slowed the latch further, so it was not kept.
@@ -126,28 +127,29 @@ measure).
 Results
 -------
 
-Schematic, strobe bench, runs of ``signoff sim signoff/agocoil.toml strobe --corner C --at
-coupling=K``, one at a time.
+Schematic, strobe bench, the ``signoff run`` of the last CI run on a clean clone (both couplings
+at every corner, with the coil driver's 4 kohm bias resistors and 220 ohm shunt and the
+transmitter's pulses on the half-UI grid).
 
 ==================  ======  ======  ======  ======  ======  ======
 Figure              typical         slow            fast
 ------------------  --------------  --------------  --------------
 coupling            0.3     0.85    0.3     0.85    0.3     0.85
 ==================  ======  ======  ======  ======  ======  ======
-duty_pct            55.3    55.4    54.2    54.2    55.2    55.3
+duty_pct            51.1    51.0    51.0    51.0    50.5    50.6
 missed_edges        0       0       0       0       0       0
-delay_ps            573     555     663     627     527     515
-delay_spread_ps     8.4     9.6     10.0    10.0    7.0     8.6
-energy_pj_per_ui    6.07    6.06    5.22    5.21    7.35    7.34
+delay_ps            585     569     675     644     536     525
+delay_spread_ps     14.4    12.9    13.4    13.5    7.0     8.5
+energy_pj_per_ui    6.26    6.25    5.38    5.37    7.61    7.60
 ==================  ======  ======  ======  ======  ======  ======
 
-The duty cycle is set by the transmitter. Its current pulses come alternately 683 and 567 ps
-apart at typical, and the output edges follow them (559 and 691 ps), so the receiver itself adds
-about 8 ps of skew between rising and falling edges. With evenly spaced pulses from a scratch
-source the duty cycle was 50.6 to 51.1 % at every corner and coupling.
+The pulses now start on the half-UI grid (driver bench, pulse_spacing under 1 ps at the locked
+corners), so the duty cycle is within 0.5 to 1.1 points of 50 %. The figures of earlier runs,
+with pulses alternately 683 and 567 ps apart and 55 % duty, came before the pulse generator
+was changed and are not repeated here.
 
-At typical the strobe path takes 6.07 pJ per UI, 3.78 in the transmit half and 2.29 in the
-receive half (bias, preamp and this cell), so a sixteenth of it is 0.38 pJ per bit of the slice.
+At typical the strobe path takes 6.26 pJ per UI, so a sixteenth of it is 0.39 pJ per bit of the
+slice.
 
 Mismatch, scratch runs
 ----------------------

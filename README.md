@@ -28,66 +28,75 @@ Results
 -------
 
 Schematic with estimated junction and wire loads, far die (k = 0.3), 4 mA code, from the
-`signoff run signoff/agocoil.toml` of CI. Nothing is drawn or extracted yet, and nothing comes from
-the model, which does not exist yet. The lane holds both trim codes at mid-scale and takes its
-phase code from a short search of its own (doc/notes/lane.rst). Every row not met or not built
-stands in signoff/pending with its reason.
+`signoff run signoff/agocoil.toml` of the last CI run on a clean clone. Nothing is drawn or extracted yet. The
+lane holds both trim codes at mid-scale and takes its phase code from the model at its corner
+(doc/notes/lane.rst); the model's parameters come from block decks at the same corner
+(doc/notes/model.rst). Every row not met or not built stands in signoff/pending with its reason.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 137 bits | 0 of 129 bits | 0 of 137 bits | lane |
-| Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 9.65 | (8.65) | (11.08) | lane |
-| Coil current at a data transition away from a clock edge | under 10 % of the peak | 1.79 % | 2.25 % | 1.45 % | driver |
-| Integrated differential at the comparator input | at least 40 mV | 80.3 | 56.3 | 105.5 | frontend |
-| Precharge done before the next window | at least 150 ps | 300 | 196 | 225 | frontend |
-| Last serialiser edge to latched comparator output | at most 3 UI | 1.40 | 1.72 | 1.24 | frontend |
-| Strobe duty cycle, k = 0.3 and 0.85 | 40 to 60 % | 50.5 to 51.0 over both couplings and all corners | | | strobe |
+| PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 144 bits | 0 of 128 bits | 0 of 144 bits | lane |
+| Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 9.64 | (8.64) | (11.12) | lane |
+| Coil current at a data transition away from a clock edge | under 10 % of the peak | 1.75 % | 4.18 % | 1.14 % | driver |
+| Integrated differential at the comparator input | at least 40 mV | 82.5 | 59.6 | 105.8 | frontend |
+| Precharge done before the next window | at least 150 ps | 300 | 192 | 225 | frontend |
+| Last serialiser edge to latched comparator output | at most 3 UI | 1.40 | 1.72 | 1.14 | frontend |
+| Strobe duty cycle, k = 0.3 and 0.85 | 40 to 60 % | 50.5 to 51.1 over both couplings and all corners | | | strobe |
 | Strobe edges missed or doubled, k = 0.3 and 0.85 | 0 | 0 | 0 | 0 | strobe |
-| Residual comparator offset after trim (mismatch run) | at most 12 mV | not built | | | trim |
+| Residual comparator offset after trim, 30 mismatch samples | at most 12 mV | 8.8 worst | | | trim |
+| Sampling window in the model | at least 0.2 UI (stretch 0.4) | 0.392 | 0.295 | 0.443 | model |
+| Error rate estimate in the model, 1 ps rms jitter | at most 1e-12 | 1e-99 (floor) | 1e-99 | 1e-99 | model |
+| Model against transistors, integrated swing | within 20 % | 4.8 % | 3.5 % | 4.4 % | lane |
+| Model against transistors, window width | within 20 % | 11.5 % | 9.3 % | 0.6 % | lane |
 | Word-to-word latency | at most 6 word clocks | not built | | | logic |
-| Sampling window and BER estimate in the model | at least 0.2 UI, at most 1e-12 | not built | | | model |
-| Model against transistors, swing and window | within 20 % | not built | | | lane |
 | Logic bench, reset test, flow slack and routing | 0 failures, slack at least 0 | not built | | | logic, flow |
 | Integrated swing and precharge, extracted integrator | as above, at slow | not drawn | | | frontend |
 
 | Own row | Limit | Worst over the corners | Bench |
 |---|---|---|---|
-| Interpolator, clk90 against clk plus a quarter period, 64 codes and the wrap | at most 20 ps | 0.36 ps | interpolator |
-| Interpolator duty cycle error, both outputs | at most 2 % | 0.41 % | interpolator |
-| Interpolator DNL / mean step | at most 0.5 LSB / 19 to 20 ps | 0.29 LSB / 19.53 ps | interpolator |
+| Window centre drift over 0 to 105 C and 1.71 to 1.89 V, inside the half window | margin at least 0 ps | -217 ps (drift 309 ps at slow), open | model |
+| Interpolator, clk90 against clk plus a quarter period, 64 codes and the wrap | at most 20 ps | 0.81 ps | interpolator |
+| Interpolator duty cycle error, both outputs | at most 2 % | 0.44 % | interpolator |
+| Interpolator DNL with the wrap / step of the straight line | at most 0.5 LSB / 19 to 20 ps | 0.29 LSB / 19.53 to 19.54 ps | interpolator |
 | Divider slips of 5 and 10 ns at six phases and a held level | one cycle each | 0 errors in 7 | divider |
-| Deserialiser capture over the comparator's delay range | 0 errors | 0 of 288 | divider |
-| Strobe edge delay spread (toggles on the trailing lobe only) | at most 60 ps | 13.5 ps | strobe |
-| Near die (k = 0.85) at the 2 mA code: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 73.7 mV, 195 ps, 1.61 UI | frontend |
-| Coil current ringing a quarter UI after each edge | under 10 % | 4.4 % | driver |
-| Transmit pulse width | 306.5 to 318.5 ps | 309.1 to 315.5 ps | driver |
+| Deserialiser capture from comparators clocked by the window generator | 0 errors | 0 of 208 to 216 | divider |
+| Strobe edge delay spread (toggles on the trailing lobe only) | at most 60 ps | 14.4 ps | strobe |
+| Near die (k = 0.85) at the 2 mA code: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 82.6 mV, 191 ps, 1.71 UI | frontend |
+| Coil current ringing a quarter UI after each edge | under 10 % | 5.9 % | driver |
+| Transmit pulse width | 306.5 to 318.5 ps | 309.2 to 315.8 ps | driver |
 | Bias started at 1.71 and 1.89 V, 0 and 105 C | at least 5 uA/um | 8.5 uA/um | bias |
 
 The energy row holds at typical; the slow and fast figures are printed for reference. At the
 crossed corners, which the locked corners do not reach, the pulse width is 285 ps at ss and 0 C
-and 333 ps at ff, 105 C and 1.71 V; both stand as open rows (doc/notes/crossed_corners.rst).
+and 333 ps at ff, 105 C and 1.71 V; both stand as open rows (doc/notes/crossed_corners.rst). The
+window centre drifts by two to three half windows between 0 and 105 C and 1.71 and 1.89 V, mostly
+with the supply, so a phase trained at one end of the range must be re-centred at the other
+(doc/notes/drift.rst); the re-centre comes with the sequencer, which is not built.
 
-ngspice transient is noiseless and the lane compares a short PRBS7 run, so a zero error count
-proves no low error rate. Rates will come from the model, as estimates under the noise and jitter
-that it states.
+ngspice transient is noiseless and the lane compares 128 bits of PRBS7, so a zero error count
+proves no low error rate. The model's error rate is an estimate under the noise and the 1 ps rms
+jitter that it states.
 
 Commands
 --------
 
 | Command | What it does |
 |---|---|
-| `make lane` | the whole transistor slice at typical: PRBS7 through the coil pairs, with the strobe (`CORNER=slow` or `fast` for the others) |
+| `make lane` | the lane at typical: the model's block decks, then PRBS7 through the whole transistor slice with the strobe at the model's phase code, and the model against a phase-stepping run (`CORNER=slow` or `fast` for the others) |
 | `make test` | the tests of the measurements, the model code and the lane's plumbing |
 | `make signoff` | every bench at every corner, against the specification's rows |
 | `make lane-near` | the lane at the near die (k = 0.85) and the 2 mA code, outside signoff (`CORNER=` as for `make lane`) |
+| `make predistortion` | the sweep of the driver's bias resistors and shunt against the model's window at typical, and its plot |
 
 The project needs ngspice 45, Python 3.11 with the packages of requirements.txt, the SKY130 PDK
 under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in
 signoff/pending with its reason. `.ci/run` installs what is missing, builds, runs the tests and
 `signoff run` on every configuration in signoff/, and prints the open items, the time of each bench
-run and its own time. Its last run on a clean clone took 43.5 minutes on 8 cores, over the aim of
-30, because each lane run takes 30 to 39 minutes.
+run and its own time. Its last run on a clean clone took 57 minutes on 8 cores, over the aim of
+30: each lane takes 28 to 33 minutes of wall time with the rest of the run beside it, and the
+CPU that ngspice reads grows under that load (2.5 to 4.6 minutes a trim sample, against 1.1 on a
+quieter machine). The open item ci-time gives each bench's share.
 
 Layout of the repository
 ------------------------
@@ -96,7 +105,7 @@ Layout of the repository
 |---|---|
 | cells/ | leaf cells, one subcircuit a file; cells/levels/ joins them into transmitter, receiver, strobe and slice |
 | channel/ | coupled coil pair |
-| benches/ | ngspice testbenches and the lane bench |
+| benches/ | ngspice testbenches, the model's block decks, the lane and the drift decks |
 | measure/ | measurements of the benches (post scripts), edge crossings, energy and plots |
 | model/ | the bit-by-bit link model and its PRBS patterns |
 | signoff/ | the signoff configuration, the specification's rows (a locked copy) and the open items |
