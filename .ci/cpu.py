@@ -24,9 +24,10 @@ def run_seconds(folder):
 
 def main(root):
     rows, total = [], 0.0
-    for marker in sorted(Path(root).rglob("*.log.cmd")):
-        folder = marker.parent
-        if any(row[0] == folder for row in rows):
+    folders = sorted({marker.parent for marker in Path(root).rglob("*.log.cmd")})
+    for folder in folders:
+        # A fault's own folder holds only its patch and the run below it
+        if any(other != folder and folder in other.parents for other in folders):
             continue
         seconds = run_seconds(folder)
         rows.append((folder, seconds))
