@@ -89,3 +89,9 @@ signoff: build
 
 clean:
 	rm -rf build .pytest_cache
+
+# Integrator with its sampler, drawn by Magic from the kit's device generators into build/layout/
+.PHONY: layout layout-plot
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
+	test -s build/layout/integrator.gds

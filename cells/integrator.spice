@@ -35,11 +35,12 @@ XBX4 reset_x reset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=
 * AC COUPLING AND GATE BIAS
 XCCP inp gp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF, nine times the pair gate, passes 0.86 of the preamp swing
 XCCN inn gn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ matched to XCCP
-XRBP gp vcm vss sky130_fd_pr__res_xhigh_po W=0.35 L=7 $ 51 kohm, 5 ns with the coupling cap, 15 times the lobe spacing
-XRBN gn vcm vss sky130_fd_pr__res_xhigh_po W=0.35 L=7 $ matched to XRBP
-XRCT vdd vcm vss sky130_fd_pr__res_xhigh_po W=0.35 L=9 $ 66 kohm, divider top
-XRCB vcm vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=18 $ 132 kohm, vcm at 0.67 vdd leaves the tail 0.3 V at slow
-XCCM vss vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 130 fF holds vcm against the switching of the pair
+XRBP gp vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=7 $ 51 kohm, 5 ns with the coupling cap, 15 times the lobe spacing
+XRBN gn vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=7 $ matched to XRBP
+XRCT vdd vcm vss sky130_fd_pr__res_xhigh_po_0p35 L=9 $ 66 kohm, divider top
+XRCB vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 L=18 $ 132 kohm, vcm at 0.67 vdd leaves the tail 0.3 V at slow
+XCCM1 vss vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XCCM2 about 130 fF holds vcm against the switching of the pair
+XCCM2 vss vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the vcm cap
 
 * INTEGRATING PAIR
 XM1 drn gp source vss sky130_fd_pr__nfet_01v8 L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.65 mS at 56 uA, gm/Id of 11 keeps it linear to 100 mV of gate differential
@@ -70,30 +71,4 @@ XSE outp pchgb_d outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XRP outp pchgb_x outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ dummy for the release of XH1 and XSE, sized at typical
 XRN outn pchgb_x outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ matched to XRP
 
-* WIRING
-Cw1 intg_b vss 1f
-Cw2 intg_d vss 2f
-Cw3 intg_db vss 1.5f
-Cw4 track_b vss 2f
-Cw5 pchgb_1 vss 1.5f
-Cw6 pchgb_d vss 3f
-Cw7 pchgb_x vss 1.5f
-Cw8 hold_m vss 0.5f
-Cw9 reset_b vss 3f
-Cw10 reset_m vss 0.5f
-Cw11 reset_s vss 0.5f
-Cw12 reset_x vss 1.5f
-Cw13 delay_1 vss 0.5f
-Cw14 delay_2 vss 0.5f
-Cw15 late vss 0.5f
-Cw16 gp vss 1.5f
-Cw17 gn vss 1.5f
-Cw18 vcm vss 1.5f
-Cw19 source vss 1f
-Cw20 drp vss 1f
-Cw21 drn vss 1f
-Cw22 intp vss 2f
-Cw23 intn vss 2f
-Cw24 outp vss 3f $ runs to the comparator
-Cw25 outn vss 3f
 .ends integrator
