@@ -128,6 +128,24 @@ The equaliser left off moves no model row. The precharge pfets bring both integr
 to vdd within the hold on their own (rho is 0.06 and 0.11 % with the equaliser at typical; it was
 not printed in the fault runs), so the window does not move. Under-damped receive terminals narrow the window by a few percent
 only. The integrating pair at a tenth of its width cuts the integrator's gm/C from 11.0 to 2.7
-per ns at typical and closes the window at slow; that slip is the model bench's planted fault
-(fails model_window). The fault runs were made before the coil driver's resistors changed to
-4 kohm and 220 ohm.
+per ns at typical and closes the window at slow. The fault runs were made before the coil
+driver's resistors changed to 4 kohm and 220 ohm.
+
+Once the integrator is drawn, signoff simulates its extraction, so a slip planted in its
+schematic no longer reaches the model and fails LVS instead. The model bench's planted fault is
+therefore in the preamp, which stays a schematic: its load resistors drawn at a tenth of their
+length (0.49 um in place of 4.9 um), a slipped decimal place. The heads then dominate the load,
+so the gain falls from about 4 to 1.76 at fast. Runs of the model bench on a patched copy
+(schematic, integrator schematic as well):
+
+========================================================  =================  =================
+Slip                                                      window, slow       window, fast
+========================================================  =================  =================
+none                                                      0.295 UI           0.443 UI
+preamp loads at a tenth of their length                   0.079 UI           0.387 UI
+preamp tail at a tenth of its width                       run fails          0.254 UI
+========================================================  =================  =================
+
+The load slip fails model_window at slow and is the planted fault. The tail at a tenth of its
+width was not kept, because the strobe receiver, which shares the preamp design, then loses its
+edges and the model bench stops, and a crash is no catch.
