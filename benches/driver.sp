@@ -15,6 +15,13 @@ driver bench: serialiser, pulse generator and coil driver at code 1 into the far
 .param early={ui/4-margin}
 .param late={margin-ui/4}
 
+* The reference copy's transmit clock is a quarter UI late, so its data edge comes in the middle
+* of the pulse, about 90 ps from either end of the time that the driver's data latch is closed at
+* every corner. The latch lets the new bit through as the pulse ends, so the reference carries
+* the same pulses as the other copies with no data edge between them, and its gaps hold only the
+* pulses' own edges and ringing.
+.param held={ui/4}
+
 * PHASES AND DATA
 * The phases run from t = 0 as if they had been running for a word, so the serialiser is in
 * steady state at t0. Square waves on d0..d7 with the nibble timing of the 2:1 stage give the
@@ -111,33 +118,73 @@ xload_p2_late rxp_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xload_n1_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xload_n2_late rxn_late 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
+* REFERENCE COPY
+xph0_reference ph0_reference 0 bench_clock delay={t0-5n} period=5n
+xph1_reference ph1_reference 0 bench_clock delay={t0+1*ui-5n} period=5n
+xph2_reference ph2_reference 0 bench_clock delay={t0+2*ui-5n} period=5n
+xph3_reference ph3_reference 0 bench_clock delay={t0+3*ui-5n} period=5n
+xph4_reference ph4_reference 0 bench_clock delay={t0+4*ui-5n} period=5n
+xph5_reference ph5_reference 0 bench_clock delay={t0+5*ui-5n} period=5n
+xph6_reference ph6_reference 0 bench_clock delay={t0+6*ui-5n} period=5n
+xph7_reference ph7_reference 0 bench_clock delay={t0+7*ui-5n} period=5n
+xd0_reference d0_reference 0 bench_clock delay={t0-2.4n} period=10n
+xd1_reference d1_reference 0 bench_clock delay={t0-2.4n} period=20n
+xd2_reference d2_reference 0 bench_clock delay={t0+5n-2.4n} period=10n
+xd3_reference d3_reference 0 bench_clock delay={t0-2.4n} period=20n
+xd4_reference d4_reference 0 bench_clock delay={t0+10n+0.1n} period=20n
+xd5_reference d5_reference 0 bench_clock delay={t0+5n+0.1n} period=20n
+xd6_reference d6_reference 0 bench_clock delay={t0+5n+0.1n} period=10n
+xd7_reference d7_reference 0 bench_clock delay={t0+0.1n} period=10n
+xclk_reference clk_reference 0 bench_clock delay={t0+txclk_delay+held}
+xclk90_reference clk90_reference 0 bench_clock delay={t0+txclk_delay+ui/2+held}
+Vsupply_reference vdd_reference 0 {vdd}
+xtx_reference d0_reference d1_reference d2_reference d3_reference d4_reference d5_reference d6_reference d7_reference
++ ph0_reference ph1_reference ph2_reference ph3_reference ph4_reference ph5_reference ph6_reference ph7_reference
++ clk_reference clk90_reference enable code0 code1 coilp_reference coiln_reference vdd_reference 0 transmitter
+xpair_reference coilp_reference coiln_reference rxp_reference rxn_reference 0 coil_pair k=0.3
+xload_p1_reference rxp_reference 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_p2_reference rxp_reference 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n1_reference rxn_reference 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xload_n2_reference rxn_reference 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
 * Device bypass skips models whose terminals have not moved. At typical it moved the pulse
 * widths by 0.13 ps at most and the glitch and ringing by 0.04 points against a run without it.
 .option bypass=1
 
 .control
 set num_threads=1
-save l.xpair_early.ltx#branch l.xpair_nominal.ltx#branch l.xpair_late.ltx#branch
-+ xtx_early.pulse xtx_nominal.pulse xtx_late.pulse xtx_early.data xtx_nominal.data xtx_late.data
-+ clk_early clk_nominal clk_late ph0_nominal vdd_nominal vsupply_nominal#branch
+save l.xpair_early.ltx#branch l.xpair_nominal.ltx#branch l.xpair_late.ltx#branch l.xpair_reference.ltx#branch
++ xtx_early.pulse xtx_nominal.pulse xtx_late.pulse xtx_reference.pulse
++ xtx_early.data xtx_nominal.data xtx_late.data xtx_reference.data
++ clk_early clk_nominal clk_late clk_reference vdd_nominal vsupply_nominal#branch
++ d0_early d1_early d2_early d3_early d4_early d5_early d6_early d7_early ph0_early ph1_early ph2_early ph3_early ph4_early ph5_early ph6_early ph7_early
++ d0_nominal d1_nominal d2_nominal d3_nominal d4_nominal d5_nominal d6_nominal d7_nominal ph0_nominal ph1_nominal ph2_nominal ph3_nominal ph4_nominal ph5_nominal ph6_nominal ph7_nominal
++ d0_late d1_late d2_late d3_late d4_late d5_late d6_late d7_late ph0_late ph1_late ph2_late ph3_late ph4_late ph5_late ph6_late ph7_late
++ d0_reference d1_reference d2_reference d3_reference d4_reference d5_reference d6_reference d7_reference ph0_reference ph1_reference ph2_reference ph3_reference ph4_reference ph5_reference ph6_reference ph7_reference
 tran 1p 12.2n 0 5p
 let coil_early = l.xpair_early.ltx#branch
 let coil_nominal = l.xpair_nominal.ltx#branch
 let coil_late = l.xpair_late.ltx#branch
+let coil_reference = l.xpair_reference.ltx#branch
 let pulse_early = v(xtx_early.pulse)
 let pulse_nominal = v(xtx_nominal.pulse)
 let pulse_late = v(xtx_late.pulse)
+let pulse_reference = v(xtx_reference.pulse)
 let data_early = v(xtx_early.data)
 let data_nominal = v(xtx_nominal.data)
 let data_late = v(xtx_late.data)
-let clk_early = v(clk_early)
-let clk_nominal = v(clk_nominal)
-let clk_late = v(clk_late)
-let ph0_nominal = v(ph0_nominal)
+let data_reference = v(xtx_reference.data)
 let vdd_nominal = v(vdd_nominal)
 let supply_nominal = -vsupply_nominal#branch
-write driver.raw coil_early coil_nominal coil_late pulse_early pulse_nominal pulse_late
-+ data_early data_nominal data_late clk_early clk_nominal clk_late ph0_nominal vdd_nominal supply_nominal
+* the bits applied to each serialiser, with its phases, come last
+write driver.raw coil_early coil_nominal coil_late coil_reference
++ pulse_early pulse_nominal pulse_late pulse_reference
++ data_early data_nominal data_late data_reference
++ clk_early clk_nominal clk_late clk_reference vdd_nominal supply_nominal
++ d0_early d1_early d2_early d3_early d4_early d5_early d6_early d7_early ph0_early ph1_early ph2_early ph3_early ph4_early ph5_early ph6_early ph7_early
++ d0_nominal d1_nominal d2_nominal d3_nominal d4_nominal d5_nominal d6_nominal d7_nominal ph0_nominal ph1_nominal ph2_nominal ph3_nominal ph4_nominal ph5_nominal ph6_nominal ph7_nominal
++ d0_late d1_late d2_late d3_late d4_late d5_late d6_late d7_late ph0_late ph1_late ph2_late ph3_late ph4_late ph5_late ph6_late ph7_late
++ d0_reference d1_reference d2_reference d3_reference d4_reference d5_reference d6_reference d7_reference ph0_reference ph1_reference ph2_reference ph3_reference ph4_reference ph5_reference ph6_reference ph7_reference
 * CPU of the run, read by CI
 rusage time
 .endc

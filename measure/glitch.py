@@ -9,6 +9,7 @@ from measure.edges import crossings
 
 UI = 625e-12
 PLACEMENTS = ("early", "nominal", "late")
+REFERENCE = "reference"
 # Pulses before this time are left out, while the latches and the bias resistors settle from the
 # operating point.
 SETTLE = 2e-9
@@ -17,6 +18,15 @@ SETTLE = 2e-9
 # transition of 150 ps at the slow corner.
 RING_START = UI / 4
 EDGE_GUARD = UI / 8
+# A pulse carries the bit of the serialiser slot whose phase rose 0.3 to 1.3 UI before it. The
+# serialiser, the pulse generator and the four placements of the bench put 0.47 to 1.16 UI there
+# over the corners.
+SLOT_LEAD = (0.3 * UI, 1.3 * UI)
+# The reference copy's pulses follow those of every other copy by up to half a UI.
+REFERENCE_LAG = UI / 2
+# The reference's current edges are moved onto the copy's by at most the limit of the skew row, so an
+# edge that a glitch moves further still reads as glitch.
+SKEW_LIMIT = 10e-12
 
 
 class GlitchError(RuntimeError):
@@ -50,18 +60,43 @@ def window_max(time, signal, start, stop):
     return float(np.max(values))
 
 
-def pulses(time, pulse):
-    """(rise, fall) of every pulse after SETTLE whose current and the quiet time after it lie in the run."""
+def pulses(time, pulse, tail=1.5 * UI):
+    """(rise, fall) of every pulse after SETTLE that rises at least tail before the end of the run."""
     rises = logic_edges(time, pulse, True)
     falls = logic_edges(time, pulse, False)
     pairs = []
-    for rise in rises[(rises > SETTLE) & (rises + 1.5 * UI < time[-1])]:
+    for rise in rises[(rises > SETTLE) & (rises + tail < time[-1])]:
         later = falls[falls > rise]
         if len(later):
             pairs.append((rise, later[0]))
     if len(pairs) < 3:
         raise GlitchError(f"only {len(pairs)} pulses after {SETTLE * 1e9:.0f} ns")
     return np.array(pairs)
+
+
+def applied_bits(time, words, phases):
+    """Start and bit of every serialiser slot: d_i as ph_i rises, which closes the input latch of slot i."""
+    starts, bits = [], []
+    for word, phase in zip(words, phases):
+        low, high = np.min(phase), np.max(phase)
+        if high - low < 0.5:
+            raise GlitchError("serialiser phase with no swing")
+        rises = crossings(time, phase, (low + high) / 2, True)
+        starts.extend(rises)
+        bits.extend(value_at(time, word, rises) > (low + high) / 2)
+    order = np.argsort(starts)
+    return np.array(starts)[order], np.array(bits, dtype=bool)[order]
+
+
+def carried_bits(edges, starts, bits):
+    """The applied bit that each pulse must carry."""
+    carried = []
+    for rise in edges[:, 0]:
+        slot = (starts > rise - SLOT_LEAD[1]) & (starts <= rise - SLOT_LEAD[0])
+        if np.count_nonzero(slot) != 1:
+            raise GlitchError(f"{np.count_nonzero(slot)} serialiser slots for the pulse at {rise * 1e9:.3f} ns")
+        carried.append(bits[slot][0])
+    return np.array(carried)
 
 
 def steepest(time, coil, edges, bits):
@@ -83,13 +118,16 @@ def steepest(time, coil, edges, bits):
     return float(np.median(delays_on)), float(np.median(delays_off))
 
 
-def placement(time, coil, pulse, data, clock):
+def placement(time, vectors, name, tail=1.5 * UI):
     """Figures of one copy of the transmitter; currents in A, times in s."""
-    edges = pulses(time, pulse)
-    low, high = np.min(data), np.max(data)
-    if high - low < 0.5:
-        raise GlitchError("the serialiser output never changes")
-    bits = value_at(time, data, edges.mean(axis=1)) > (low + high) / 2
+    coil = find(vectors, f"coil_{name}")
+    edges = pulses(time, find(vectors, f"pulse_{name}"), tail)
+    clock = find(vectors, f"clk_{name}")
+    starts, applied = applied_bits(time, [find(vectors, f"d{i}_{name}") for i in range(8)],
+                                   [find(vectors, f"ph{i}_{name}") for i in range(8)])
+    bits = carried_bits(edges, starts, applied)
+    if not np.any(bits[1:] != bits[:-1]):
+        raise GlitchError("the data has no transition")
 
     # peak of each current pulse, within one UI from the rise of the pulse that starts it
     peaks = np.array([window_max(time, coil, rise, rise + UI) for rise, _ in edges])
@@ -122,24 +160,19 @@ def placement(time, coil, pulse, data, clock):
     on = edges[:, 0] + np.where(np.isnan(starts), delay_on, starts)
     off = edges[:, 1] + np.where(np.isnan(ends), delay_off, ends)
 
-    # sign of the current in the middle of each pulse against the bit the serialiser sent
+    # sign of the current in the middle of each pulse against the bit applied to the serialiser
     middle = value_at(time, coil, (on + off) / 2)
     errors = int(np.sum((middle > 0) != bits))
 
-    # ringing after each edge, and glitch between pulses whose bits differ
-    ring, glitch = 0.0, 0.0
+    # ringing after each edge
+    ring = 0.0
     for k in range(len(edges)):
         plateau = value_at(time, coil, off[k] - EDGE_GUARD)
         inside = (time > on[k] + RING_START) & (time < off[k] - EDGE_GUARD)
         if np.any(inside):
             ring = max(ring, float(np.max(np.abs(coil[inside] - plateau))))
         if k + 1 < len(edges):
-            quiet = window_max(time, coil, off[k] + RING_START, on[k + 1] - EDGE_GUARD)
-            ring = max(ring, quiet)
-            if bits[k] != bits[k + 1]:
-                glitch = max(glitch, quiet)
-    if not np.any(bits[1:] != bits[:-1]):
-        raise GlitchError("the data has no transition")
+            ring = max(ring, window_max(time, coil, off[k] + RING_START, on[k + 1] - EDGE_GUARD))
 
     # pulse starts against the half-UI grid, and data 1 against data 0 from the clock edge that
     # launched each pulse; a current that never drops below half height starts at its steepest rise
@@ -152,9 +185,49 @@ def placement(time, coil, pulse, data, clock):
     skew = max(np.max(delay[bits]) - np.min(delay[~bits]), np.max(delay[~bits]) - np.min(delay[bits]))
 
     widths = edges[:, 1] - edges[:, 0]
-    return {"glitch": glitch / peak, "ring": ring / peak, "peak": peak, "width": float(np.median(off - on)),
-            "errors": errors, "pulses": len(edges), "shortest": float(np.min(widths)), "longest": float(np.max(widths)),
-            "spacing": spacing, "skew": float(skew)}
+    return {"coil": coil, "edges": edges, "bits": bits, "on": on, "off": off, "ring": ring / peak,
+            "peak": peak, "width": float(np.median(off - on)), "errors": errors, "pulses": len(edges),
+            "shortest": float(np.min(widths)), "longest": float(np.max(widths)), "spacing": spacing,
+            "skew": float(skew)}
+
+
+def glitch(time, copy, reference):
+    """Largest difference of the coil current from the reference copy's, as a share of the peak, over
+    every gap between pulses whose bits differ: from the end of the first pulse at the generator
+    output, before any data edge, to the half-height start of the next current pulse.
+
+    The reference is moved onto the copy's current edges, its half-height fall onto the fall that
+    opens the gap and its half-height start onto the start that closes it, with the shift graded
+    between the two. An edge that the data moves is timed by the skew row and not read here."""
+    lagging = reference["edges"][:, 0]
+    worst = 0.0
+    for k in range(len(copy["edges"]) - 1):
+        if copy["bits"][k] == copy["bits"][k + 1]:
+            continue
+        matched = []
+        for rise in copy["edges"][k:k + 2, 0]:
+            candidates = np.flatnonzero((lagging > rise) & (lagging <= rise + REFERENCE_LAG))
+            if len(candidates) != 1:
+                raise GlitchError(f"no reference pulse for the pulse at {rise * 1e9:.3f} ns")
+            matched.append(candidates[0])
+        first, second = matched
+        if list(reference["bits"][[first, second]]) != list(copy["bits"][k:k + 2]):
+            raise GlitchError(f"the reference carries other bits than the pulses at {copy['edges'][k, 0] * 1e9:.3f} ns")
+
+        start, stop = copy["edges"][k, 1], copy["on"][k + 1]
+        anchors = [copy["off"][k], copy["on"][k + 1]]
+        pulse_shifts = np.array([copy["edges"][k, 1] - reference["edges"][first, 1],
+                                 copy["edges"][k + 1, 0] - reference["edges"][second, 0]])
+        current_shifts = np.array([copy["off"][k] - reference["off"][first], copy["on"][k + 1] - reference["on"][second]])
+        shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
+        if not start < anchors[0] < anchors[1]:
+            raise GlitchError(f"no gap between the current pulses at {copy['edges'][k, 0] * 1e9:.3f} ns")
+        inside = (time > start) & (time < stop)
+        moments = np.concatenate(([start], time[inside], [stop]))
+        shift = np.interp(moments, anchors, shifts)
+        difference = value_at(time, copy["coil"], moments) - value_at(time, reference["coil"], moments - shift)
+        worst = max(worst, float(np.max(np.abs(difference))))
+    return worst / copy["peak"]
 
 
 def timing(time, data, pulse, clock, phase0):
@@ -187,13 +260,17 @@ def energy_per_bit(time, supply, voltage, pulse):
 def measure(vectors):
     """Worst figures over the three placements, and the energy and delays of the nominal copy."""
     time = find(vectors, "time")
-    results = {name: placement(time, find(vectors, f"coil_{name}"), find(vectors, f"pulse_{name}"),
-                               find(vectors, f"data_{name}"), find(vectors, f"clk_{name}")) for name in PLACEMENTS}
+    # The reference's last pulse needs its current start only, so it may end closer to the run's end.
+    reference = placement(time, vectors, REFERENCE, tail=UI)
+    results = {name: placement(time, vectors, name) for name in PLACEMENTS}
+    for result in results.values():
+        result["glitch"] = glitch(time, result, reference)
     ph_to_q, clk_to_pulse, q_to_pulse = timing(time, find(vectors, "data_nominal"),
                                                find(vectors, "pulse_nominal"), find(vectors, "clk_nominal"),
                                                find(vectors, "ph0_nominal"))
     energy = energy_per_bit(time, find(vectors, "supply_nominal"), find(vectors, "vdd_nominal"),
                             find(vectors, "pulse_nominal"))
+    copies = list(results.values()) + [reference]
     figures = {"glitch_pct": 100 * max(result["glitch"] for result in results.values())}
     figures.update({f"glitch_{name}_pct": 100 * results[name]["glitch"] for name in PLACEMENTS})
     figures.update({
@@ -204,8 +281,8 @@ def measure(vectors):
         "pulse_max_ps": 1e12 * results["nominal"]["longest"],
         "spacing_error_ps": 1e12 * max(result["spacing"] for result in results.values()),
         "skew_ps": 1e12 * max(result["skew"] for result in results.values()),
-        "bit_errors": sum(result["errors"] for result in results.values()),
-        "bits_checked": sum(result["pulses"] for result in results.values()),
+        "bit_errors": sum(result["errors"] for result in copies),
+        "bits_checked": sum(result["pulses"] for result in copies),
         "ph_to_q_ps": 1e12 * ph_to_q,
         "clk_to_pulse_ps": 1e12 * clk_to_pulse,
         "q_to_pulse_ps": 1e12 * q_to_pulse,

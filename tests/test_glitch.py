@@ -12,49 +12,97 @@ DELAY = 150e-12
 WIDTH = UI / 2
 BITS = [1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 1, 1, 0]
 FIRST = 2.2e-9
+COPIES = glitch.PLACEMENTS + (glitch.REFERENCE,)
+# transmit clock of each copy against the nominal one, as in the bench
+OFFSETS = {"early": 81e-12, "nominal": 0.0, "late": -81e-12, "reference": UI / 4}
+# serialiser slot start to the nominal pulse, and slot start to the serialiser output
+LEAD = 0.75 * UI
+PH_TO_Q = UI / 2
+SLOTS = np.arange(-4, len(BITS) + 3)
 
 
 def ramp(time, start, edge=30e-12):
-    return np.clip((time - start) / edge + 0.5, 0.0, 1.0)
+    """A smooth step through one half at start, so that sampling it on the run's grid is exact to 0.1 %."""
+    position = np.clip((time - start) / edge + 0.5, 0.0, 1.0)
+    return position * position * (3 - 2 * position)
 
 
-def transmitter(time, bits=BITS, width=WIDTH, sign=1.0, late=0.0, coil_late=0.0):
-    """Pulse, serialiser output and coil current of one placement, ideal but for finite edges. late moves
-    whole pulses and coil_late the current alone, each by pulse or as one number."""
+def level(time, starts, values, edge=30e-12):
+    """A 0/1 level that takes values[i] from starts[i] on."""
+    result = np.full_like(time, float(values[0]))
+    for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+        result += (after - before) * ramp(time, start, edge)
+    return result
+
+
+def slot_start(slot):
+    return FIRST - LEAD + slot * UI
+
+
+def rise(name, k):
+    return FIRST + k * UI + OFFSETS[name]
+
+
+def ringing(time, start, height, decay=80e-12, period=160e-12):
+    after = np.clip(time - start, 0.0, None)
+    return height * np.exp(-after / decay) * np.sin(2 * np.pi * after / period) * ramp(time, start + 20e-12, 40e-12)
+
+
+def transmitter(time, name, sent=BITS, width=WIDTH, sign=1.0, late=0.0, coil_late=0.0, ring=0.0):
+    """Pulse, serialiser output, coil current and transmit clock of one copy, ideal but for finite edges.
+    The serialiser output and the current follow sent; late moves whole pulses and coil_late the
+    current alone, each by pulse or as one number; ring adds a decaying ring after every current edge."""
     pulse = np.zeros_like(time)
-    data = np.zeros_like(time)
     coil = np.zeros_like(time)
-    widths = np.broadcast_to(width, len(bits))
-    lates = np.broadcast_to(late, len(bits))
-    coil_lates = np.broadcast_to(coil_late, len(bits))
-    for k, (bit, width) in enumerate(zip(bits, widths)):
-        rise = FIRST + k * UI + lates[k]
-        pulse += 1.8 * (ramp(time, rise) - ramp(time, rise + width))
-        data += 1.8 * bit * (ramp(time, FIRST + k * UI - UI / 4) - ramp(time, FIRST + k * UI - UI / 4 + UI))
-        start = rise + DELAY + coil_lates[k]
-        coil += sign * (1 if bit else -1) * PEAK * (ramp(time, start) - ramp(time, start + width))
-    return pulse, data, coil
+    widths = np.broadcast_to(width, len(BITS))
+    lates = np.broadcast_to(late, len(BITS))
+    coil_lates = np.broadcast_to(coil_late, len(BITS))
+    for k, (bit, width) in enumerate(zip(sent, widths)):
+        start = rise(name, k) + lates[k]
+        pulse += 1.8 * (ramp(time, start) - ramp(time, start + width))
+        current = sign * (1 if bit else -1) * PEAK
+        on = start + DELAY + coil_lates[k]
+        coil += current * (ramp(time, on) - ramp(time, on + width))
+        coil += ringing(time, on, ring * current) - ringing(time, on + width, ring * current)
+    data = 1.8 * level(time, [0.0] + [slot_start(k) + PH_TO_Q for k in range(len(sent))], [0] + list(sent))
+    edges = rise(name, 0) - 300e-12 + 2 * UI * np.arange(-2, 12)
+    clock = 1.8 * sum(ramp(time, edge) - ramp(time, edge + UI) for edge in edges)
+    return pulse, data, coil, clock
+
+
+def applied(time, name):
+    """Phases and words of the serialiser: bit s of BITS, repeated, is on d(s mod 8) as ph(s mod 8) rises."""
+    result = {}
+    for index in range(8):
+        slots = SLOTS[SLOTS % 8 == index]
+        starts = slot_start(slots)
+        result[f"ph{index}_{name}"] = 1.8 * sum(ramp(time, start) - ramp(time, start + 4 * UI) for start in starts)
+        bits = [BITS[slot % len(BITS)] for slot in slots]
+        result[f"d{index}_{name}"] = 1.8 * level(time, np.concatenate(([0.0], starts[1:] - 4 * UI)), bits)
+    return result
+
+
+def vectors(**changes):
+    """A driver raw file as a dict: three placements and the reference, their serialiser inputs, and
+    the supply of the nominal copy."""
+    time = np.arange(0.0, STOP, STEP)
+    result = {"time": time}
+    for name in COPIES:
+        pulse, data, coil, clock = transmitter(time, name, **changes.get(name, {}))
+        result.update({f"coil_{name}": coil, f"pulse_{name}": pulse, f"data_{name}": data, f"clk_{name}": clock})
+        result.update(applied(time, name))
+    result["vdd_nominal"] = np.full_like(time, 1.8)
+    result["supply_nominal"] = np.full_like(time, 1e-3)
+    return result
 
 
 def bump(time, centre, height, spread=15e-12):
     return height * np.exp(-0.5 * ((time - centre) / spread) ** 2)
 
 
-def vectors(**changes):
-    """A driver raw file as a dict: three placements, clocks and the supply of the nominal copy."""
-    time = np.arange(0.0, STOP, STEP)
-    result = {"time": time}
-    for name in glitch.PLACEMENTS:
-        pulse, data, coil = transmitter(time, **changes.get(name, {}))
-        result.update({f"coil_{name}": coil, f"pulse_{name}": pulse, f"data_{name}": data})
-    edges = FIRST - 300e-12 + 2 * UI * np.arange(-2, 12)
-    for name in glitch.PLACEMENTS:
-        result[f"clk_{name}"] = 1.8 * sum(ramp(time, edge) - ramp(time, edge + UI) for edge in edges)
-    result["ph0_nominal"] = 1.8 * sum(ramp(time, FIRST - 400e-12 - UI / 4 + 8 * UI * k) -
-                                      ramp(time, FIRST - 400e-12 - UI / 4 + 8 * UI * k + 4 * UI) for k in range(-1, 3))
-    result["vdd_nominal"] = np.full_like(time, 1.8)
-    result["supply_nominal"] = np.full_like(time, 1e-3)
-    return result
+def quiet(name, k):
+    """The middle of the current gap after pulse k."""
+    return rise(name, k) + DELAY + WIDTH + UI / 4
 
 
 def run(tmp_path, capsys, vectors):
@@ -65,6 +113,7 @@ def run(tmp_path, capsys, vectors):
     return code, figures, output.err
 
 
+# CLEAN PULSES
 def test_clean_pulses_known_answer(tmp_path, capsys):
     code, figures, _ = run(tmp_path, capsys, vectors())
     assert code == 0
@@ -72,69 +121,168 @@ def test_clean_pulses_known_answer(tmp_path, capsys):
     assert figures["width_ps"] == pytest.approx(312.5, abs=2)
     assert figures["pulse_min_ps"] == pytest.approx(312.5, abs=1)
     assert figures["pulse_max_ps"] == pytest.approx(312.5, abs=1)
-    assert figures["glitch_pct"] < 0.5 and figures["ring_pct"] < 0.5
+    assert figures["glitch_pct"] < 0.1 and figures["ring_pct"] < 0.5
     assert figures["bit_errors"] == 0
-    assert figures["bits_checked"] == 3 * len(BITS)
+    assert figures["bits_checked"] == len(COPIES) * len(BITS)
     assert figures["spacing_error_ps"] < 0.5 and figures["skew_ps"] < 0.5
     assert figures["clk_to_pulse_ps"] == pytest.approx(300, abs=3)
-    assert figures["ph_to_q_ps"] == pytest.approx(400, abs=3)
+    assert figures["ph_to_q_ps"] == pytest.approx(PH_TO_Q * 1e12, abs=3)
     assert figures["energy_pj_per_bit"] == pytest.approx(1.8e-3 * UI * 1e12, rel=0.01)
-    assert figures["q_to_pulse_ps"] == pytest.approx(UI / 4 * 1e12, abs=3)
+    assert figures["q_to_pulse_ps"] == pytest.approx((LEAD - PH_TO_Q) * 1e12, abs=3)
 
 
-def test_glitch_at_a_transition_known_answer(tmp_path, capsys):
+# GLITCH AGAINST THE REFERENCE
+def test_glitch_at_the_early_data_edge_known_answer(tmp_path, capsys):
     data = vectors()
-    # bits 3 and 4 differ: the quiet time between their current pulses
-    quiet = FIRST + 3 * UI + WIDTH + DELAY + UI / 4 + 40e-12
-    data["coil_nominal"] = data["coil_nominal"] + bump(data["time"], quiet, 0.3e-3)
+    # bits 3 and 4 differ; the early copy's data edge comes 75 ps after pulse 3 ends at the generator,
+    # while the current of pulse 3 is still on its plateau
+    edge = slot_start(4) + PH_TO_Q
+    assert edge - (rise("early", 3) + WIDTH) == pytest.approx(75e-12, abs=1e-12)
+    data["coil_early"] = data["coil_early"] + bump(data["time"], edge, 0.3e-3)
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
+    assert figures["glitch_early_pct"] == pytest.approx(15, abs=0.5)
     assert figures["glitch_pct"] == pytest.approx(15, abs=0.5)
-    assert figures["glitch_nominal_pct"] == pytest.approx(15, abs=0.5)
-    assert figures["glitch_early_pct"] < 0.5
+    assert figures["glitch_nominal_pct"] < 0.1 and figures["glitch_late_pct"] < 0.1
 
 
-def test_bump_without_a_transition_is_ringing_not_glitch(tmp_path, capsys):
+def test_glitch_at_the_late_data_edge_known_answer(tmp_path, capsys):
     data = vectors()
-    # bits 4 and 5 are both 0
-    quiet = FIRST + 4 * UI + WIDTH + DELAY + UI / 4 + 40e-12
-    data["coil_late"] = data["coil_late"] + bump(data["time"], quiet, 0.3e-3)
+    edge = slot_start(4) + PH_TO_Q
+    assert rise("late", 4) - edge == pytest.approx(75e-12, abs=1e-12)
+    data["coil_late"] = data["coil_late"] - bump(data["time"], edge, 0.25e-3)
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
-    assert figures["glitch_pct"] < 0.5
-    assert figures["ring_pct"] == pytest.approx(15, abs=0.5)
+    assert figures["glitch_late_pct"] == pytest.approx(12.5, abs=0.5)
 
 
-def test_ringing_on_the_plateau_known_answer(tmp_path, capsys):
-    data = vectors()
-    # bit 6 is a 0, so its plateau is at -PEAK; the bump lies between a quarter UI after the rise
-    # and an eighth of a UI before the fall
-    data["coil_early"] = data["coil_early"] + bump(data["time"], FIRST + 6 * UI + DELAY + 200e-12, 0.1e-3, 10e-12)
+def test_ringing_without_a_transition_reads_near_zero(tmp_path, capsys):
+    # every copy rings alike after each current edge, far above the glitch limit in the gap
+    data = vectors(**{name: {"ring": 0.4} for name in COPIES})
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
-    assert figures["ring_pct"] == pytest.approx(5, abs=0.3)
-    assert figures["glitch_pct"] < 0.5
+    assert figures["ring_pct"] > 2
+    assert figures["glitch_pct"] < 0.2
+
+
+def test_ringing_of_one_copy_alone_is_read(tmp_path, capsys):
+    code, figures, _ = run(tmp_path, capsys, vectors(nominal={"ring": 0.4}))
+    assert code == 0
+    assert figures["glitch_nominal_pct"] > 10
+    assert figures["glitch_early_pct"] < 0.1
+
+
+@pytest.mark.parametrize("larger", ["earlier", "later"])
+def test_worst_gap_in_both_orders(tmp_path, capsys, larger):
+    # gaps after pulses 3 and 8 both hold a transition
+    heights = {3: 0.2e-3, 8: 0.5e-3} if larger == "later" else {3: 0.5e-3, 8: 0.2e-3}
+    data = vectors()
+    for k, height in heights.items():
+        assert BITS[k] != BITS[k + 1]
+        data["coil_nominal"] = data["coil_nominal"] + bump(data["time"], quiet("nominal", k), height)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["glitch_nominal_pct"] == pytest.approx(25, abs=0.5)
 
 
 @pytest.mark.parametrize("larger", ["early", "late"])
 def test_worst_placement_in_both_orders(tmp_path, capsys, larger):
     data = vectors()
-    quiet = FIRST + 3 * UI + WIDTH + DELAY + UI / 4 + 40e-12
     for name, height in (("early", 0.3e-3), ("late", 0.5e-3)):
         if larger == "early":
             height = 0.8e-3 - height
-        data[f"coil_{name}"] = data[f"coil_{name}"] + bump(data["time"], quiet, height)
+        data[f"coil_{name}"] = data[f"coil_{name}"] + bump(data["time"], quiet(name, 3), height)
     code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
     assert figures["glitch_pct"] == pytest.approx(25, abs=0.5)
     assert figures[f"glitch_{larger}_pct"] == pytest.approx(25, abs=0.5)
 
 
+def test_bump_without_a_transition_is_ringing_not_glitch(tmp_path, capsys):
+    data = vectors()
+    # bits 4 and 5 are both 0
+    data["coil_late"] = data["coil_late"] + bump(data["time"], quiet("late", 4) + 40e-12, 0.3e-3)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["glitch_pct"] < 0.1
+    assert figures["ring_pct"] == pytest.approx(15, abs=0.5)
+
+
+def test_glitch_of_the_reference_shows_in_the_other_copies(tmp_path, capsys):
+    # a kick where the reference's latch lets the next bit through, as its current falls
+    data = vectors()
+    data["coil_reference"] = data["coil_reference"] + bump(data["time"], rise("reference", 3) + WIDTH + DELAY + 40e-12,
+                                                          0.3e-3)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["glitch_nominal_pct"] == pytest.approx(15, abs=0.5)
+    assert figures["glitch_late_pct"] == pytest.approx(15, abs=0.5)
+
+
+def test_current_edge_moved_by_the_data_is_skew_not_glitch(tmp_path, capsys):
+    # the current of every pulse after a transition starts 4 ps early in the late copy
+    moved = np.array([k > 0 and BITS[k] != BITS[k - 1] for k in range(len(BITS))])
+    code, figures, _ = run(tmp_path, capsys, vectors(late={"coil_late": np.where(moved, -4e-12, 0.0)}))
+    assert code == 0
+    assert figures["skew_ps"] == pytest.approx(4, abs=0.3)
+    # about 20 % with the reference moved by the pulse timing alone
+    assert figures["glitch_pct"] < 1
+
+
+def test_current_edge_moved_past_the_skew_limit_is_a_glitch(tmp_path, capsys):
+    # 30 ps early, of which the reference follows 10 ps: two edges of 30 ps that lie 20 ps apart
+    # differ by 85.2 % of the step at most
+    moved = np.array([k > 0 and BITS[k] != BITS[k - 1] for k in range(len(BITS))])
+    code, figures, _ = run(tmp_path, capsys, vectors(late={"coil_late": np.where(moved, -30e-12, 0.0)}))
+    assert code == 0
+    assert figures["glitch_late_pct"] == pytest.approx(85.2, abs=1)
+
+
+def test_steady_current_between_pulses_is_a_glitch(tmp_path, capsys):
+    data = vectors()
+    # the plain BPM driver keeps half the current flowing on the data side between pulses
+    side = np.interp(data["time"], data["time"] + DELAY, np.where(data["data_nominal"] > 0.9, 1.0, -1.0))
+    data["coil_nominal"] = np.where(np.abs(data["coil_nominal"]) < 0.5 * PEAK, 0.5 * PEAK * side, data["coil_nominal"])
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["glitch_nominal_pct"] == pytest.approx(50, abs=1)
+
+
+def test_current_that_never_returns_below_half_is_measured(tmp_path, capsys):
+    data = vectors()
+    side = np.interp(data["time"], data["time"] + DELAY, np.where(data["data_nominal"] > 0.9, 1.0, -1.0))
+    data["coil_nominal"] = np.where(np.abs(data["coil_nominal"]) < 0.7 * PEAK, 0.7 * PEAK * side, data["coil_nominal"])
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["glitch_nominal_pct"] == pytest.approx(70, abs=1)
+
+
+# BITS AGAINST THE WORDS APPLIED
 def test_swapped_sign_counts_every_bit(tmp_path, capsys):
     code, figures, _ = run(tmp_path, capsys, vectors(nominal={"sign": -1.0}))
     assert code == 0
     assert figures["bit_errors"] == len(BITS)
 
 
+@pytest.mark.parametrize("sent", [BITS[:6] + BITS[7:] + [BITS[0]], BITS[:6] + [BITS[5]] + BITS[6:-1]],
+                         ids=["dropped", "repeated"])
+def test_serialiser_slip_counts_errors(tmp_path, capsys, sent):
+    # the serialiser output and the current agree with each other and not with the words applied
+    expected = sum(a != b for a, b in zip(sent, BITS))
+    assert expected > 0
+    code, figures, _ = run(tmp_path, capsys, vectors(nominal={"sent": sent}))
+    assert code == 0
+    assert figures["bit_errors"] == expected
+
+
+def test_slip_in_the_reference_counts_errors(tmp_path, capsys):
+    sent = BITS[:6] + BITS[7:] + [BITS[0]]
+    code, figures, _ = run(tmp_path, capsys, vectors(reference={"sent": sent}))
+    assert code == 0
+    assert figures["bit_errors"] == sum(a != b for a, b in zip(sent, BITS))
+
+
+# PULSE WIDTH, SPACING AND SKEW
 def test_narrow_pulse_width_known_answer(tmp_path, capsys):
     code, figures, _ = run(tmp_path, capsys, vectors(nominal={"width": 250e-12}))
     assert figures["width_ps"] == pytest.approx(250, abs=2)
@@ -205,7 +353,7 @@ def test_skew_is_taken_from_each_copy_own_clock(tmp_path, capsys):
     # the clock of the late copy falls 20 ps late and its odd pulses follow: a spacing error, but
     # no skew against that clock
     data = vectors(late={"late": np.where(ODD, 20e-12, 0.0)})
-    edges = FIRST - 300e-12 + 2 * UI * np.arange(-2, 12)
+    edges = rise("late", 0) - 300e-12 + 2 * UI * np.arange(-2, 12)
     data["clk_late"] = 1.8 * sum(ramp(data["time"], edge) - ramp(data["time"], edge + UI + 20e-12) for edge in edges)
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
@@ -213,35 +361,20 @@ def test_skew_is_taken_from_each_copy_own_clock(tmp_path, capsys):
     assert figures["spacing_error_ps"] == pytest.approx(20, abs=0.5)
 
 
-def test_missing_pulse_is_a_spacing_error(tmp_path, capsys):
+def test_missing_pulse_is_a_spacing_error_and_a_glitch(tmp_path, capsys):
     data = vectors()
-    # take out the pulse of bit 6 at the generator output
-    rise = FIRST + 6 * UI
-    data["pulse_early"] = data["pulse_early"] - 1.8 * (ramp(data["time"], rise) - ramp(data["time"], rise + WIDTH))
+    # take out the pulse of bit 6 at the generator output and in the current
+    start = rise("early", 6)
+    data["pulse_early"] = data["pulse_early"] - 1.8 * (ramp(data["time"], start) - ramp(data["time"], start + WIDTH))
+    data["coil_early"] = data["coil_early"] + PEAK * (ramp(data["time"], start + DELAY) -
+                                                      ramp(data["time"], start + DELAY + WIDTH))
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
     assert figures["spacing_error_ps"] == pytest.approx(UI * 1e12, abs=1)
+    assert figures["glitch_early_pct"] == pytest.approx(100, abs=3)
 
 
-def test_steady_current_between_pulses_is_a_glitch(tmp_path, capsys):
-    data = vectors()
-    # the plain BPM driver keeps half the current flowing on the data side between pulses
-    level = np.interp(data["time"], data["time"] + DELAY, np.where(data["data_nominal"] > 0.9, 1.0, -1.0))
-    data["coil_nominal"] = np.where(np.abs(data["coil_nominal"]) < 0.5 * PEAK, 0.5 * PEAK * level, data["coil_nominal"])
-    code, figures, _ = run(tmp_path, capsys, data)
-    assert code == 0
-    assert figures["glitch_pct"] > 40
-
-
-def test_current_that_never_returns_below_half_is_measured(tmp_path, capsys):
-    data = vectors()
-    level = np.interp(data["time"], data["time"] + DELAY, np.where(data["data_nominal"] > 0.9, 1.0, -1.0))
-    data["coil_nominal"] = np.where(np.abs(data["coil_nominal"]) < 0.7 * PEAK, 0.7 * PEAK * level, data["coil_nominal"])
-    code, figures, _ = run(tmp_path, capsys, data)
-    assert code == 0
-    assert figures["glitch_nominal_pct"] == pytest.approx(70, abs=2)
-
-
+# MISSING OR GARBLED INPUT
 def test_missing_raw_file_fails(tmp_path, capsys):
     assert glitch.main([str(tmp_path)]) != 0
     output = capsys.readouterr()
@@ -256,25 +389,20 @@ def test_garbled_raw_file_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_missing_vector_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["coil_late", "coil_reference", "pulse_reference", "clk_early", "d5_early",
+                                  "ph2_reference"])
+def test_missing_vector_fails(tmp_path, capsys, name):
     data = vectors()
-    del data["coil_late"]
+    del data[name]
     code, figures, error = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
-    assert "coil_late" in error
+    assert name in error
 
 
-def test_missing_clock_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["clk_late", "ph3_nominal", "pulse_reference"])
+def test_stuck_signal_fails(tmp_path, capsys, name):
     data = vectors()
-    del data["clk_early"]
-    code, figures, error = run(tmp_path, capsys, data)
-    assert code != 0 and figures == {}
-    assert "clk_early" in error
-
-
-def test_stuck_clock_fails(tmp_path, capsys):
-    data = vectors()
-    data["clk_late"] = np.zeros_like(data["time"])
+    data[name] = np.zeros_like(data["time"])
     code, figures, error = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
     assert "no swing" in error
@@ -286,3 +414,22 @@ def test_no_current_fails(tmp_path, capsys):
     code, figures, error = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
     assert "no coil current" in error
+
+
+def test_reference_ahead_of_the_copies_fails(tmp_path, capsys):
+    data = vectors()
+    for key in ("coil", "pulse", "clk"):
+        data[f"{key}_reference"] = np.interp(data["time"], data["time"] - UI / 2, data[f"{key}_reference"])
+    code, figures, error = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "reference" in error
+
+
+def test_words_that_miss_a_slot_fail(tmp_path, capsys):
+    data = vectors()
+    # ph6 of the nominal copy stops after its first rise
+    time = data["time"]
+    data["ph6_nominal"] = np.where(time < slot_start(6) + 2 * UI, data["ph6_nominal"], 0.0)
+    code, figures, error = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "serialiser slots" in error
