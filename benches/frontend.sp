@@ -1,4 +1,4 @@
-frontend bench: serialiser to comparators through the coil pair at one coupling and drive code
+frontend bench: serialiser to comparators through the coil pair, sampled by the phase interpolator
 
 * LINK
 * coupling is 0.3 at the far die and 0.85 at the near die. The drive code 2*code1 + code0 selects
@@ -12,27 +12,26 @@ frontend bench: serialiser to comparators through the coil pair at one coupling 
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
 .include ../cells/trim_dac.spice
+.include ../cells/phase_interpolator.spice
 .include ../cells/window_generator.spice
+.include ../cells/clock_divider.spice
 .include ../cells/deserialiser.spice
 .include ../cells/serialiser.spice
 .include ../cells/pulse_generator.spice
 .include ../cells/coil_driver.spice
 .include ../cells/levels/transmitter.spice
+.include ../cells/levels/receiver.spice
 .include ../channel/coil_pair.spice
-
-* SAMPLING PHASE
-* Delay of the receive clock pair after the transmit clock, standing in for the phase interpolator.
-* The control section tries a few candidates on the first two bits and keeps the best.
-.param rxphase=200p
 
 * DATA
 * Square waves on d0..d7 with the nibble timing of the 2:1 stage give the words
-* 11010001 01110100 10011010 (slot 0 first), the first word from t0 on.
+* 11011001 01110100 10011010 (slot 0 first), the first word from t0 on. Slots 1 to 4 of the first
+* word carry a 1 after a 1 and before a 0 on both paths, which the phase search needs.
 xd0 d0 0 bench_clock delay={t0-2.4n} period=10n
 xd1 d1 0 bench_clock delay={t0-2.4n} period=20n
 xd2 d2 0 bench_clock delay={t0+2.6n} period=10n
 xd3 d3 0 bench_clock delay={t0-2.4n} period=40n
-xd4 d4 0 bench_clock delay={t0+10.1n} period=20n
+xd4 d4 0 bench_clock delay={t0+0.1n} period=10n
 xd5 d5 0 bench_clock delay={t0+5.1n} period=10n
 xd6 d6 0 bench_clock delay={t0+10.1n} period=20n
 xd7 d7 0 bench_clock delay={t0-4.9n} period=20n
@@ -57,26 +56,31 @@ xtx d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 txclk txclk90 enable
 + coilp coiln vdd_tx 0 transmitter
 xpair coilp coiln rxp rxn 0 coil_pair k={coupling}
 
-* RECEIVE CLOCKS
-* The clocks start one period early, so that each path has run one cycle before bit 0. Vplan is
-* tied to nothing: it carries t0 + txclk_delay into the control section, which moves both clocks
-* by altering Vmove, their delay in ns.
-Vmove move 0 {(t0+txclk_delay+rxphase-1.25n)*1e9}
-xsclk sclk move 0 bench_clock_moved offset=0 period=1.25n
-xsclk90 sclk90 move 0 bench_clock_moved offset={ui/2} period=1.25n
-Vplan plan 0 {t0+txclk_delay-1.25n}
+* RECEIVE PHASES
+* The phases of the lane, started two periods early so that the interpolator runs before bit 0.
+* Its code comes from the control section, which alters the levels on p0..p5.
+xq0 q0 0 bench_clock delay={t0+0*ui/4-2.5n} period=1.25n
+xq1 q1 0 bench_clock delay={t0+1*ui/4-2.5n} period=1.25n
+xq2 q2 0 bench_clock delay={t0+2*ui/4-2.5n} period=1.25n
+xq3 q3 0 bench_clock delay={t0+3*ui/4-2.5n} period=1.25n
+xq4 q4 0 bench_clock delay={t0+4*ui/4-2.5n} period=1.25n
+xq5 q5 0 bench_clock delay={t0+5*ui/4-2.5n} period=1.25n
+xq6 q6 0 bench_clock delay={t0+6*ui/4-2.5n} period=1.25n
+xq7 q7 0 bench_clock delay={t0+7*ui/4-2.5n} period=1.25n
+xp0 p0 0 bench_level level=0
+xp1 p1 0 bench_level level=0
+xp2 p2 0 bench_level level=0
+xp3 p3 0 bench_level level=0
+xp4 p4 0 bench_level level=0
+xp5 p5 0 bench_level level=0
+* tied to nothing, it carries t0 into the control section
+Vstart start 0 {t0}
 
 * RECEIVER
+* Both trims at code 16
 Vrx vdd 0 {vdd}
-xbias nbias vdd 0 bias
-xpreamp rxp rxn nbias mute ampp ampn vdd 0 preamp
-xwindows sclk sclk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd 0 window_generator
-xintegrator_a ampp ampn nbias intg_a pchgb_a track_a samp_a samn_a vdd 0 integrator
-xcomparator_a samp_a samn_a cmp_a trimp_a trimn_a dec_a decb_a vdd 0 comparator
-xtrim_a low low low low high trimp_a trimn_a vdd 0 trim_dac
-xintegrator_b ampp ampn nbias intg_b pchgb_b track_b samp_b samn_b vdd 0 integrator
-xcomparator_b samp_b samn_b cmp_b trimp_b trimn_b dec_b decb_b vdd 0 comparator
-xtrim_b low low low low high trimp_b trimn_b vdd 0 trim_dac
+xreceiver rxp rxn q0 q1 q2 q3 q4 q5 q6 q7 p0 p1 p2 p3 p4 p5 low low low low high low low low low high
++ mute sclk dec_a dec_b vdd 0 receiver_decisions
 xlow low 0 bench_level level=0
 xhigh high 0 bench_level level={vdd}
 xmute mute 0 bench_level level=0
@@ -89,132 +93,411 @@ Vgainn gainn_drive 0 dc 0 ac 0.5 180
 Cgainn gainn_drive rxn 1f
 
 * NEXT STAGES
-* The deserialisers only load the comparators here, so their enables and word clock stay low.
+* The divider's input gate loads sclk, and the deserialisers load the comparators with their
+* enables and word clock low. The whole divider is left out because its latches, which have no
+* reset, made every operating point take 12 s of gmin stepping.
+xdivider_input sclk divider_clock vdd 0 clock_divider_input
 xdes_a dec_a low low low low low qa0 qa1 qa2 qa3 vdd 0 deserialiser
 xdes_b dec_b low low low low low qb0 qb1 qb2 qb3 vdd 0 deserialiser
-
-* ROUTES BETWEEN CELLS
-Cw_ampp ampp 0 6f
-Cw_ampn ampn 0 6f
-Cw_nbias nbias 0 8f
-Cw_sclk sclk 0 6f
-Cw_sclk90 sclk90 0 6f
-Cw_intg_a intg_a 0 3f
-Cw_pchgb_a pchgb_a 0 3f
-Cw_track_a track_a 0 3f
-Cw_cmp_a cmp_a 0 3f
-Cw_intg_b intg_b 0 3f
-Cw_pchgb_b pchgb_b 0 3f
-Cw_track_b track_b 0 3f
-Cw_cmp_b cmp_b 0 3f
-Cw_samp_a samp_a 0 1f
-Cw_samn_a samn_a 0 1f
-Cw_samp_b samp_b 0 1f
-Cw_samn_b samn_b 0 1f
-Cw_dec_a dec_a 0 3f
-Cw_dec_b dec_b 0 3f
+Cw_divider divider_clock 0 4f
 
 .control
 set num_threads=1
-save v(vdd) v(plan) v(ph0) v(xtx.data) v(intg_a) v(intg_b) v(pchgb_a) v(pchgb_b) v(cmp_a) v(cmp_b)
-+ v(samp_a) v(samn_a) v(samp_b) v(samn_b) v(xintegrator_a.intp) v(xintegrator_a.intn)
-+ v(xintegrator_b.intp) v(xintegrator_b.intn) v(dec_a) v(dec_b) v(ampp) v(ampn) v(rxp) v(rxn)
+save v(vdd) v(start) v(ph0) v(xtx.data) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(sclk) v(xreceiver.intg_a) v(xreceiver.intg_b)
++ v(xreceiver.pchgb_a) v(xreceiver.pchgb_b) v(xreceiver.cmp_a) v(xreceiver.cmp_b)
++ v(xreceiver.samp_a) v(xreceiver.samn_a) v(xreceiver.samp_b) v(xreceiver.samn_b)
++ v(xreceiver.xintegrator_a.intp) v(xreceiver.xintegrator_a.intn)
++ v(xreceiver.xintegrator_b.intp) v(xreceiver.xintegrator_b.intn) v(dec_a) v(dec_b)
++ v(xreceiver.ampp) v(xreceiver.ampn) v(rxp) v(rxn)
+
+* SEARCH SETTINGS
 * Vectors made before the first analysis belong to no plot and survive every run.
+* A trial runs one code from time 0 and judges the decisions on slots 1 to 4 of the first word.
+* Its window is the slot that holds its opening plus 60 ps, as in the figures, and a decision is
+* read one UI after its comparator clock rises. A trial passes when every judged slot has exactly
+* one decision and each is the bit applied to the serialiser.
+let ui = 625p
+let bit_pick = 60p
+let read_delay = 625p
+let first_slot = 1
+let last_slot = 4
+let trial_limit = 20
 let supply = 0
-let tx_start = 0
-compose candidates values 80p 140p 200p 260p 320p 380p
-let best_score = -10
-let best_phase = 0
-let trial = 0
-let phase = 0
-let start = 0
-let first_edge = 0
-let score = 0
-let hold_a = 0
-let index_a = 0
-let signed_a = 0
-let hold_b = 0
-let index_b = 0
-let signed_b = 0
-let chosen_ps = 0
+let half = 0
+let word_start = 0
+let slot_start = 0
+let trial_stop = 6n
+let applied = vector(8)
+let decided = vector(8)
+
+* SEARCH RECORD
+* By true code, where path A decides the even slots: -1 not known, 0 failed, 1 passed, and
+* whether the code ran as itself or only as its twin 32 codes away.
+let known = 0*vector(64) - 1
+let actual = 0*vector(64)
+let scan_code = vector(24)
+let scan_right = vector(24)
+let scan_odd = vector(24)
+let scan_margin = vector(24)
+let trials = 0
+
+* SEARCH STATE
+let stage = 0
+let coarse = 0
+let anchor = 0
+let inside = 0
+let outside = 0
+let direction = 0
+let gap = 0
+let low_edge = 0
+let high_edge = 0
+let centre = 0
+let code = 0
+let wrapped = 0
+let twin = 0
+let run_now = 0
+let passed = 0
+let right = 0
+let odd = 0
+let margin = 0
+let path = 0
+let after = 0
+let more = 0
+let low_at = 0
+let opened = 0
+let clocked = 0
+let slot = 0
+let index = 0
+let bit = 0
+let out = 0
+let value = 0
+let level = 0
+let edge = 0
+let found = 0
+let step = 0
 op
 let supply = v(vdd)
-let tx_start = v(plan)
+let half = supply/2
+let word_start = v(start)
+let trial_stop = word_start + 5n
 
 * PHASE SEARCH
-* Each candidate runs the first two bits only, with the receive clocks moved by alter so that the
-* netlist is not expanded again. The second receive clock edge opens the window of bit 0 on path
-* A, and bit 1 falls to path B; both bits are 1. The score is the smaller of the two hold-cap
-* differentials at the rise of the comparator clocks, where the figure reads them.
-* Every analysis after a transient starts with reset, because ngspice otherwise found an operating
-* point with the receive terminals at -5 kV from the last transient's state. Reset also clears
-* alter and the analysis time, so the time is printed first and the clocks are moved after it.
-while trial < length(candidates)
-  let phase = candidates[trial]
-  let start = (tx_start + phase)*1e9
-  rusage time
-  reset
-  alter vmove dc = $&start
-  tran 10p 3n
-  let first_edge = vecmin(time + 1 - (v(cmp_a) gt supply/2))
-  let hold_a = first_edge + 1.25n
-  let index_a = mean(time lt hold_a) * length(time)
-  let signed_a = v(samp_a)[index_a] - v(samn_a)[index_a]
-  let hold_b = hold_a + 625p
-  let index_b = mean(time lt hold_b) * length(time)
-  let signed_b = v(samp_b)[index_b] - v(samn_b)[index_b]
-  let score = signed_a
-  if signed_b < score
-    let score = signed_b
+* The coarse scan runs codes 0, 8, 16 and 24, one half period, and then 4, 12, 20 and 28 if none
+* passes. A code 32 away samples each bit at the same time on the other path, so a coarse code
+* whose path A decides the odd slots stands for its twin 32 codes up. Each edge of the passing range
+* is then bisected from the coarse codes on the codes themselves, until a passing and a failing
+* code 1 apart have both run as themselves. Stage 1 is the low edge, 2 the high edge, 3 done and 4
+* failed.
+while stage < 3
+  let run_now = 0
+
+  * NEXT CODE
+  if stage eq 0
+    if coarse lt 8
+      let code = 8*coarse - 28*floor(coarse/4)
+      let run_now = 1
+    else
+      echo "search: no code of the coarse scan passed"
+      let stage = 4
+    end
   end
-  echo "search: rxphase $&phase score $&score"
-  if score > best_score
-    let best_score = score
-    let best_phase = phase
+  if stage eq 1 or stage eq 2
+    let gap = abs(outside - inside)
+    let wrapped = inside - 64*floor(inside/64)
+    let twin = outside - 64*floor(outside/64)
+    if gap gt 1
+      let code = inside + direction*floor(gap/2)
+      let run_now = 1
+    else
+      if actual[wrapped] eq 0
+        let code = inside
+        let run_now = 1
+      else
+        if actual[twin] eq 0
+          let code = outside
+          let run_now = 1
+        else
+          if stage eq 1
+            let low_edge = inside
+            let inside = anchor
+            let direction = 1
+            let found = 1
+            while found
+              let wrapped = inside + 8 - 64*floor((inside + 8)/64)
+              let found = known[wrapped] eq 1 and inside lt anchor + 56
+              if found
+                let inside = inside + 8
+              end
+            end
+            let outside = inside + 8
+          else
+            let high_edge = inside
+          end
+          let stage = stage + 1
+        end
+      end
+    end
   end
-  let trial = trial + 1
+  if trials ge trial_limit and run_now
+    echo "search: no edge bracketed after $&trials trials"
+    let stage = 4
+    let run_now = 0
+  end
+
+  if run_now
+    * TRIAL
+    let wrapped = code - 64*floor(code/64)
+    rusage time
+    reset
+    let step = 0
+    while step < 6
+      let bit = floor(wrapped/2^step) - 2*floor(wrapped/2^(step + 1))
+      let level = supply*bit
+      if step eq 0
+        alter @v.xp0.vsource[dc] = $&level
+      end
+      if step eq 1
+        alter @v.xp1.vsource[dc] = $&level
+      end
+      if step eq 2
+        alter @v.xp2.vsource[dc] = $&level
+      end
+      if step eq 3
+        alter @v.xp3.vsource[dc] = $&level
+      end
+      if step eq 4
+        alter @v.xp4.vsource[dc] = $&level
+      end
+      if step eq 5
+        alter @v.xp5.vsource[dc] = $&level
+      end
+      let step = step + 1
+    end
+    tran 20p $&trial_stop
+
+    * APPLIED BITS AND SLOT TIMING
+    * d0..d3 of the first word are read at its ph0 edge and d4..d7 half a word later. Slot 0
+    * starts at the first serialiser edge after t0, less whole UIs.
+    let index = mean(time lt word_start)*length(time)
+    let applied[0] = v(d0)[index] gt half
+    let applied[1] = v(d1)[index] gt half
+    let applied[2] = v(d2)[index] gt half
+    let applied[3] = v(d3)[index] gt half
+    let index = mean(time lt word_start + 2.5n)*length(time)
+    let applied[4] = v(d4)[index] gt half
+    let applied[5] = v(d5)[index] gt half
+    let applied[6] = v(d6)[index] gt half
+    let applied[7] = v(d7)[index] gt half
+    let index = mean(time lt word_start)*length(time)
+    let level = v(xtx.data)[index] gt half
+    let edge = vecmin(time + 1 - (time gt word_start)*((v(xtx.data) gt half) ne level))
+    let slot_start = word_start + (edge - word_start) - ui*floor((edge - word_start)/ui)
+    let trial_stop = slot_start + (last_slot + 1)*ui + ui/2 + read_delay + 0.1n
+
+    * DECISIONS
+    let decided = 0*decided
+    let right = 1
+    let margin = 1
+    let odd = 0
+    let path = 0
+    while path < 2
+      if path eq 0
+        let intg = v(xreceiver.intg_a)
+        let clock = v(xreceiver.cmp_a)
+        let held = v(xreceiver.samp_a) - v(xreceiver.samn_a)
+        let decision = v(dec_a)
+      else
+        let intg = v(xreceiver.intg_b)
+        let clock = v(xreceiver.cmp_b)
+        let held = v(xreceiver.samp_b) - v(xreceiver.samn_b)
+        let decision = v(dec_b)
+      end
+      let after = word_start
+      let more = 1
+      while more
+        let low_at = vecmin(time + 1 - (time gt after)*(intg lt half))
+        let opened = vecmin(time + 1 - (time gt low_at)*(intg gt half))
+        let more = opened lt 1
+        if more
+          let slot = floor((opened + bit_pick - slot_start)/ui)
+          let after = opened
+          if slot ge first_slot and slot le last_slot
+            let clocked = vecmin(time + 1 - (time gt opened)*(clock gt half))
+            let index = mean(time lt clocked)*length(time)
+            let value = (2*applied[slot] - 1)*held[index]
+            let index = mean(time lt clocked + read_delay)*length(time)
+            if clocked + read_delay lt time[length(time) - 1]
+              let out = decision[index] gt half
+              if out ne applied[slot]
+                let right = 0
+              end
+              let decided[slot] = decided[slot] + 1
+            end
+            if value lt margin
+              let margin = value
+            end
+            if path eq 0
+              let odd = slot - 2*floor(slot/2)
+            end
+          end
+        end
+      end
+      let path = path + 1
+    end
+    let slot = first_slot
+    while slot le last_slot
+      if decided[slot] ne 1
+        let right = 0
+      end
+      let slot = slot + 1
+    end
+    echo "search: code $&wrapped right $&right path A on odd slots $&odd margin $&margin"
+
+    * RECORD
+    let scan_code[trials] = wrapped
+    let scan_right[trials] = right
+    let scan_odd[trials] = odd
+    let scan_margin[trials] = margin
+    let trials = trials + 1
+    let passed = right*(1 - odd)
+    let known[wrapped] = passed
+    let actual[wrapped] = 1
+    let twin = wrapped + 32 - 64*floor((wrapped + 32)/64)
+    if odd and actual[twin] eq 0
+      let known[twin] = right
+    end
+
+    * NEXT STEP
+    if stage eq 0
+      let coarse = coarse + 1
+      if coarse eq 4 or coarse eq 8
+        let found = 0
+        let step = 0
+        while step < 64
+          if known[step] eq 1 and found eq 0
+            let anchor = step
+            let found = 1
+          end
+          let step = step + 1
+        end
+        if found
+          let inside = anchor
+          let direction = -1
+          let found = 1
+          while found
+            let wrapped = inside - 8 - 64*floor((inside - 8)/64)
+            let found = known[wrapped] eq 1 and inside gt anchor - 56
+            if found
+              let inside = inside - 8
+            end
+          end
+          let outside = inside - 8
+          let stage = 1
+        end
+      end
+    else
+      if code eq outside and passed
+        let inside = outside
+        let outside = inside + 8*direction
+      else
+        if code eq inside and passed eq 0
+          let outside = inside
+          let inside = inside - direction
+        else
+          if passed
+            let inside = code
+          else
+            let outside = code
+          end
+        end
+      end
+    end
+  end
+end
+
+* SEARCH RESULT
+* The lower of the two middle codes when the range has an even number of codes
+let centre = low_edge + floor((high_edge - low_edge)/2)
+let centre = centre - 64*floor(centre/64)
+echo "search: passing codes $&low_edge to $&high_edge, centre $&centre"
+setplot new
+let last = trials - 1
+if trials gt 0
+  let code = scan_code[0,$&last]
+  let right = scan_right[0,$&last]
+  let odd = scan_odd[0,$&last]
+  let margin = scan_margin[0,$&last]
+  write frontend_scan.raw code right odd margin
 end
 
 * FINAL RUN
-let start = (tx_start + best_phase)*1e9
-rusage time
-reset
-alter vmove dc = $&start
-tran 10p 17.4n
-let vdd = v(vdd)
-let ph0 = v(ph0)
-let data = v(xtx.data)
-let intg_a = v(intg_a)
-let intg_b = v(intg_b)
-let pchgb_a = v(pchgb_a)
-let pchgb_b = v(pchgb_b)
-let cmp_a = v(cmp_a)
-let cmp_b = v(cmp_b)
-let hold_p_a = v(samp_a)
-let hold_n_a = v(samn_a)
-let hold_p_b = v(samp_b)
-let hold_n_b = v(samn_b)
-let int_p_a = v(xintegrator_a.intp)
-let int_n_a = v(xintegrator_a.intn)
-let int_p_b = v(xintegrator_b.intp)
-let int_n_b = v(xintegrator_b.intn)
-let out_a = v(dec_a)
-let out_b = v(dec_b)
-let amp = v(ampp) - v(ampn)
-let rx = v(rxp) - v(rxn)
-write frontend.raw vdd ph0 data intg_a intg_b pchgb_a pchgb_b cmp_a cmp_b hold_p_a hold_n_a hold_p_b hold_n_b
-+ int_p_a int_n_a int_p_b int_n_b out_a out_b amp rx
-let chosen_ps = best_phase * 1e12
-echo "rxphase_ps = $&chosen_ps"
+* At the centre code, over the 24 bits that the figures read
+if stage eq 3
+  rusage time
+  reset
+  let step = 0
+  while step < 6
+    let bit = floor(centre/2^step) - 2*floor(centre/2^(step + 1))
+    let level = supply*bit
+    if step eq 0
+      alter @v.xp0.vsource[dc] = $&level
+    end
+    if step eq 1
+      alter @v.xp1.vsource[dc] = $&level
+    end
+    if step eq 2
+      alter @v.xp2.vsource[dc] = $&level
+    end
+    if step eq 3
+      alter @v.xp3.vsource[dc] = $&level
+    end
+    if step eq 4
+      alter @v.xp4.vsource[dc] = $&level
+    end
+    if step eq 5
+      alter @v.xp5.vsource[dc] = $&level
+    end
+    let step = step + 1
+  end
+  tran 10p 17.4n
+  let vdd = v(vdd)
+  let ph0 = v(ph0)
+  let data = v(xtx.data)
+  let intg_a = v(xreceiver.intg_a)
+  let intg_b = v(xreceiver.intg_b)
+  let pchgb_a = v(xreceiver.pchgb_a)
+  let pchgb_b = v(xreceiver.pchgb_b)
+  let cmp_a = v(xreceiver.cmp_a)
+  let cmp_b = v(xreceiver.cmp_b)
+  let hold_p_a = v(xreceiver.samp_a)
+  let hold_n_a = v(xreceiver.samn_a)
+  let hold_p_b = v(xreceiver.samp_b)
+  let hold_n_b = v(xreceiver.samn_b)
+  let int_p_a = v(xreceiver.xintegrator_a.intp)
+  let int_n_a = v(xreceiver.xintegrator_a.intn)
+  let int_p_b = v(xreceiver.xintegrator_b.intp)
+  let int_n_b = v(xreceiver.xintegrator_b.intn)
+  let out_a = v(dec_a)
+  let out_b = v(dec_b)
+  let amp = v(xreceiver.ampp) - v(xreceiver.ampn)
+  let rx = v(rxp) - v(rxn)
+  write frontend.raw vdd ph0 data intg_a intg_b pchgb_a pchgb_b cmp_a cmp_b hold_p_a hold_n_a hold_p_b hold_n_b
+  + int_p_a int_n_a int_p_b int_n_b out_a out_b amp rx v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+  + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5)
 
-* PREAMP GAIN
-* At 10 MHz, from the pins to the preamp outputs with both integrators on them
-rusage time
-reset
-ac lin 3 10meg 1.6g
-let amp = v(ampp) - v(ampn)
-let rx = v(rxp) - v(rxn)
-write frontend_gain.raw amp rx
+  * PREAMP GAIN
+  * At 10 MHz, from the pins to the preamp outputs with both integrators on them. Every analysis
+  * after a transient starts with reset, because ngspice otherwise found an operating point with
+  * the receive terminals at -5 kV from the last transient's state. Reset also clears the
+  * analysis time, so the time is printed first.
+  rusage time
+  reset
+  ac lin 3 10meg 1.6g
+  let amp = v(xreceiver.ampp) - v(xreceiver.ampn)
+  let rx = v(rxp) - v(rxn)
+  write frontend_gain.raw amp rx
+end
 * CPU of the run, read by CI
 rusage time
 .endc

@@ -1,5 +1,5 @@
-"""Figures of the frontend bench: integrated swing, precharge margin, link latency, bit errors,
-precharge residue and preamp gain."""
+"""Figures of the frontend bench: the phase code from the search, integrated swing, precharge
+margin, link latency, bit errors, precharge residue and preamp gain."""
 
 import sys
 from pathlib import Path
@@ -10,7 +10,9 @@ from measure import post, raw
 from measure.edges import crossings
 
 UI = 625e-12
+WORD = 8 * UI
 BITS = 24
+CODES = 64
 PATHS = ("a", "b")
 # Precharge is done once the differential is under 1 mV and the common mode within 20 mV of vdd.
 DIFF_LIMIT = 1e-3
@@ -22,6 +24,11 @@ BIT_PICK = 60e-12
 READ_DELAY = UI
 # The preamp gain is read at the lowest frequency of the gain analysis, which must be this low.
 GAIN_FREQUENCY = 100e6
+# The 2:1 stage holds d0..d3 of a word steady around its rising edge of ph0, and d4..d7 around half
+# a word later, so each nibble is read there.
+NIBBLE_READS = (0.0, WORD / 2)
+# A data input read closer than this share of vdd/2 to the threshold is changing, not a bit.
+STEADY = 0.6
 
 
 class FrontendError(RuntimeError):
@@ -35,11 +42,12 @@ def logic_edges(time, signal, level, rising, name):
 
 
 def slots(time, ph0, data, level):
-    """Start of each of the BITS slots and the bit sent in it.
+    """Start of each of the BITS slots, and the rising edges of ph0 that start the words.
 
     Slot 0 starts at the first rising edge of ph0 plus the serialiser delay, which is read from the
     edges of the serialiser output as their mean position within a UI."""
-    start = logic_edges(time, ph0, level, True, "ph0")[0]
+    words = logic_edges(time, ph0, level, True, "ph0")
+    start = words[0]
     edges = np.concatenate((crossings(time, data, level, True), crossings(time, data, level, False)))
     if len(edges) == 0:
         raise FrontendError("the serialiser output never changes")
@@ -47,8 +55,26 @@ def slots(time, ph0, data, level):
     starts = start + (angle % (2 * np.pi)) / (2 * np.pi) * UI + UI * np.arange(BITS)
     if starts[-1] + UI > time[-1]:
         raise FrontendError(f"the run ends at {time[-1] * 1e9:.2f} ns, before slot {BITS - 1} does")
-    bits = np.interp(starts + UI / 2, time, data) > level
-    return starts, bits
+    return starts, words
+
+
+def applied_bits(time, vectors, level, words):
+    """The bits applied on d0..d7, slot 0 first: bit i of word w is d_i, read where the 2:1
+    stage holds it steady for the word that starts at the w-th rising edge of ph0."""
+    count = BITS // 8
+    if len(words) < count:
+        raise FrontendError(f"ph0 rises {len(words)} times, fewer than the {count} words of the pattern")
+    bits = []
+    for word in range(count):
+        for index in range(8):
+            when = words[word] + NIBBLE_READS[index // 4]
+            if when > time[-1]:
+                raise FrontendError(f"the run ends before d{index} of word {word} can be read")
+            value = float(np.interp(when, time, raw.vector(vectors, f"d{index}")))
+            if abs(value - level) < STEADY * level:
+                raise FrontendError(f"d{index} is at {value:.2f} V, between levels, where word {word} is read")
+            bits.append(value > level)
+    return np.array(bits)
 
 
 def decisions(time, vectors, level, starts, bits):
@@ -147,6 +173,82 @@ def residues(time, vectors, level, starts):
     return shares
 
 
+def code_results(codes, right, odd):
+    """{true code: passed} from the trials of the phase search.
+
+    A true code is one at which path A decides the even slots. A trial at code c passes its own
+    code only when its decisions are right with path A on the even slots. With path A on the odd
+    slots it also stands for its twin c + 32, unless the twin has run as itself."""
+    own, twins = {}, {}
+    for code, good, flipped in zip(codes, right, odd):
+        if code != int(code) or not 0 <= code < CODES or good not in (0, 1) or flipped not in (0, 1):
+            raise FrontendError(f"garbled trial: code {code}, right {good}, path A on odd slots {flipped}")
+        code = int(code)
+        passed = bool(good) and not flipped
+        if own.get(code, passed) != passed:
+            raise FrontendError(f"code {code} ran twice with different results")
+        own[code] = passed
+        if flipped:
+            twins[(code + CODES // 2) % CODES] = bool(good)
+    return {**twins, **own}
+
+
+def passing_range(results):
+    """First and last passing code of the one passing range, unwrapped so that first <= last and
+    first lies in 0..63. Both codes just outside it must have run and failed."""
+    tried = sorted(results)
+    passed = [results[code] for code in tried]
+    if not any(passed):
+        raise FrontendError(f"no passing code in {len(tried)} codes tried")
+    if all(passed):
+        raise FrontendError("every code tried passed, so the passing range has no edge")
+    starts = [index for index in range(len(tried)) if passed[index] and not passed[index - 1]]
+    if len(starts) > 1:
+        raise FrontendError("codes " + " and ".join(str(tried[index]) for index in starts) +
+                            " each start a passing range")
+    first = last = tried[starts[0]]
+    index = starts[0] + 1
+    while passed[index % len(tried)]:
+        last = tried[index % len(tried)] + CODES * (index // len(tried))
+        index += 1
+    for edge, outside in ((first, first - 1), (last, last + 1)):
+        if results.get(outside % CODES) is not False:
+            raise FrontendError(f"the edge at code {edge % CODES} is not bracketed: code {outside % CODES} "
+                                "has not run and failed")
+    return first, last
+
+
+def centre_code(first, last):
+    """Centre of a passing range, the lower of the two middle codes for an even count."""
+    return (first + (last - first) // 2) % CODES
+
+
+def applied_code(time, vectors, level):
+    """Phase code on p0..p5 over the run; it must hold one value."""
+    code = 0
+    for bit in range(6):
+        line = raw.vector(vectors, f"p{bit}")
+        high = line > level
+        if high.any() and not high.all():
+            raise FrontendError(f"p{bit} changes during the run")
+        code += int(high[0]) << bit
+    return code
+
+
+def phase_search(folder, time, vectors, level):
+    """Passing range of the search and its centre, which must be the code of the run."""
+    trials = raw.read(Path(folder) / "frontend_scan.raw")
+    columns = [raw.vector(trials, name) for name in ("code", "right", "odd", "margin")]
+    first, last = passing_range(code_results(*columns[:3]))
+    centre = centre_code(first, last)
+    code = applied_code(time, vectors, level)
+    if code != centre:
+        raise FrontendError(f"the run is at code {code}, but the passing range {first % CODES} to "
+                            f"{last % CODES} has its centre at {centre}")
+    return {"phase_code": centre, "phase_first_code": first % CODES, "phase_last_code": last % CODES,
+            "phase_width_codes": last - first + 1, "phase_trials": len(columns[0])}
+
+
 def preamp_gain(folder):
     """Differential gain from the receive pins to the preamp outputs at the lowest frequency of
     the small-signal analysis."""
@@ -167,12 +269,15 @@ def measure(folder):
     if time is None or len(time) < 2:
         raise FrontendError("the raw file has no time axis")
     level = float(np.median(raw.vector(vectors, "vdd"))) / 2
-    starts, bits = slots(time, raw.vector(vectors, "ph0"), raw.vector(vectors, "data"), level)
+    phase = phase_search(folder, time, vectors, level)
+    starts, words = slots(time, raw.vector(vectors, "ph0"), raw.vector(vectors, "data"), level)
+    bits = applied_bits(time, vectors, level, words)
     records = decisions(time, vectors, level, starts, bits)
     latencies = [record["latency"] for record in records if record["latency"] is not None]
     if not latencies:
         raise FrontendError("no comparator output changes, so the latency can't be read")
     return {
+        **phase,
         "integrated_mv": 1e3 * min(record["swing"] for record in records),
         "precharge_margin_ps": 1e12 * min(precharge_margins(time, vectors, level, starts)),
         "latency_ui": max(latencies),

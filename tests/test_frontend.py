@@ -15,13 +15,21 @@ UI = 625e-12
 SERIALISER_DELAY = 300e-12
 WINDOW_AFTER_SLOT = 100e-12
 STEP = 2e-12
+WORD = 8 * UI
 PATTERN = "110100010111010010011010"
+CODE = 46
+# A search whose passing range is 39 to 53: the coarse codes 8 and 16 pass with path A on the odd
+# slots, so they stand for 40 and 48, and each edge is bisected on the codes themselves.
+SCAN = {"code": [0, 8, 16, 24, 36, 38, 39, 52, 54, 53],
+        "right": [0, 1, 1, 0, 0, 0, 1, 1, 0, 1],
+        "odd": [1, 1, 1, 1, 0, 0, 0, 0, 0, 0]}
 
 # SYNTHETIC RUN
 # An ideal front end with a known answer: path A takes the even bits and path B the odd ones, every
 # window opens 100 ps into its slot, the held differential ramps to the given swing over the window,
 # precharge ends in one step a given time after pchgb falls, and the output follows the decision
-# after a given delay.
+# after a given delay. d0..d7 carry the words of PATTERN with the nibble timing of the 2:1 stage,
+# and the serialiser sends stream, which is PATTERN unless a test breaks it.
 
 
 def square(time, start, stop):
@@ -29,7 +37,7 @@ def square(time, start, stop):
 
 
 def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wrong=(), drop=(), stop=18e-9,
-             left=None, left_int=None, gain=4.0):
+             left=None, left_int=None, gain=4.0, stream=PATTERN, code=CODE, scan=None):
     swings = dict(swings or {})
     left = {"a": 0.0, "b": 0.0, **(left or {})}
     left_int = {"a": 0.0, "b": 0.0, **(left_int or {})}
@@ -41,9 +49,16 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
     vectors["ph0"] = VDD * sum(square(time, T0 + n * 5e-9, T0 + n * 5e-9 + 2.5e-9) for n in range(4))
     slot_start = T0 + SERIALISER_DELAY + UI * np.arange(len(PATTERN))
     data = np.zeros_like(time)
-    for slot, bit in enumerate(PATTERN):
+    for slot, bit in enumerate(stream):
         data += VDD * int(bit) * square(time, slot_start[slot], slot_start[slot] + UI)
     vectors["data"] = data
+    for index in range(8):
+        held = (-2.4e-9, 2.6e-9) if index < 4 else (0.1e-9, 5.1e-9)
+        vectors[f"d{index}"] = VDD * sum(int(PATTERN[8 * word + index]) *
+                                         square(time, T0 + word * WORD + held[0], T0 + word * WORD + held[1])
+                                         for word in range(len(PATTERN) // 8))
+    for bit in range(6):
+        vectors[f"p{bit}"] = np.full_like(time, VDD * ((code >> bit) & 1))
 
     for path, first in (("a", 0), ("b", 1)):
         intg, cmp, pchgb = np.zeros_like(time), np.zeros_like(time), np.full_like(time, VDD)
@@ -59,7 +74,7 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
             pchgb -= VDD * square(time, open_ + UI, open_ + 3 * UI / 2)
             if not 0 <= slot < len(PATTERN):
                 continue
-            sign = 1 if PATTERN[slot] == "1" else -1
+            sign = 1 if stream[slot] == "1" else -1
             value = sign * swings.get(slot, 0.05)
             if slot in wrong:
                 value = -value
@@ -81,7 +96,15 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
                         f"int_p_{path}": common_int + held_int / 2, f"int_n_{path}": common_int - held_int / 2})
     write_binary(folder / "frontend.raw", vectors)
     write_gain(folder, gain)
+    write_scan(folder, scan or SCAN)
     return folder
+
+
+def write_scan(folder, scan):
+    """The trials of the phase search as the deck writes them."""
+    columns = {name: np.asarray(scan[name], dtype=float) for name in ("code", "right", "odd")}
+    columns["margin"] = np.where(columns["right"] > 0, 0.05, -0.05)
+    write_binary(folder / "frontend_scan.raw", columns)
 
 
 def write_gain(folder, gain, frequencies=(10e6, 1.6e9)):
@@ -209,6 +232,126 @@ def test_precharge_after_a_decision_off_the_pattern_is_left_out(tmp_path):
     assert frontend.measure(folder)["precharge_margin_ps"] == pytest.approx(150, abs=5)
 
 
+# BIT REFERENCE
+# The decisions follow the serialiser's output, so a serialiser that loses or repeats a bit is only
+# caught against the words applied on d0..d7.
+
+
+def errors_against_pattern(stream):
+    return sum(sent != applied for sent, applied in zip(stream, PATTERN))
+
+
+@pytest.mark.parametrize("stream", [PATTERN[:9] + PATTERN[10:] + "0", PATTERN[:9] + PATTERN[9] + PATTERN[9:-1]],
+                         ids=["dropped", "repeated"])
+def test_serialiser_slip_is_counted_against_the_applied_words(tmp_path, stream):
+    figures = frontend.measure(make_run(tmp_path, stream=stream))
+    assert errors_against_pattern(stream) >= 3
+    assert figures["bit_errors"] == errors_against_pattern(stream)
+    assert figures["integrated_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_data_input_between_levels_fails(tmp_path):
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    vectors["d5"] = np.full_like(vectors["time"], VDD / 2 + 0.1)
+    write_binary(folder / "frontend.raw", vectors)
+    with pytest.raises(frontend.FrontendError, match="d5"):
+        frontend.measure(folder)
+
+
+# PHASE SEARCH
+
+
+def test_scan_known_answer(tmp_path):
+    figures = frontend.measure(make_run(tmp_path))
+    assert figures["phase_code"] == 46
+    assert (figures["phase_first_code"], figures["phase_last_code"]) == (39, 53)
+    assert figures["phase_width_codes"] == 15
+    assert figures["phase_trials"] == 10
+
+
+def bracketed(first, last):
+    """Results with a passing range first..last (unwrapped), failing codes beside it and a few far
+    away, as a search leaves them."""
+    results = {(first - 1) % 64: False, (last + 1) % 64: False, (first - 8) % 64: False, (last + 8) % 64: False}
+    for code in (first, (first + last) // 2, last):
+        results[code % 64] = True
+    return results
+
+
+@pytest.mark.parametrize("first, last, centre", [(39, 53, 46), (40, 53, 46), (41, 54, 47), (10, 10, 10)],
+                         ids=["odd", "even", "even-higher", "single"])
+def test_centre_of_odd_and_even_ranges(first, last, centre):
+    assert frontend.passing_range(bracketed(first, last)) == (first, last)
+    assert frontend.centre_code(first, last) == centre
+
+
+def test_range_across_the_end_of_the_coarse_half(tmp_path):
+    # passing range 22 to 36: coarse code 0 passes with path A on the odd slots, so it stands for 32,
+    # and the high edge is bisected above 31 on the codes themselves
+    scan = {"code": [0, 8, 16, 24, 20, 22, 21, 36, 38, 37],
+            "right": [1, 0, 0, 1, 0, 1, 0, 1, 0, 0],
+            "odd": [1, 1, 0, 0, 0, 0, 0, 0, 0, 0]}
+    figures = frontend.measure(make_run(tmp_path, scan=scan, code=29))
+    assert (figures["phase_first_code"], figures["phase_last_code"], figures["phase_code"]) == (22, 36, 29)
+
+
+def test_range_across_code_63():
+    first, last = frontend.passing_range(bracketed(58, 69))
+    assert (first, last) == (58, 69)
+    assert frontend.centre_code(first, last) == 63
+
+
+def test_own_run_outranks_the_twin():
+    # code 8 on the odd slots says 40 passes, but 40 ran itself and failed
+    results = frontend.code_results([8, 40, 41, 47, 48], [1, 0, 1, 1, 0], [1, 0, 0, 0, 0])
+    assert results[40] is False and results[8] is False
+    assert frontend.passing_range(results) == (41, 47)
+
+
+def test_no_passing_code_fails(tmp_path):
+    scan = {"code": [0, 8, 16, 24, 4, 12, 20, 28], "right": [0] * 8, "odd": [1, 1, 0, 0, 1, 1, 0, 0]}
+    with pytest.raises(frontend.FrontendError, match="no passing code"):
+        frontend.measure(make_run(tmp_path, scan=scan))
+
+
+@pytest.mark.parametrize("results, message", [
+    ({38: False, 39: True, 53: True}, "not bracketed"),
+    ({38: True, 39: True, 40: True}, "every code"),
+    ({8: False, 9: True, 10: False, 20: True, 21: False}, "each start"),
+], ids=["open-edge", "all-pass", "two-ranges"])
+def test_bad_scans_fail(results, message):
+    with pytest.raises(frontend.FrontendError, match=message):
+        frontend.passing_range(results)
+
+
+@pytest.mark.parametrize("code, right, odd", [([70], [1], [0]), ([8], [0.5], [0]), ([8], [1], [2]),
+                                              ([8, 8], [1, 0], [0, 0])])
+def test_garbled_trials_fail(code, right, odd):
+    with pytest.raises(frontend.FrontendError):
+        frontend.code_results(code, right, odd)
+
+
+def test_run_away_from_the_centre_fails(tmp_path):
+    with pytest.raises(frontend.FrontendError, match="centre at 46"):
+        frontend.measure(make_run(tmp_path, code=45))
+
+
+def test_code_changing_during_the_run_fails(tmp_path):
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    vectors["p2"] = np.where(vectors["time"] > 5e-9, 0.0, VDD)
+    write_binary(folder / "frontend.raw", vectors)
+    with pytest.raises(frontend.FrontendError, match="p2 changes"):
+        frontend.measure(folder)
+
+
+def test_missing_scan_fails(tmp_path):
+    (make_run(tmp_path) / "frontend_scan.raw").unlink()
+    with pytest.raises(raw.RawError, match="frontend_scan.raw"):
+        frontend.measure(tmp_path)
+
+
 # BROKEN INPUT
 
 
@@ -225,12 +368,13 @@ def test_truncated_raw_file_fails(tmp_path):
         frontend.measure(tmp_path)
 
 
-def test_missing_vector_fails(tmp_path):
+@pytest.mark.parametrize("name", ["int_n_b", "d6", "p4"])
+def test_missing_vector_fails(tmp_path, name):
     folder = make_run(tmp_path)
     vectors = raw.read(folder / "frontend.raw")
-    del vectors["int_n_b"]
+    del vectors[name]
     write_binary(folder / "frontend.raw", vectors)
-    with pytest.raises(raw.RawError, match="int_n_b"):
+    with pytest.raises(raw.RawError, match=name):
         frontend.measure(folder)
 
 
@@ -254,7 +398,8 @@ def test_main_prints_figures_and_fails_cleanly(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared",
+    assert names == ["phase_code", "phase_first_code", "phase_last_code", "phase_width_codes", "phase_trials",
+                     "integrated_mv", "precharge_margin_ps", "latency_ui", "bit_errors", "bits_compared",
                      "precharge_residue_pct", "preamp_gain"]
     empty = tmp_path / "empty"
     empty.mkdir()
