@@ -196,9 +196,9 @@ def glitch(time, copy, reference):
     every gap between pulses whose bits differ: from the end of the first pulse at the generator
     output, before any data edge, to the half-height start of the next current pulse.
 
-    The reference is moved onto the copy's current edges, its half-height fall onto the fall that
-    opens the gap and its half-height start onto the start that closes it, with the shift graded
-    between the two. An edge that the data moves is timed by the skew row and not read here."""
+    The reference is moved onto the copy's current edges at half height (the start and the end of the
+    pulse before the gap and the start of the pulse after it), with the shift graded between them.
+    An edge that the data moves is timed by the skew row and not read here."""
     lagging = reference["edges"][:, 0]
     worst = 0.0
     for k in range(len(copy["edges"]) - 1):
@@ -215,12 +215,13 @@ def glitch(time, copy, reference):
             raise GlitchError(f"the reference carries other bits than the pulses at {copy['edges'][k, 0] * 1e9:.3f} ns")
 
         start, stop = copy["edges"][k, 1], copy["on"][k + 1]
-        anchors = [copy["off"][k], copy["on"][k + 1]]
-        pulse_shifts = np.array([copy["edges"][k, 1] - reference["edges"][first, 1],
+        anchors = np.array([copy["on"][k], copy["off"][k], copy["on"][k + 1]])
+        pulse_shifts = np.array([copy["edges"][k, 0] - reference["edges"][first, 0],
+                                 copy["edges"][k, 1] - reference["edges"][first, 1],
                                  copy["edges"][k + 1, 0] - reference["edges"][second, 0]])
-        current_shifts = np.array([copy["off"][k] - reference["off"][first], copy["on"][k + 1] - reference["on"][second]])
+        current_shifts = anchors - np.array([reference["on"][first], reference["off"][first], reference["on"][second]])
         shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
-        if not start < anchors[0] < anchors[1]:
+        if not np.all(np.diff(anchors) > 0):
             raise GlitchError(f"no gap between the current pulses at {copy['edges'][k, 0] * 1e9:.3f} ns")
         inside = (time > start) & (time < stop)
         moments = np.concatenate(([start], time[inside], [stop]))

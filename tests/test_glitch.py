@@ -220,9 +220,11 @@ def test_glitch_of_the_reference_shows_in_the_other_copies(tmp_path, capsys):
 
 
 def test_current_edge_moved_by_the_data_is_skew_not_glitch(tmp_path, capsys):
-    # the current of every pulse after a transition starts 4 ps early in the late copy
+    # the current of every pulse after a transition comes 4 ps early in the late copy, with its ringing
     moved = np.array([k > 0 and BITS[k] != BITS[k - 1] for k in range(len(BITS))])
-    code, figures, _ = run(tmp_path, capsys, vectors(late={"coil_late": np.where(moved, -4e-12, 0.0)}))
+    changes = {name: {"ring": 0.4} for name in COPIES}
+    changes["late"]["coil_late"] = np.where(moved, -4e-12, 0.0)
+    code, figures, _ = run(tmp_path, capsys, vectors(**changes))
     assert code == 0
     assert figures["skew_ps"] == pytest.approx(4, abs=0.3)
     # about 20 % with the reference moved by the pulse timing alone
