@@ -15,12 +15,12 @@ driver bench: serialiser, pulse generator and coil driver at code 1 into the far
 .param early={ui/4-margin}
 .param late={margin-ui/4}
 
-* The reference copy's transmit clock is a quarter UI late, so its data edge comes in the middle
-* of the pulse, about 90 ps from either end of the time that the driver's data latch is closed at
-* every corner. The latch lets the new bit through as the pulse ends, so the reference carries
-* the same pulses as the other copies with no data edge between them, and its gaps hold only the
-* pulses' own edges and ringing.
-.param held={ui/4}
+* The reference copy's transmit clock is 20 ps ahead of the early copy's. Its data edge then
+* reaches the driver's data latch while the latch is closed, at least 100 ps after it closes and
+* 50 ps before it opens at every corner, and the latch passes the new bit as the sources turn off.
+* Its gaps carry the same pulses as the other copies with no data edge in them, so they hold only
+* the pulses' own edges and ringing.
+.param held={early-20p}
 
 * PHASES AND DATA
 * The phases run from t = 0 as if they had been running for a word, so the serialiser is in

@@ -18,12 +18,10 @@ SETTLE = 2e-9
 # transition of 150 ps at the slow corner.
 RING_START = UI / 4
 EDGE_GUARD = UI / 8
-# A pulse carries the bit of the serialiser slot whose phase rose 0.3 to 1.3 UI before it. The
-# serialiser, the pulse generator and the four placements of the bench put 0.47 to 1.16 UI there
-# over the corners.
-SLOT_LEAD = (0.3 * UI, 1.3 * UI)
-# The reference copy's pulses follow those of every other copy by up to half a UI.
-REFERENCE_LAG = UI / 2
+# A pulse carries the bit of the serialiser slot whose phase rose a quarter to one and a quarter UI
+# before it. The serialiser, the pulse generator and the four placements of the bench put 0.47 to
+# 1.04 UI there over the corners.
+SLOT_LEAD = (0.25 * UI, 1.25 * UI)
 # The reference's current edges are moved onto the copy's by at most the limit of the skew row, so an
 # edge that a glitch moves further still reads as glitch.
 SKEW_LIMIT = 10e-12
@@ -89,14 +87,15 @@ def applied_bits(time, words, phases):
 
 
 def carried_bits(edges, starts, bits):
-    """The applied bit that each pulse must carry."""
-    carried = []
+    """The slot start and the applied bit that each pulse must carry."""
+    slots, carried = [], []
     for rise in edges[:, 0]:
         slot = (starts > rise - SLOT_LEAD[1]) & (starts <= rise - SLOT_LEAD[0])
         if np.count_nonzero(slot) != 1:
             raise GlitchError(f"{np.count_nonzero(slot)} serialiser slots for the pulse at {rise * 1e9:.3f} ns")
+        slots.append(starts[slot][0])
         carried.append(bits[slot][0])
-    return np.array(carried)
+    return np.array(slots), np.array(carried)
 
 
 def steepest(time, coil, edges, bits):
@@ -125,7 +124,7 @@ def placement(time, vectors, name, tail=1.5 * UI):
     clock = find(vectors, f"clk_{name}")
     starts, applied = applied_bits(time, [find(vectors, f"d{i}_{name}") for i in range(8)],
                                    [find(vectors, f"ph{i}_{name}") for i in range(8)])
-    bits = carried_bits(edges, starts, applied)
+    slots, bits = carried_bits(edges, starts, applied)
     if not np.any(bits[1:] != bits[:-1]):
         raise GlitchError("the data has no transition")
 
@@ -185,7 +184,7 @@ def placement(time, vectors, name, tail=1.5 * UI):
     skew = max(np.max(delay[bits]) - np.min(delay[~bits]), np.max(delay[~bits]) - np.min(delay[bits]))
 
     widths = edges[:, 1] - edges[:, 0]
-    return {"coil": coil, "edges": edges, "bits": bits, "on": on, "off": off, "ring": ring / peak,
+    return {"coil": coil, "edges": edges, "slots": slots, "bits": bits, "on": on, "off": off, "ring": ring / peak,
             "peak": peak, "width": float(np.median(off - on)), "errors": errors, "pulses": len(edges),
             "shortest": float(np.min(widths)), "longest": float(np.max(widths)), "spacing": spacing,
             "skew": float(skew)}
@@ -194,21 +193,21 @@ def placement(time, vectors, name, tail=1.5 * UI):
 def glitch(time, copy, reference):
     """Largest difference of the coil current from the reference copy's, as a share of the peak, over
     every gap between pulses whose bits differ: from the end of the first pulse at the generator
-    output, before any data edge, to the half-height start of the next current pulse.
+    output, before any data edge, to the half-height start of the next current pulse. Each gap is
+    read against the reference's pulses of the same serialiser slots.
 
     The reference is moved onto the copy's current edges at half height (the start and the end of the
     pulse before the gap and the start of the pulse after it), with the shift graded between them.
     An edge that the data moves is timed by the skew row and not read here."""
-    lagging = reference["edges"][:, 0]
     worst = 0.0
     for k in range(len(copy["edges"]) - 1):
         if copy["bits"][k] == copy["bits"][k + 1]:
             continue
         matched = []
-        for rise in copy["edges"][k:k + 2, 0]:
-            candidates = np.flatnonzero((lagging > rise) & (lagging <= rise + REFERENCE_LAG))
+        for slot in copy["slots"][k:k + 2]:
+            candidates = np.flatnonzero(np.abs(reference["slots"] - slot) < UI / 2)
             if len(candidates) != 1:
-                raise GlitchError(f"no reference pulse for the pulse at {rise * 1e9:.3f} ns")
+                raise GlitchError(f"no reference pulse for the serialiser slot at {slot * 1e9:.3f} ns")
             matched.append(candidates[0])
         first, second = matched
         if list(reference["bits"][[first, second]]) != list(copy["bits"][k:k + 2]):

@@ -14,7 +14,7 @@ BITS = [1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 1, 1, 0]
 FIRST = 2.2e-9
 COPIES = glitch.PLACEMENTS + (glitch.REFERENCE,)
 # transmit clock of each copy against the nominal one, as in the bench
-OFFSETS = {"early": 81e-12, "nominal": 0.0, "late": -81e-12, "reference": UI / 4}
+OFFSETS = {"early": 81e-12, "nominal": 0.0, "late": -81e-12, "reference": 61e-12}
 # serialiser slot start to the nominal pulse, and slot start to the serialiser output
 LEAD = 0.75 * UI
 PH_TO_Q = UI / 2
@@ -418,13 +418,20 @@ def test_no_current_fails(tmp_path, capsys):
     assert "no coil current" in error
 
 
-def test_reference_ahead_of_the_copies_fails(tmp_path, capsys):
+def test_reference_that_stops_early_fails(tmp_path, capsys):
     data = vectors()
-    for key in ("coil", "pulse", "clk"):
-        data[f"{key}_reference"] = np.interp(data["time"], data["time"] - UI / 2, data[f"{key}_reference"])
+    data["pulse_reference"] = np.where(data["time"] < 8e-9, data["pulse_reference"], 0.0)
     code, figures, error = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
-    assert "reference" in error
+    assert "no reference pulse" in error
+
+
+def test_reference_with_other_words_fails(tmp_path, capsys):
+    data = vectors()
+    data["d3_reference"] = 1.8 - data["d3_reference"]
+    code, figures, error = run(tmp_path, capsys, data)
+    assert code != 0 and figures == {}
+    assert "other bits" in error
 
 
 def test_words_that_miss_a_slot_fail(tmp_path, capsys):
