@@ -93,5 +93,6 @@ clean:
 # Integrator with its sampler, drawn by Magic from the kit's device generators into build/layout/
 .PHONY: layout layout-plot
 layout:
+	rm -f build/layout/integrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 	test -s build/layout/integrator.gds

@@ -2,64 +2,84 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 
 # DEVICES
-# name type l finger_w fingers drain gate source, in row order from the left. Wide devices are
-# drawn as parallel single-finger devices, because some multi-finger sizes have no model at the
-# corners, and every finger of a row is aligned on its diffusion edge next to its track zone.
-set nfets {
-    XBT1  n 0.15 1.5 1 track_b  track   vss
-    XBP1  n 0.15 1.5 1 pchgb_1  pchgb   vss
-    XDL1N n 0.15 1.5 1 delay_1  pchgb_1 vss
-    XDL2N n 0.15 1.5 1 delay_2  delay_1 vss
-    XDL3N n 0.15 2   1 late     delay_2 vss
-    XBH2  n 0.15 3   1 hold_m   late    vss
-    XBH1  n 0.15 3   1 pchgb_d  pchgb_1 hold_m
-    XBX1  n 0.15 2   1 pchgb_x  pchgb_d vss
-    XBR3  n 0.15 3   1 reset_m  late    vss
-    XBR2  n 0.15 3   1 reset_b  pchgb_1 reset_m
-    XBR1  n 0.15 3   1 reset_b  track_b vss
-    XBX3  n 0.15 2   1 reset_x  reset_b vss
-    XBI1  n 0.15 2   1 intg_b   intg    vss
-    XBI3  n 0.15 2   2 intg_d   intg_b  vss
-    XBI5  n 0.15 1   1 intg_db  intg_d  vss
-    XDN   n 0.15 3   1 vdd      intg_db drn
-    XKN   n 0.15 3   1 intn     intg_d  drn
-    XM1   n 0.35 3   2 drn      gp      source
-    XMT   n 0.5  3   4 source   nbias   vss
-    XM2   n 0.35 3   2 drp      gn      source
-    XKP   n 0.15 3   1 intp     intg_d  drp
-    XDP   n 0.15 3   1 vdd      intg_db drp
-    XCSN  n 0.6  2   1 vss      outn    vss
-    XCSP  n 0.6  2   1 vss      outp    vss
+# name type l finger_w fingers drain gate source flip, in row order from the left. Wide devices
+# are drawn as parallel single-finger devices, because some multi-finger sizes have no model at
+# the corners. A finger has its source on the left unless flipped. Fingers of a row are aligned
+# on the diffusion edge that faces their drain and source tracks. The analog sections of both
+# rows are mirror images about one axis, so that intp and intn, outp and outn, drp and drn see
+# the same wiring.
+set nfet_logic {
+    XBT1  n 0.15 3    1 track_b  track   vss     0
+    XBP1  n 0.15 1.5  3 pchgb_1  pchgb   vss     0
+    XDL1N n 0.15 3    1 delay_1  pchgb_1 vss     0
+    XDL2N n 0.15 3    1 delay_2  delay_1 vss     0
+    XDL3N n 0.15 2    2 late     delay_2 vss     0
+    XBH2  n 0.15 3    2 hold_m   late    vss     0
+    XBH1  n 0.15 3    2 pchgb_d  pchgb_1 hold_m  0
+    XBX1  n 0.15 2    2 pchgb_x  pchgb_d vss     0
+    XBR3  n 0.15 2.25 2 reset_m  late    vss     0
+    XBR2  n 0.15 2.25 2 reset_b  pchgb_1 reset_m 0
+    XBR1  n 0.15 2.25 2 reset_b  track_b vss     0
+    XBX3  n 0.15 2    2 reset_x  reset_b vss     0
+    XBI1  n 0.15 2    2 intg_b   intg    vss     0
+    XBI3  n 0.15 2    4 intg_d   intg_b  vss     0
+    XBI5  n 0.15 2    2 intg_db  intg_d  vss     0
 }
-set pfets {
-    XBT2  p 0.15 3   1 track_b  track   vdd
-    XBP2  p 0.15 3   1 pchgb_1  pchgb   vdd
-    XDL1P p 0.15 3   1 delay_1  pchgb_1 vdd
-    XDL2P p 0.15 3   1 delay_2  delay_1 vdd
-    XDL3P p 0.15 4   1 late     delay_2 vdd
-    XBH4  p 0.15 3   2 pchgb_d  late    vdd
-    XBH3  p 0.15 3   2 pchgb_d  pchgb_1 vdd
-    XBX2  p 0.15 4   1 pchgb_x  pchgb_d vdd
-    XBR6  p 0.15 4   3 reset_b  late    reset_s
-    XBR5  p 0.15 4   3 reset_b  pchgb_1 reset_s
-    XBR4  p 0.15 4   3 reset_s  track_b vdd
-    XBX4  p 0.15 4   1 reset_x  reset_b vdd
-    XBI2  p 0.15 4   1 intg_b   intg    vdd
-    XBI4  p 0.15 4   2 intg_d   intg_b  vdd
-    XBI6  p 0.15 2   1 intg_db  intg_d  vdd
-    XSE   p 0.15 2   1 outp     pchgb_d outn
-    XH2   p 0.15 2   1 outn     pchgb_d vdd
-    XRN   p 0.15 1.8 1 outn     pchgb_x outn
-    XSN   p 0.15 4   1 outn     track_b intn
-    XQN   p 0.15 3.3 1 intn     reset_x intn
-    XP2   p 0.15 4   1 intn     reset_b vdd
-    XPE   p 0.15 3   2 intp     reset_b intn
-    XP1   p 0.15 4   1 intp     reset_b vdd
-    XQP   p 0.15 3.3 1 intp     reset_x intp
-    XSP   p 0.15 4   1 outp     track_b intp
-    XRP   p 0.15 1.8 1 outp     pchgb_x outp
-    XH1   p 0.15 2   1 outp     pchgb_d vdd
+set nfet_analog {
+    XCSN  n 0.6  2   1 vss      outn    vss     0
+    XKN   n 0.15 3   1 intn     intg_d  drn     1
+    XDN   n 0.15 3   1 vdd      intg_db drn     0
+    XM1   n 0.35 3   2 drn      gp      source  1
+    XMT   n 0.5  3   1 source   nbias   vss     1
+    XMT   n 0.5  3   1 source   nbias   vss     0
+    XMT   n 0.5  3   1 source   nbias   vss     1
+    XMT   n 0.5  3   1 source   nbias   vss     0
+    XM2   n 0.35 3   2 drp      gn      source  0
+    XDP   n 0.15 3   1 vdd      intg_db drp     1
+    XKP   n 0.15 3   1 intp     intg_d  drp     0
+    XCSP  n 0.6  2   1 vss      outp    vss     0
 }
+set pfet_logic {
+    XBT2  p 0.15 3    2 track_b  track   vdd     0
+    XBP2  p 0.15 3    3 pchgb_1  pchgb   vdd     0
+    XDL1P p 0.15 3    2 delay_1  pchgb_1 vdd     0
+    XDL2P p 0.15 3    2 delay_2  delay_1 vdd     0
+    XDL3P p 0.15 4    2 late     delay_2 vdd     0
+    XBH4  p 0.15 4    3 pchgb_d  late    vdd     0
+    XBH3  p 0.15 4    3 pchgb_d  pchgb_1 vdd     0
+    XBX2  p 0.15 4    2 pchgb_x  pchgb_d vdd     0
+    XBR6  p 0.15 4    3 reset_b  late    reset_s 0
+    XBR5  p 0.15 4    3 reset_b  pchgb_1 reset_s 0
+    XBR4  p 0.15 4    3 reset_s  track_b vdd     0
+    XBX4  p 0.15 4    2 reset_x  reset_b vdd     0
+    XBI2  p 0.15 4    2 intg_b   intg    vdd     0
+    XBI4  p 0.15 4    4 intg_d   intg_b  vdd     0
+    XBI6  p 0.15 4    2 intg_db  intg_d  vdd     0
+}
+set pfet_analog {
+    XH2   p 0.15 2   1 outn     pchgb_d vdd     0
+    XRN   p 0.15 1.8 1 outn     pchgb_x outn    0
+    XSN   p 0.15 4   1 outn     track_b intn    1
+    XQN   p 0.15 3.3 1 intn     reset_x intn    0
+    XP2   p 0.15 4   1 intn     reset_b vdd     1
+    XPE   p 0.15 3   1 intp     reset_b intn    0
+    XSE   p 0.15 2   1 outp     pchgb_d outn    0
+    XPE   p 0.15 3   1 intp     reset_b intn    0
+    XP1   p 0.15 4   1 intp     reset_b vdd     0
+    XQP   p 0.15 3.3 1 intp     reset_x intp    0
+    XSP   p 0.15 4   1 outp     track_b intp    0
+    XRP   p 0.15 1.8 1 outp     pchgb_x outp    0
+    XH1   p 0.15 2   1 outp     pchgb_d vdd     1
+}
+
+# Tracks of the differential nets come first in their zones, a pair on one index where their
+# spans allow, and the static nets beside gp and gn keep the clocks off the pair's gates.
+set fixed_tracks {
+    1 intn 0  1 intp 0  1 source 1  1 vdd 2  1 drn 3  1 drp 3
+    2 outn 0  2 outp 0  2 intg_db 1  2 intg_d 2  2 nbias 3  2 gn 4  2 gp 5
+    4 outn 0  4 intn 1  4 intp 2  4 outp 3
+}
+set mirrored_straps {outn outp intn intp}
 
 # PASSIVES
 # Bias resistors in series segments of at most 9 um, from the left; top and bottom nets
@@ -132,86 +152,68 @@ proc pin {net zone x} {
 proc row_width {devices} {
     global diff_gap
     set x 0
-    foreach {name type l w fingers drain gate source} $devices {
+    foreach {name type l w fingers drain gate source flip} $devices {
         set x [expr {$x + $fingers * ($l + 0.58 + $diff_gap)}]
     }
     return $x
 }
 proc row_height {devices} {
     set tallest 0
-    foreach {name type l w fingers drain gate source} $devices {
+    foreach {name type l w fingers drain gate source flip} $devices {
         if {$w > $tallest} { set tallest $w }
     }
     return $tallest
 }
 
-# TRACK ZONE SIZES
-# Tracks are shared by nets whose spans do not overlap, taken in order of their left ends.
-proc zone_tracks {zone spans} {
-    global track_of
-    set order [lsort -real -index 1 $spans]
-    set ends {}
-    set count 0
-    foreach span $order {
-        lassign $span net left right
-        set chosen -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.5 < $left} { set chosen $i; break }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $chosen $right
-        }
-        set track_of($zone,$net) $chosen
-    }
-    return [llength $ends]
-}
+# PLACEMENT
+# The analog sections of both rows share one axis and keep a gap from the logic.
+set n_logic [row_width $nfet_logic]
+set p_logic [row_width $pfet_logic]
+set n_half [expr {([row_width $nfet_analog] - $diff_gap) / 2.0}]
+set p_half [expr {([row_width $pfet_analog] - $diff_gap) / 2.0}]
+set analog_gap 2.0
+set axis [expr {0.6 + $analog_gap + max($n_logic, $p_logic) + max($n_half, $p_half)}]
+set logic_end [expr {$axis - max($n_half, $p_half) - $analog_gap}]
+set nfet_x0 [expr {$logic_end - $n_logic}]
+set pfet_x0 [expr {$logic_end - $p_logic}]
+set analog_left [expr {$axis - max($n_half, $p_half)}]
+set analog_right [expr {$axis + max($n_half, $p_half)}]
+set band_width [expr {$analog_right + 0.6}]
 
-# FIRST PASS: X OF EVERY TERMINAL
-proc terminals {devices row_zone_sd row_zone_gate} {
-    global diff_gap
-    set x 0
+proc terminals {devices x0 zone_sd zone_gate} {
+    global diff_gap copies
+    set x $x0
     set placed {}
-    foreach {name type l w fingers drain gate source} $devices {
+    foreach {name type l w fingers drain gate source flip} $devices {
         for {set f 0} {$f < $fingers} {incr f} {
+            if {![info exists copies($name)]} { set copies($name) 0 }
+            set instance ${name}_$copies($name)
+            incr copies($name)
             set centre [expr {$x + ($l + 0.58) / 2.0}]
             set offset [expr {$l / 2.0 + 0.145}]
-            pin $source $row_zone_sd [expr {$centre - $offset}]
-            pin $drain $row_zone_sd [expr {$centre + $offset}]
-            pin $gate $row_zone_gate $centre
-            lappend placed [list $name $type $l $w $f $x $centre $drain $gate $source]
+            if {$flip} { set offset [expr {-$offset}] }
+            pin $source $zone_sd [expr {$centre - $offset}]
+            pin $drain $zone_sd [expr {$centre + $offset}]
+            pin $gate $zone_gate $centre
+            lappend placed [list $instance $type $l $w $x $centre $offset $drain $gate $source]
             set x [expr {$x + $l + 0.58 + $diff_gap}]
         }
     }
     return $placed
 }
-
-set nfet_x0 0.6
-set pfet_x0 0.6
-set placed_n [terminals $nfets 1 2]
-set placed_p [terminals $pfets 4 3]
-set band_width [expr {0.6 + max([row_width $nfets], [row_width $pfets]) + 0.3}]
-
-set shifted {}
-foreach p $pins {
-    lassign $p net zone x
-    lappend shifted [list $net $zone [expr {$x + 0.6}]]
-}
-set pins $shifted
+set placed_n [concat [terminals $nfet_logic $nfet_x0 1 2] [terminals $nfet_analog [expr {$axis - $n_half}] 1 2]]
+set placed_p [concat [terminals $pfet_logic $pfet_x0 4 3] [terminals $pfet_analog [expr {$axis - $p_half}] 4 3]]
 
 # Nets leaving the band for the passives: gp and gn from zone 2, at their resistor columns
 set passive_x0 [expr {$band_width + 0.8}]
 proc resistor_x {index} {
     global passive_x0
-    if {$index == 0} { return [expr {$passive_x0 + 0.3}] }
     return [expr {$passive_x0 + 0.3 + $index * 1.0}]
 }
 pin gp 2 [expr {[resistor_x 3] + 0.175}]
 pin gn 2 [expr {[resistor_x 4] + 0.175}]
 
-# NETS AND STRAPS
+# NETS
 # Rails take vss in zone 1 and vdd in zone 4 directly, so those pins need no track.
 set nets {}
 foreach p $pins {
@@ -222,61 +224,117 @@ foreach p $pins {
     lappend xs($net,$zone) $x
 }
 
-# A net in more than one zone, or on a rail as well, gets one m3 strap.
-set strap_nets {}
-foreach net $nets {
-    set rail 0
-    if {$net eq "vdd" || $net eq "vss"} { set rail 1 }
-    if {[llength $zones($net)] > 1 || $rail} { lappend strap_nets $net }
-}
-set columns {}
-foreach net $strap_nets {
-    set all {}
-    foreach zone $zones($net) { set all [concat $all $xs($net,$zone)] }
-    set mean [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
+# STRAPS
+# A net in more than one zone, or on a rail as well, gets one m3 strap. Straps of the logic
+# stay left of the analog section. The pairs get mirrored straps, and vdd of the dump switches
+# rises on the axis.
+proc zone_range {net} {
+    global zones
     set low [tcl::mathfunc::min {*}$zones($net)]
     set high [tcl::mathfunc::max {*}$zones($net)]
     if {$net eq "vdd"} { set high 5 }
     if {$net eq "vss"} { set low 0 }
+    return [list $low $high]
+}
+proc free_column {low high target limit} {
+    global columns strap_pitch
     set best -1
     set best_distance 1e9
-    set limit [expr {int($band_width / $strap_pitch)}]
-    for {set c 1} {$c < $limit} {incr c} {
+    for {set c 1} {$c * $strap_pitch < $limit} {incr c} {
         set busy 0
         foreach used $columns {
             lassign $used column used_low used_high
             if {$column == $c && !($high < $used_low || $low > $used_high)} { set busy 1 }
         }
-        set distance [expr {abs($c * $strap_pitch - $mean)}]
+        set distance [expr {abs($c * $strap_pitch - $target)}]
         if {!$busy && $distance < $best_distance} { set best $c; set best_distance $distance }
     }
     lappend columns [list $best $low $high]
-    set strap_x($net) [expr {$best * $strap_pitch}]
+    return [expr {$best * $strap_pitch}]
+}
+set columns {}
+foreach net $nets {
+    if {[llength $zones($net)] < 2 && $net ne "vdd" && $net ne "vss"} { continue }
+    if {[lsearch $mirrored_straps $net] >= 0} { continue }
+    if {$net eq "vdd"} {
+        set strap_x(vdd) $axis
+        continue
+    }
+    set all {}
+    foreach zone $zones($net) { set all [concat $all $xs($net,$zone)] }
+    set mean [expr {min([tcl::mathop::+ {*}$all] / [llength $all], $analog_left - 4.0)}]
+    set strap_x($net) [free_column {*}[zone_range $net] $mean [expr {$analog_left - 1.5}]]
+}
+foreach {left_net right_net} $mirrored_straps {
+    set all {}
+    foreach zone $zones($left_net) { set all [concat $all $xs($left_net,$zone)] }
+    set mean [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
+    set offset [expr {max(0.7, round(($axis - $mean) / 0.7) * 0.7)}]
+    while {[info exists taken($offset)]} { set offset [expr {$offset + 0.7}] }
+    set taken($offset) 1
+    set strap_x($left_net) [expr {$axis - $offset}]
+    set strap_x($right_net) [expr {$axis + $offset}]
+}
+foreach net [array names strap_x] {
     foreach zone $zones($net) { lappend xs($net,$zone) $strap_x($net) }
 }
 
+# TRACKS
+# A track holds nets whose spans keep 0.5 um apart. Gate nets that reach the analog section
+# cover all of it, so that both halves of each pair run beside the same length of every clock.
+foreach {zone net index} $fixed_tracks { set fixed($zone,$net) $index }
 foreach zone {1 2 3 4} {
     set spans {}
     foreach net $nets {
-        if {[info exists xs($net,$zone)]} {
-            set left [expr {[tcl::mathfunc::min {*}$xs($net,$zone)] - 0.19}]
-            set right [expr {[tcl::mathfunc::max {*}$xs($net,$zone)] + 0.19}]
-            lappend spans [list $net $left $right]
-            set span($net,$zone) [list $left $right]
+        if {![info exists xs($net,$zone)]} { continue }
+        set left [expr {[tcl::mathfunc::min {*}$xs($net,$zone)] - 0.19}]
+        set right [expr {[tcl::mathfunc::max {*}$xs($net,$zone)] + 0.19}]
+        if {($zone == 2 || $zone == 3) && $right > $analog_left && [lsearch [concat $mirrored_straps gp gn] $net] < 0} {
+            set left [expr {min($left, $analog_left)}]
+            set right [expr {max($right, $analog_right)}]
+        }
+        set span($net,$zone) [list $left $right]
+        lappend spans [list $net $left $right]
+    }
+    set used {}
+    set count 0
+    foreach item $spans {
+        lassign $item net left right
+        if {[info exists fixed($zone,$net)]} {
+            set track_of($zone,$net) $fixed($zone,$net)
+            lappend used [list $fixed($zone,$net) $left $right]
+            set count [expr {max($count, $fixed($zone,$net) + 1)}]
         }
     }
-    set track_count($zone) [zone_tracks $zone $spans]
+    set first $count
+    foreach item [lsort -real -index 1 $spans] {
+        lassign $item net left right
+        if {[info exists fixed($zone,$net)]} { continue }
+        for {set index $first} {1} {incr index} {
+            set clear 1
+            foreach interval $used {
+                lassign $interval other other_left other_right
+                if {$other == $index && $left < $other_right + 0.5 && $right > $other_left - 0.5} { set clear 0 }
+            }
+            if {$clear} { break }
+        }
+        set track_of($zone,$net) $index
+        lappend used [list $index $left $right]
+        set count [expr {max($count, $index + 1)}]
+    }
+    set track_count($zone) $count
 }
 
 # HEIGHTS
-set n_tallest [row_height $nfets]
-set p_tallest [row_height $pfets]
+set n_tallest [row_height [concat $nfet_logic $nfet_analog]]
+set p_tallest [row_height [concat $pfet_logic $pfet_analog]]
 set zone_base(1) [expr {$rail_height + 0.32}]
 set n_diff [expr {$zone_base(1) + ($track_count(1) - 1) * $track_pitch + 0.45}]
 set zone_base(2) [expr {$n_diff + $n_tallest + 0.7}]
 set zone_base(3) [expr {$zone_base(2) + $track_count(2) * $track_pitch + 0.2}]
 set p_diff [expr {$zone_base(3) + ($track_count(3) - 1) * $track_pitch + 0.55}]
-set zone_base(4) [expr {$p_diff + $p_tallest + 0.4}]
+set p_top [expr {$p_diff + $p_tallest}]
+set zone_base(4) [expr {$p_top + 0.4}]
 set vdd_rail [expr {$zone_base(4) + ($track_count(4) - 1) * $track_pitch + 0.32}]
 set top [expr {$vdd_rail + $rail_height}]
 proc track_y {zone net} {
@@ -285,27 +343,21 @@ proc track_y {zone net} {
 }
 
 # TRANSISTORS
-proc draw_fets {placed x0} {
-    global n_diff p_diff vdd_rail rail_height
+proc draw_fets {placed} {
+    global n_diff p_top
     foreach device $placed {
-        lassign $device name type l w finger x centre drain gate source
-        set x [expr {$x + $x0}]
-        set centre [expr {$centre + $x0}]
-        set offset [expr {$l / 2.0 + 0.145}]
+        lassign $device instance type l w x centre offset drain gate source
         if {$type eq "n"} {
-            place nfet_01v8 ${name}_$finger $x [expr {$n_diff - 0.13}] \
-                "w $w l $l nf 1 guard 0 topc 1 botc 0"
-            set pad_top [expr {$n_diff + $w + 0.39}]
-            wire_gate $gate 2 $centre $pad_top
+            place nfet_01v8 $instance $x [expr {$n_diff - 0.13}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
+            wire_gate $gate 2 $centre [expr {$n_diff + $w + 0.39}]
             wire_source_drain $source 1 [expr {$centre - $offset}] $n_diff
             wire_source_drain $drain 1 [expr {$centre + $offset}] $n_diff
         } else {
-            place pfet_01v8 ${name}_$finger [expr {$x - 0.18}] [expr {$p_diff - 0.5}] \
-                "w $w l $l nf 1 guard 0 topc 0 botc 1"
-            set pad_bottom [expr {$p_diff - 0.435}]
-            wire_gate $gate 3 $centre $pad_bottom
-            wire_source_drain $source 4 [expr {$centre - $offset}] [expr {$p_diff + $w}]
-            wire_source_drain $drain 4 [expr {$centre + $offset}] [expr {$p_diff + $w}]
+            set bottom [expr {$p_top - $w}]
+            place pfet_01v8 $instance [expr {$x - 0.18}] [expr {$bottom - 0.5}] "w $w l $l nf 1 guard 0 topc 0 botc 1"
+            wire_gate $gate 3 $centre [expr {$bottom - 0.435}]
+            wire_source_drain $source 4 [expr {$centre - $offset}] $p_top
+            wire_source_drain $drain 4 [expr {$centre + $offset}] $p_top
         }
     }
 }
@@ -319,7 +371,7 @@ proc wire_gate {net zone x pad_edge} {
 
 # drain or source line from the diffusion edge to the track, or to the rail
 proc wire_source_drain {net zone x edge} {
-    global rail_height vdd_rail
+    global vdd_rail
     if {$zone == 1 && $net eq "vss"} {
         rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $edge
         return
@@ -333,8 +385,8 @@ proc wire_source_drain {net zone x edge} {
     via1 $x $y
 }
 
-draw_fets $placed_n $nfet_x0
-draw_fets $placed_p $pfet_x0
+draw_fets $placed_n
+draw_fets $placed_p
 
 # TRACKS AND STRAPS
 foreach net $nets {
@@ -485,6 +537,9 @@ foreach net {inp inn nbias intg pchgb track outp outn vdd vss} {
 # OUTPUT
 select top cell
 puts "integrator: [format %.2f [expr {$right_edge}]] x [format %.2f [expr {$top}]] um"
+foreach net $mirrored_straps { puts "strap $net [format %.2f $strap_x($net)]" }
+puts "axis $axis analog $analog_left $analog_right halves $n_half $p_half"
+foreach key [lsort [array names track_of]] { lassign [split $key ,] zone net; puts "track $zone $track_of($key) $net [format %.2f [lindex $span($net,$zone) 0]] [format %.2f [lindex $span($net,$zone) 1]] strap [expr {[info exists strap_x($net)] ? $strap_x($net) : {}}]" }
 file mkdir build/layout
 gds write build/layout/integrator.gds
 quit -noprompt
