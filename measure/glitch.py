@@ -25,6 +25,11 @@ SLOT_LEAD = (0.25 * UI, 1.25 * UI)
 # The reference's current edges are moved onto the copy's by at most the limit of the skew row, so an
 # edge that a glitch moves further still reads as glitch.
 SKEW_LIMIT = 10e-12
+# A data edge that waits at the closed data latch goes through as the pulse ends, as the reference's
+# does, and a glitch there cancels against the reference. The start of each gap is therefore also
+# read against a gap of the same copy whose bits repeat, up to an eighth of a UI after the current
+# falls, before the sinks of the next pulse turn on.
+RELEASE_END = UI / 8
 
 
 class GlitchError(RuntimeError):
@@ -219,14 +224,40 @@ def glitch(time, copy, reference):
                                  copy["edges"][k, 1] - reference["edges"][first, 1],
                                  copy["edges"][k + 1, 0] - reference["edges"][second, 0]])
         current_shifts = anchors - np.array([reference["on"][first], reference["off"][first], reference["on"][second]])
-        shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
-        if not np.all(np.diff(anchors) > 0):
-            raise GlitchError(f"no gap between the current pulses at {copy['edges'][k, 0] * 1e9:.3f} ns")
         inside = (time > start) & (time < stop)
         moments = np.concatenate(([start], time[inside], [stop]))
-        shift = np.interp(moments, anchors, shifts)
-        difference = value_at(time, copy["coil"], moments) - value_at(time, reference["coil"], moments - shift)
-        worst = max(worst, float(np.max(np.abs(difference))))
+        expected = moved(time, reference["coil"], moments, anchors, pulse_shifts, current_shifts)
+        worst = max(worst, float(np.max(np.abs(value_at(time, copy["coil"], moments) - expected))))
+    return worst / copy["peak"]
+
+
+def moved(time, signal, moments, anchors, pulse_shifts, current_shifts):
+    """signal at moments, moved onto anchors by current_shifts held within SKEW_LIMIT of pulse_shifts
+    and graded between them."""
+    if not np.all(np.diff(anchors) > 0):
+        raise GlitchError(f"current edges out of order at {anchors[0] * 1e9:.3f} ns")
+    shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
+    return value_at(time, signal, moments - np.interp(moments, anchors, shifts))
+
+
+def release(time, copy):
+    """Largest difference, as a share of the peak, between the start of each gap whose bits differ and
+    the start of the nearest gap of the same copy after a pulse of the same sign whose bit repeats:
+    from the end of the pulse at the generator output to RELEASE_END after its current falls."""
+    bits, edges, on, off = copy["bits"], copy["edges"], copy["on"], copy["off"]
+    repeated = np.flatnonzero(bits[:-1] == bits[1:])
+    worst = 0.0
+    for k in np.flatnonzero(bits[:-1] != bits[1:]):
+        same = repeated[bits[repeated] == bits[k]]
+        if not len(same):
+            raise GlitchError(f"no repeated {int(bits[k])} to compare the gap at {edges[k, 1] * 1e9:.3f} ns with")
+        other = same[np.argmin(np.abs(same - k))]
+        start, stop = edges[k, 1], off[k] + RELEASE_END
+        inside = (time > start) & (time < stop)
+        moments = np.concatenate(([start], time[inside], [stop]))
+        repeat = moved(time, copy["coil"], moments, np.array([on[k], off[k]]), edges[k] - edges[other],
+                       np.array([on[k] - on[other], off[k] - off[other]]))
+        worst = max(worst, float(np.max(np.abs(value_at(time, copy["coil"], moments) - repeat))))
     return worst / copy["peak"]
 
 
@@ -264,7 +295,8 @@ def measure(vectors):
     reference = placement(time, vectors, REFERENCE, tail=UI)
     results = {name: placement(time, vectors, name) for name in PLACEMENTS}
     for result in results.values():
-        result["glitch"] = glitch(time, result, reference)
+        result["release"] = release(time, result)
+        result["glitch"] = max(glitch(time, result, reference), result["release"])
     ph_to_q, clk_to_pulse, q_to_pulse = timing(time, find(vectors, "data_nominal"),
                                                find(vectors, "pulse_nominal"), find(vectors, "clk_nominal"),
                                                find(vectors, "ph0_nominal"))
@@ -273,6 +305,7 @@ def measure(vectors):
     copies = list(results.values()) + [reference]
     figures = {"glitch_pct": 100 * max(result["glitch"] for result in results.values())}
     figures.update({f"glitch_{name}_pct": 100 * results[name]["glitch"] for name in PLACEMENTS})
+    figures["release_pct"] = 100 * max(result["release"] for result in results.values())
     figures.update({
         "ring_pct": 100 * max(result["ring"] for result in results.values()),
         "peak_ma": 1e3 * results["nominal"]["peak"],

@@ -70,27 +70,27 @@ def transmitter(time, name, sent=BITS, width=WIDTH, sign=1.0, late=0.0, coil_lat
     return pulse, data, coil, clock
 
 
-def applied(time, name):
-    """Phases and words of the serialiser: bit s of BITS, repeated, is on d(s mod 8) as ph(s mod 8) rises."""
+def applied(time, name, bits=BITS):
+    """Phases and words of the serialiser: bit s of bits, repeated, is on d(s mod 8) as ph(s mod 8) rises."""
     result = {}
     for index in range(8):
         slots = SLOTS[SLOTS % 8 == index]
         starts = slot_start(slots)
         result[f"ph{index}_{name}"] = 1.8 * sum(ramp(time, start) - ramp(time, start + 4 * UI) for start in starts)
-        bits = [BITS[slot % len(BITS)] for slot in slots]
-        result[f"d{index}_{name}"] = 1.8 * level(time, np.concatenate(([0.0], starts[1:] - 4 * UI)), bits)
+        words = [bits[slot % len(bits)] for slot in slots]
+        result[f"d{index}_{name}"] = 1.8 * level(time, np.concatenate(([0.0], starts[1:] - 4 * UI)), words)
     return result
 
 
-def vectors(**changes):
+def vectors(bits=BITS, **changes):
     """A driver raw file as a dict: three placements and the reference, their serialiser inputs, and
     the supply of the nominal copy."""
     time = np.arange(0.0, STOP, STEP)
     result = {"time": time}
     for name in COPIES:
-        pulse, data, coil, clock = transmitter(time, name, **changes.get(name, {}))
+        pulse, data, coil, clock = transmitter(time, name, **{"sent": bits, **changes.get(name, {})})
         result.update({f"coil_{name}": coil, f"pulse_{name}": pulse, f"data_{name}": data, f"clk_{name}": clock})
-        result.update(applied(time, name))
+        result.update(applied(time, name, bits))
     result["vdd_nominal"] = np.full_like(time, 1.8)
     result["supply_nominal"] = np.full_like(time, 1e-3)
     return result
@@ -122,6 +122,7 @@ def test_clean_pulses_known_answer(tmp_path, capsys):
     assert figures["pulse_min_ps"] == pytest.approx(312.5, abs=1)
     assert figures["pulse_max_ps"] == pytest.approx(312.5, abs=1)
     assert figures["glitch_pct"] < 0.1 and figures["ring_pct"] < 0.5
+    assert figures["release_pct"] < 0.1
     assert figures["bit_errors"] == 0
     assert figures["bits_checked"] == len(COPIES) * len(BITS)
     assert figures["spacing_error_ps"] < 0.5 and figures["skew_ps"] < 0.5
@@ -219,6 +220,34 @@ def test_glitch_of_the_reference_shows_in_the_other_copies(tmp_path, capsys):
     assert figures["glitch_late_pct"] == pytest.approx(15, abs=0.5)
 
 
+def test_glitch_as_every_latch_lets_the_bit_through_is_read(tmp_path, capsys):
+    # a kick 20 ps before the current falls in front of every transition, in all four copies alike:
+    # it cancels against the reference and shows against the gaps whose bits repeat
+    data = vectors()
+    for name in COPIES:
+        for k in range(len(BITS) - 1):
+            if BITS[k] != BITS[k + 1]:
+                fall = rise(name, k) + DELAY + WIDTH
+                data[f"coil_{name}"] = data[f"coil_{name}"] + bump(data["time"], fall - 20e-12, 0.3e-3)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["release_pct"] == pytest.approx(15, abs=0.5)
+    assert figures["glitch_pct"] == pytest.approx(15, abs=0.5)
+
+
+@pytest.mark.parametrize("larger", ["earlier", "later"])
+def test_worst_release_in_both_orders(tmp_path, capsys, larger):
+    heights = {3: 0.2e-3, 8: 0.5e-3} if larger == "later" else {3: 0.5e-3, 8: 0.2e-3}
+    data = vectors()
+    for name in COPIES:
+        for k, height in heights.items():
+            fall = rise(name, k) + DELAY + WIDTH
+            data[f"coil_{name}"] = data[f"coil_{name}"] + bump(data["time"], fall + 30e-12, height)
+    code, figures, _ = run(tmp_path, capsys, data)
+    assert code == 0
+    assert figures["release_pct"] == pytest.approx(25, abs=0.5)
+
+
 def test_current_edge_moved_by_the_data_is_skew_not_glitch(tmp_path, capsys):
     # the current of every pulse after a transition comes 4 ps early in the late copy, with its ringing
     moved = np.array([k > 0 and BITS[k] != BITS[k - 1] for k in range(len(BITS))])
@@ -256,7 +285,8 @@ def test_current_that_never_returns_below_half_is_measured(tmp_path, capsys):
     data["coil_nominal"] = np.where(np.abs(data["coil_nominal"]) < 0.7 * PEAK, 0.7 * PEAK * side, data["coil_nominal"])
     code, figures, _ = run(tmp_path, capsys, data)
     assert code == 0
-    assert figures["glitch_nominal_pct"] == pytest.approx(70, abs=1)
+    # the current goes from 0.7 of the peak to -0.7 in the gap, where a repeated bit keeps it at 0.7
+    assert figures["glitch_nominal_pct"] == pytest.approx(140, abs=2)
 
 
 # BITS AGAINST THE WORDS APPLIED
@@ -432,6 +462,12 @@ def test_reference_with_other_words_fails(tmp_path, capsys):
     code, figures, error = run(tmp_path, capsys, data)
     assert code != 0 and figures == {}
     assert "other bits" in error
+
+
+def test_bits_that_never_repeat_fail(tmp_path, capsys):
+    code, figures, error = run(tmp_path, capsys, vectors(bits=[1, 0] * 8))
+    assert code != 0 and figures == {}
+    assert "no repeated" in error
 
 
 def test_words_that_miss_a_slot_fail(tmp_path, capsys):
