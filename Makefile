@@ -96,3 +96,7 @@ layout:
 	rm -f build/layout/integrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 	test -s build/layout/integrator.gds
+
+# Picture of the drawing, with the Python that carries KLayout's module
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_integrator.py build/layout/integrator.gds doc/plots/integrator_layout.png

@@ -24,9 +24,9 @@ XBH4 pchgb_d late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.
 XBR1 reset_b track_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=10.16 ps=10.16 $ reset_b = not(track_b or (pchgb_1 and late)), the hold term
 XBR2 reset_b pchgb_1 reset_m vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=10.16 ps=10.16 $ the precharge term, stacked with XBR3
 XBR3 reset_m late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=10.16 ps=10.16 $ stacked with XBR2
-XBR4 reset_s track_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ stacked pull-up at twice the pchgb_d pull-up
-XBR5 reset_b pchgb_1 reset_s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ releases at the rise of pchgb if the chain has not
-XBR6 reset_b late reset_s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ the release edge, at the same time as pchgb_d
+XBR4 reset_s track_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ stacked pull-up at twice the pchgb_d pull-up
+XBR5 reset_b pchgb_1 reset_s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ releases at the rise of pchgb if the chain has not
+XBR6 reset_b late reset_s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the release edge, at the same time as pchgb_d
 XBX1 pchgb_x pchgb_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ hold-cap dummies turn on one stage after the release, never before it
 XBX2 pchgb_x pchgb_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2:1 for equal edges
 XBX3 reset_x reset_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ the same for the integrating-node dummies
@@ -43,13 +43,13 @@ XCCM1 vss vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 XCCM2 vss vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger of the vcm cap
 
 * INTEGRATING PAIR
-XM1 drn gp source vss sky130_fd_pr__nfet_01v8 L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 0.65 mS at 56 uA, gm/Id of 11 keeps it linear to 100 mV of gate differential
-XM2 drp gn source vss sky130_fd_pr__nfet_01v8 L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matched to XM1
-XMT source nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 120 uA from nbias at 10 uA/um, always on
+XM1 drn gp source vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 1.3 mS at 112 uA, gm/Id of 11 keeps it linear to 100 mV of gate differential; twice the first size, because the drawn nodes carry half as much again
+XM2 drp gn source vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ matched to XM1
+XMT source nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 240 uA from nbias at 10 uA/um, always on
 
 * STEERING
-XKN intn intg_d drn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ integrate switch, a cascode while intg is high
-XKP intp intg_d drp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XKN
+XKN intn intg_d drn vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ integrate switch, a cascode while intg is high; L of 0.25 keeps its drain and source strips apart, which couple the other path's lobes into the floating node
+XKP intp intg_d drp vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XKN
 XDN vdd intg_db drn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump switch, takes the pair current to vdd outside the window
 XDP vdd intg_db drp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XDN
 

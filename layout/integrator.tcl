@@ -27,16 +27,20 @@ set nfet_logic {
 }
 set nfet_analog {
     XCSN  n 0.6  2   1 vss      outn    vss     0
-    XKN   n 0.15 3   1 intn     intg_d  drn     1
+    XKN   n 0.25 3   1 intn     intg_d  drn     1
     XDN   n 0.15 3   1 vdd      intg_db drn     0
-    XM1   n 0.35 3   2 drn      gp      source  1
+    XM1   n 0.35 3   4 drn      gp      source  1
     XMT   n 0.5  3   1 source   nbias   vss     1
     XMT   n 0.5  3   1 source   nbias   vss     0
     XMT   n 0.5  3   1 source   nbias   vss     1
     XMT   n 0.5  3   1 source   nbias   vss     0
-    XM2   n 0.35 3   2 drp      gn      source  0
+    XMT   n 0.5  3   1 source   nbias   vss     1
+    XMT   n 0.5  3   1 source   nbias   vss     0
+    XMT   n 0.5  3   1 source   nbias   vss     1
+    XMT   n 0.5  3   1 source   nbias   vss     0
+    XM2   n 0.35 3   4 drp      gn      source  0
     XDP   n 0.15 3   1 vdd      intg_db drp     1
-    XKP   n 0.15 3   1 intp     intg_d  drp     0
+    XKP   n 0.25 3   1 intp     intg_d  drp     0
     XCSP  n 0.6  2   1 vss      outp    vss     0
 }
 set pfet_logic {
@@ -48,9 +52,9 @@ set pfet_logic {
     XBH4  p 0.15 4    3 pchgb_d  late    vdd     0
     XBH3  p 0.15 4    3 pchgb_d  pchgb_1 vdd     0
     XBX2  p 0.15 4    2 pchgb_x  pchgb_d vdd     0
-    XBR6  p 0.15 4    3 reset_b  late    reset_s 0
-    XBR5  p 0.15 4    3 reset_b  pchgb_1 reset_s 0
-    XBR4  p 0.15 4    3 reset_s  track_b vdd     0
+    XBR6  p 0.15 4    4 reset_b  late    reset_s 0
+    XBR5  p 0.15 4    4 reset_b  pchgb_1 reset_s 0
+    XBR4  p 0.15 4    4 reset_s  track_b vdd     0
     XBX4  p 0.15 4    2 reset_x  reset_b vdd     0
     XBI2  p 0.15 4    2 intg_b   intg    vdd     0
     XBI4  p 0.15 4    4 intg_d   intg_b  vdd     0
@@ -537,9 +541,6 @@ foreach net {inp inn nbias intg pchgb track outp outn vdd vss} {
 # OUTPUT
 select top cell
 puts "integrator: [format %.2f [expr {$right_edge}]] x [format %.2f [expr {$top}]] um"
-foreach net $mirrored_straps { puts "strap $net [format %.2f $strap_x($net)]" }
-puts "axis $axis analog $analog_left $analog_right halves $n_half $p_half"
-foreach key [lsort [array names track_of]] { lassign [split $key ,] zone net; puts "track $zone $track_of($key) $net [format %.2f [lindex $span($net,$zone) 0]] [format %.2f [lindex $span($net,$zone) 1]] strap [expr {[info exists strap_x($net)] ? $strap_x($net) : {}}]" }
 file mkdir build/layout
 gds write build/layout/integrator.gds
 quit -noprompt
