@@ -22,8 +22,9 @@ EDGE_GUARD = UI / 8
 # before it. The serialiser, the pulse generator and the four placements of the bench put 0.47 to
 # 1.04 UI there over the corners.
 SLOT_LEAD = (0.25 * UI, 1.25 * UI)
-# The reference's current edges are moved onto the copy's by at most the limit of the skew row, so an
-# edge that a glitch moves further still reads as glitch.
+# A gap is compared with another after moving the other onto its current edges, by at most the
+# limit of the skew row beyond the shift of the generator pulses, so that an edge that a glitch
+# moves further still reads as glitch.
 SKEW_LIMIT = 10e-12
 # A data edge that waits at the closed data latch goes through as the pulse ends, as the reference's
 # does, and a glitch there cancels against the reference. The start of each gap is therefore also
@@ -195,6 +196,15 @@ def placement(time, vectors, name, tail=1.5 * UI):
             "skew": float(skew)}
 
 
+def moved(time, signal, moments, anchors, pulse_shifts, current_shifts):
+    """Signal at the moments, moved by current_shifts at the anchors, each held within SKEW_LIMIT of
+    its pulse shift, and graded between them."""
+    if not np.all(np.diff(anchors) > 0):
+        raise GlitchError(f"current edges out of order at {anchors[0] * 1e9:.3f} ns")
+    shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
+    return value_at(time, signal, moments - np.interp(moments, anchors, shifts))
+
+
 def glitch(time, copy, reference):
     """Largest difference of the coil current from the reference copy's, as a share of the peak, over
     every gap between pulses whose bits differ: from the end of the first pulse at the generator
@@ -229,15 +239,6 @@ def glitch(time, copy, reference):
         expected = moved(time, reference["coil"], moments, anchors, pulse_shifts, current_shifts)
         worst = max(worst, float(np.max(np.abs(value_at(time, copy["coil"], moments) - expected))))
     return worst / copy["peak"]
-
-
-def moved(time, signal, moments, anchors, pulse_shifts, current_shifts):
-    """signal at moments, moved onto anchors by current_shifts held within SKEW_LIMIT of pulse_shifts
-    and graded between them."""
-    if not np.all(np.diff(anchors) > 0):
-        raise GlitchError(f"current edges out of order at {anchors[0] * 1e9:.3f} ns")
-    shifts = pulse_shifts + np.clip(current_shifts - pulse_shifts, -SKEW_LIMIT, SKEW_LIMIT)
-    return value_at(time, signal, moments - np.interp(moments, anchors, shifts))
 
 
 def release(time, copy):

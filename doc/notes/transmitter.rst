@@ -67,15 +67,14 @@ d      2 mA     code0 and code1
 - The data latch has two rails, each written by its own clocked inverter, so ``held`` and
   ``stored`` change one gate after the latch opens. The latch closes two gate delays after the
   buffered pulse rises and opens one gate delay after the sources turn off.
-- Two 2 kohm ``res_high_po`` bias resistors return both terminals to vss between pulses. A 150 ohm
-  ``res_high_po`` shunt across the winding sets its damping. Bias resistors low enough to damp
-  the winding would take about 40 % of the current of every pulse to vss, so they only set the DC
-  level.
+- Two 4 kohm ``res_high_po`` bias resistors return both terminals to vss between pulses, and a
+  220 ohm ``res_high_po`` shunt across the winding sets its damping. Bias resistors low enough to
+  damp the winding would take a large share of the current of every pulse to vss, so they only
+  set the DC level.
 
-The pre-distortion of the paper is set here by the shunt. At 150 ohm the current settles with a
-small overshoot, and its ringing a quarter UI after an edge is at most 4.5 % of the peak (slow).
-The value that gives the widest model window is not known yet, because the receiver cells and
-the model do not exist.
+The pre-distortion of the paper is set by these three resistors. Their sizes come from a sweep
+against the model's window at typical, which the note "Pre-distortion of the coil current" gives
+with its table.
 
 Timing and loads at the boundaries
 ----------------------------------
@@ -83,7 +82,7 @@ Timing and loads at the boundaries
 ====================  ====================================================================
 Boundary              Assumed
 ====================  ====================================================================
-d0..d7, ph0..ph7      bench sources, 40 ps edges behind 200 ohm, nibble timing of
+d0..d7, ph0..ph7      bench sources, 32 ps edges behind 200 ohm, nibble timing of
                       ``doc/blocks.rst``
 serialiser to driver  ``data`` route 5.5 fF, driver latch input about 15 fF
 clk, clk90, enable    bench sources, ``txclk_delay`` = 91 ps
@@ -95,47 +94,99 @@ receive winding       101 ohm of ``res_high_po`` (two 50 ohm halves to vss) in p
 ====================  ====================================================================
 
 ``txclk_delay`` is set at typical so that the pulse rises 156 ps after the serialiser edge. With
-it kept, the serialiser edge leads the pulse by 192 ps at slow and 136 ps at fast. The pulse
-generator slows more than the serialiser at slow (478 against 356 ps from ``clk``, where the
+it kept, the serialiser edge leads the pulse by 191 ps at slow and 136 ps at fast. The pulse
+generator slows more than the serialiser at slow (478 against 357 ps from ``clk``, where the
 serialiser goes from 292 to 378 ps). About half of the difference is in the weak nfet of its first
 output buffer.
 
 Driver bench
 ------------
 
-``benches/driver.sp`` runs three transmitters at code 1 into their own coil pairs at k = 0.3.
-Their phases and data are the same. The transmit clock of the late copy is moved 81 ps early and
-that of the early copy 81 ps late, so at typical the data edge comes 75 ps before the pulse
-(set-up) or 75 ps after the end of the previous pulse (hold). The words are 11010001 and
-01110110, and ``measure/glitch.py`` judges every pulse that starts after 2 ns and whose quiet time
-ends inside the run (15 a copy). The deck holds about 1300 transistors over 12.2 ns. About a
-minute of each run goes to expanding the subcircuits before the transient starts.
+``benches/driver.sp`` runs four transmitters at code 1, each into its own coil pair at k = 0.3
+with its own sources and supply. Their phases and words are the same (11010001 and 01110110,
+slot 0 first), and only the delay of their transmit clock differs.
 
-The post script reads the current of the transmit inductor, not the terminal current, and finds
-the half-height edges of each current pulse. A pulse's next edge is taken to start an eighth of a
-UI before its half-height crossing. Each copy writes its own ``clk``, and the skew of a copy is
-timed from the edges of that clock. A current that never falls below half height is timed at its
-steepest rise instead.
+=========  =====================  ===========================================================
+Copy       Transmit clock         Data edge at the generator output, typical
+=========  =====================  ===========================================================
+early      81 ps late             75 ps after the previous pulse ends
+nominal    as set                 156 ps before the next pulse starts
+late       81 ps early            75 ps before the next pulse starts
+reference  61 ps late             95 ps after the previous pulse ends
+=========  =====================  ===========================================================
+
+The driver's data latch takes its clock after the pulse buffers, so it is closed from about
+210 ps after the pulse rises at the generator output to about 210 ps after it falls (typical). A
+scratch run of the early copy and three trial placements of the reference, with the latch clock
+saved, gave the margins below. The early copy's data edge waits at the closed latch at every
+corner, so its check is the latch's hold: the new bit must not reach the sources before they turn
+off. The reference's data edge waits there too, so its latch passes the new bit as the sources
+turn off and its gaps carry the same pulses as the other copies with no data edge in them.
+
+=========  ================================  ================================
+Copy       Data edge after the latch closes  Data edge before the latch opens
+=========  ================================  ================================
+early      170 / 80 / 236 ps                 132 / 232 / 73 ps
+reference  191 / 100 / 257 ps                112 / 212 / 52 ps
+=========  ================================  ================================
+
+Figures are at typical, slow and fast, the least over five or six data edges. The scratch deck
+is not committed. Shifted by the clock offsets, the same margins put the nominal copy's data edge
+51 and 151 ps before the latch opens at typical and slow and at its opening at fast, and the late
+copy's 25 and 81 ps after the latch opens at typical and fast but 70 ps before it opens at slow.
+At slow every data edge of the bench therefore waits at the closed latch, and none passes an open
+latch between pulses.
+
+``measure/glitch.py`` judges every pulse that starts after 2 ns and whose quiet time ends inside
+the run (15 a copy, 15 or 16 for the reference). It reads the current of the transmit inductor,
+not the terminal current, and finds the half-height edges of each current pulse. The bit that
+each pulse must carry is read from the words applied to the serialiser: ``d_i`` as ``ph_i`` rises
+and closes the input latch of slot i, for the slot whose phase rose a quarter to one and a quarter
+UI before the pulse. Over the corners and the four copies the slot rises 0.47 to 1.04 UI before
+its pulse. The serialiser output is used only for the delays in the table below.
+
+The glitch is read over each gap between pulses whose bits differ, from the end of the first
+pulse at the generator output (before any copy's data edge) to the half-height start of the next
+current pulse. It is the largest difference from the reference's current for the same two
+serialiser slots. The reference is first moved onto the copy's current edges at half height (the
+start and end of the pulse before the gap and the start of the one after it), with its shift
+graded between them and held within 10 ps of the shift of the generator pulses, the limit of the
+skew row. The pulses' own edges, plateau and ringing then cancel, and a current edge that the
+data moves by a few ps is left to the skew row. In a trial run with the reference a quarter UI
+late, moving it by the generator pulses alone read 5.8 % in the late copy at typical, from
+pulses that start 3 ps early after a transition.
+
+Where a copy's data edge waits at the closed latch, the latch lets the new bit through as the
+pulse ends, exactly as the reference's latch does, so a glitch at that moment would cancel
+against the reference. The start of each such gap is therefore also read against the nearest gap
+of the same copy after a pulse of the same sign whose bit repeats, moved onto its current edges
+in the same way. This second reading runs from the end of the pulse at the generator output to an
+eighth of a UI after the current falls, before the sinks of the next pulse turn on and kick the
+winding. A copy's glitch figure is the larger of the two readings.
 
 =====================  ==============================================================================
 Figure                 Definition
 =====================  ==============================================================================
-glitch_pct             largest current from a quarter UI after a falling edge to the start of the next
-                       rising edge, where the two bits differ, as a share of the median peak (worst
+glitch_pct             larger of the two readings above, as a share of the copy's median peak (worst
                        copy, with each copy's own figure printed too)
-ring_pct               largest excursion from a quarter UI after any edge to the start of the next,
-                       from the level before the fall on a plateau and from zero between pulses
+release_pct            the second reading alone (worst copy)
+ring_pct               largest excursion from a quarter UI after any edge to an eighth of a UI before
+                       the next, from the level before the fall on a plateau and from zero between
+                       pulses (worst of early, nominal and late)
 peak_ma, width_ps      median peak and median width at half height of the current, nominal copy
 pulse_min_ps, _max_ps  shortest and longest pulse at the generator output, nominal copy
 spacing_error_ps       largest error of the time between successive pulse starts at the generator output
-                       against 625 ps (worst copy)
+                       against 625 ps (worst of early, nominal and late)
 skew_ps                largest difference between a data-1 and a data-0 pulse in the delay from the ``clk``
-                       edge that launched it to the half-height start of its current (worst copy)
-bit_errors             pulses whose current has the wrong sign against the serialiser output
+                       edge that launched it to the half-height start of its current (worst of early,
+                       nominal and late)
+bit_errors             pulses whose current has the wrong sign against the bit applied to the
+                       serialiser, all four copies
+bits_checked           pulses judged for bit_errors, all four copies
 ph_to_q_ps             ``ph0`` rising to a ``q`` edge in slot 0
 clk_to_pulse_ps        ``clk`` edge to the rise of ``pulse``
 q_to_pulse_ps          ``q`` edge to the rise of the next ``pulse`` (the lead set by ``txclk_delay``)
-energy_pj_per_bit      supply energy of the nominal transmitter over two words, per bit
+energy_pj_per_bit      supply energy of the nominal transmitter over whole words, per bit
 =====================  ==============================================================================
 
 We want ``spacing_error_ps`` within 5 ps and ``skew_ps`` within 10 ps at every corner, since both
@@ -146,63 +197,83 @@ pulse width.
 Results
 -------
 
-Schematic, driver bench, code 1, k = 0.3. Runs of ``signoff sim signoff/agocoil.toml driver`` at
-each corner, about 4.5 minutes each.
+Schematic with estimated junction and wire loads, driver bench, code 1, k = 0.3, from one run of
+``signoff sim signoff/agocoil.toml driver --corner typical,slow,fast`` on the deck and post
+script of this note. Each run of the deck took 100 to 124 CPU seconds on a shared machine
+(ngspice's analysis time). The configuration adds a run at a crossed temperature to the slow and
+fast corners, so a corner costs 1.8 (typical), 3.7 (slow) and 3.9 (fast) CPU minutes.
 
 =======================  =============  =============  =============
 Figure                   typical        slow           fast
 =======================  =============  =============  =============
-glitch_pct               1.8            2.2            1.5
-ring_pct                 2.7            4.4            1.7
-peak_ma                  1.99           1.65           2.32
-width_ps                 296            296            311
-pulse generator, ps      309.1 - 310.4  314.5 - 315.5  314.9 - 315.5
-spacing_error_ps         1.0            0.6            0.9
-skew_ps                  4.6            3.9            3.9
-bit_errors               0 of 45        0 of 45        0 of 44
-ph_to_q_ps               292            378            236
-clk_to_pulse_ps          356            478            276
-q_to_pulse_ps            156            192            136
-set-up, late copy, ps    75             111            55
-hold, early copy, ps     77             36             92
-energy_pj_per_bit        3.09           2.69           3.67
+glitch_pct               0.51           0.53           0.41
+glitch, early copy       0.39           0.39           0.14
+glitch, nominal copy     0.32           0.36           0.22
+glitch, late copy        0.51           0.53           0.41
+release_pct              0.39           0.41           0.22
+ring_pct                 3.0            5.8            1.8
+bit_errors               0 of 61        0 of 60        0 of 60
+peak_ma                  2.23           1.82           2.57
+width_ps                 291            292            307
+pulse generator, ps      309.2 - 310.4  314.8 - 315.7  315.0 - 315.6
+spacing_error_ps         0.55           0.26           0.48
+skew_ps                  4.2            3.6            3.5
+ph_to_q_ps               292            378            237
+clk_to_pulse_ps          357            478            276
+q_to_pulse_ps            156            191            136
+energy_pj_per_bit        3.09           2.69           3.66
 =======================  =============  =============  =============
 
-Set-up is the lead of the data edge over the pulse in the late copy, and hold the time from the end
-of the previous pulse to the data edge in the early copy, both at the driver's inputs and worked
-out from ``q_to_pulse_ps`` and the longest pulse. Both are close to 75 ps only at typical, where
-``txclk_delay`` is set. At slow the early copy has 36 ps of hold and at fast the late copy has
-55 ps of set-up, and both copies still run with no bit error and a glitch under 2.3 %. The data
-latch of the driver is closed while the pulse is high, so a data edge that comes soon after a pulse
-waits at the latch until the sources are off. The skew comes from the late copy, where the current
-of a pulse that follows a data transition starts up to 4.6 ps earlier than that of a repeated bit.
-In the other copies it is about 2 ps or less. The energy is that of the whole transmitter from its
-own supply, serialiser and clock buffers included. The peak current falls 17 % at slow and rises
-16 % at fast, which the receiver must allow for.
+The glitch is largest in the late copy, whose data edge is the only one that passes an open
+latch between pulses (typical and fast). Read against the reference alone, the early and nominal
+copies give 0.01 to 0.19 %, so their figures come from the second reading. The glitch stays under
+1 % of the peak at every corner, against the specification's 10 %. The same command also ran the
+crossed temperatures, which gave 0.53 % (typical, 0 C), 0.76 % (typical, 105 C and 1.71 V),
+0.89 % (slow, 0 C) and 0.82 % (fast, 105 C and 1.71 V). The glitch figures of 1.1 to 4.2 % that
+the bench printed before read the quiet part of the gap against zero, so they were mostly the
+pulses' own ringing, which the reference now takes out.
+
+The skew comes from the late copy, where the current of a pulse that follows a data transition
+starts up to 4.2 ps earlier than that of a repeated bit. The energy is that of the whole
+transmitter from its own supply, serialiser and clock buffers included. The peak current falls
+18 % at slow and rises 15 % at fast, which the receiver must allow for.
 
 Fault
 -----
 
 ``tests/faults/driver_data_gated_pullups.patch`` gates the sources by the data alone (the go
 gates see vss in place of ``pulse_n``) and leaves the sinks gated by the pulse, as in a plain
-bi-phase driver. The source on the data side then stays on between pulses, and about 0.5 mA
-flows through the winding into the bias resistors and reverses at every data transition. Applied
-to a copy of the project, it takes ``glitch_pct`` of the driver bench from 1.8, 2.2 and 1.5 % to
-31, 89 and 32 % at typical, slow and fast, so the coil_glitch row fails at every corner. The
-same runs read ``skew_ps`` of 38, 39 and 34 ps.
+bi-phase driver. A large current then keeps flowing between pulses with the sign of the pulse
+before (about 1.6 mA at slow, against a peak of 2.2 mA). In the nominal copy it reverses at the
+start of the next pulse rather than at the data edge. Every copy carries it alike, the reference
+included, so the glitch figure reads only the part that the data edge moves. The patch was
+applied to a scratch copy of the project and the driver bench run there at each corner:
+
+=============  =============  =============  =============
+Figure         typical        slow           fast
+=============  =============  =============  =============
+glitch_pct     29.1           10.1           31.7
+ring_pct       16.3           18.5           16.5
+skew_ps        26.9           29.6           22.7
+=============  =============  =============  =============
+
+The coil_glitch row fails at every corner, by the late copy, but at slow only by a small margin.
+The coil_ringing and pulse_skew rows fail at every corner as well.
 
 What was not run
 ----------------
 
 - Codes 0, 2 and 3 are not in a committed bench, which runs code 1 only. A scratch run of the
-  nominal copy at typical, outside signoff, gave peaks of 0.96, 2.97 and 5.58 mA. Code 3 is 7 %
-  short of 6 mA, because at 6 mA the terminals rise to about 0.4 V and the short-channel
-  sources lose current. The same scratch deck gives 1.96 mA at code 1, against 1.99 mA in the
-  signoff run.
+  nominal copy at typical, outside signoff, gave peaks of 0.96, 2.97 and 5.58 mA with the earlier
+  bias resistors and shunt. It was not repeated with the present ones.
 - The near-die coupling (k = 0.85) and a load by the real preamp were not run.
 - No mismatch run was made, so the spacing error that mismatch adds to the splitters is not
   known.
-- The lane and frontend benches were not rerun with the new pulse generator and ``txclk_delay``
-  of 91 ps. The strobe bench was run with them in a copy of the project at all three corners, and
-  the duty of the recovered clock came to 50.5 to 51.0 % at both couplings, against 54 to 55 %
-  before.
+- The latch margins above come from one scratch run and are not checked by the bench, which would
+  see a reference that carries another bit only as a bit error or a failed reading.
+- No copy sends its data edge through the open latch between pulses at slow. A scratch run at
+  slow with the late copy's clock moved 150 ps earlier, so that its data edge came 40 ps after its
+  pulse started at the generator and about 80 ps after the latch opened, read a glitch of 99.7 %
+  and a skew of 105 ps with no bit error. This points to the new bit reaching the sinks as they
+  turn on. The open latch is then harmless only from its opening to some time before the sinks
+  turn on, and no placement of the bench covers that time at slow.
