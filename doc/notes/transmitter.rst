@@ -158,9 +158,9 @@ pulses that start 3 ps early after a transition.
 
 Where a copy's data edge waits at the closed latch, the latch lets the new bit through as the
 pulse ends, exactly as the reference's latch does, so a glitch at that moment would cancel
-against the reference. The start of each such gap is therefore also read against the nearest gap
-of the same copy after a pulse of the same sign whose bit repeats, moved onto its current edges
-in the same way. This second reading runs from the end of the pulse at the generator output to an
+against the reference. The start of every gap with a transition is therefore also read against
+the nearest gap of the same copy after a pulse of the same sign whose bit repeats, moved onto its
+current edges in the same way. This second reading runs from the end of the pulse at the generator output to an
 eighth of a UI after the current falls, before the sinks of the next pulse turn on and kick the
 winding. A copy's glitch figure is the larger of the two readings.
 
@@ -253,12 +253,14 @@ applied to a scratch copy of the project and the driver bench run there at each 
 Figure         typical        slow           fast
 =============  =============  =============  =============
 glitch_pct     29.1           10.1           31.7
+release_pct    1.1            4.4            7.2
 ring_pct       16.3           18.5           16.5
 skew_ps        26.9           29.6           22.7
 =============  =============  =============  =============
 
-The coil_glitch row fails at every corner, by the late copy, but at slow only by a small margin.
-The coil_ringing and pulse_skew rows fail at every corner as well.
+The coil_glitch row fails at every corner through the late copy, but at slow by only 0.1 points.
+At slow every copy's data edge waits at the closed latch, so the data moves the fault's current
+little there. The coil_ringing and pulse_skew rows fail at every corner by a wide margin.
 
 What was not run
 ----------------
