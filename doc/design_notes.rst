@@ -390,6 +390,20 @@ Measurements
   generator pulse. With ss transistors and low resistors the fall comes at 626 ps, so no fall was
   found and the fallback timing read 96 % glitch. The locked slow corner had 3 ps to spare. The
   search now runs over 1.25 UI.
+- The glitch script read the coil current against zero from a quarter UI after a pulse fell to
+  an eighth of a UI before the next, which left out the data edges of the early and nominal
+  copies, and its 1.1 to 4.2 % was mostly the pulses' own ringing. It now reads the whole gap
+  against a fourth copy whose data edge waits at the closed data latch, and the start of each gap
+  against a gap of the same copy whose bit repeats. Row 2 reads 0.51 / 0.53 / 0.41 % at typical,
+  slow and fast (driver bench, schematic).
+- Shifting the reference by the generator pulses alone read 5.8 % in the late copy at typical,
+  because a pulse after a transition starts 3 ps early. The reference is now moved onto the
+  copy's own current edges, by at most 10 ps, the skew row's limit.
+- The first reference placement put its data edge 4 to 8 ps after the latch closed at slow. It
+  now runs 20 ps ahead of the early copy, at least 100 ps after the latch closes.
+- The driver and frontend benches compared the decisions with the serialiser's output, which a
+  dropped or repeated bit in the serialiser would follow. Both now compare with the words applied
+  to d0..d7.
 
 
 Benches
