@@ -103,7 +103,7 @@ Cw_divider divider_clock 0 4f
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(ph0) v(xtx.data) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+save v(vdd) v(start) v(ph0) v(xtx.data) v(xtx.pulse) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(sclk) v(xreceiver.intg_a) v(xreceiver.intg_b)
 + v(xreceiver.pchgb_a) v(xreceiver.pchgb_b) v(xreceiver.cmp_a) v(xreceiver.cmp_b)
 + v(xreceiver.samp_a) v(xreceiver.samn_a) v(xreceiver.samp_b) v(xreceiver.samn_b)
@@ -114,11 +114,9 @@ save v(vdd) v(start) v(ph0) v(xtx.data) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6
 * SEARCH SETTINGS
 * Vectors made before the first analysis belong to no plot and survive every run.
 * A trial runs one code from time 0 and judges the decisions on slots 1 to 4 of the first word.
-* Its window is the slot that holds its opening plus 60 ps, as in the figures, and a decision is
-* read one UI after its comparator clock rises. A trial passes when every judged slot has exactly
-* one decision and each is the bit applied to the serialiser.
+* A decision is read one UI after its comparator clock rises, as in the figures. A trial passes
+* when every judged slot has exactly one decision and each is the bit applied to the serialiser.
 let ui = 625p
-let bit_pick = 60p
 let read_delay = 625p
 let first_slot = 1
 let last_slot = 4
@@ -127,7 +125,11 @@ let supply = 0
 let half = 0
 let word_start = 0
 let slot_start = 0
-let trial_stop = 6n
+let lobe = 0
+let pick = 0
+let best = 0
+let score = 0
+let trial_stop = 0
 let applied = vector(8)
 let decided = vector(8)
 
@@ -150,12 +152,15 @@ let inside = 0
 let outside = 0
 let direction = 0
 let gap = 0
+let guess = 0
+let probes = 0
 let low_edge = 0
 let high_edge = 0
 let centre = 0
 let code = 0
 let wrapped = 0
 let twin = 0
+let beyond = 0
 let run_now = 0
 let passed = 0
 let right = 0
@@ -180,15 +185,19 @@ op
 let supply = v(vdd)
 let half = supply/2
 let word_start = v(start)
+* the first trial runs long enough for any slot timing, the others end after slot 4 is read
 let trial_stop = word_start + 5n
 
 * PHASE SEARCH
 * The coarse scan runs codes 0, 8, 16 and 24, one half period, and then 4, 12, 20 and 28 if none
 * passes. A code 32 away samples each bit at the same time on the other path, so a coarse code
-* whose path A decides the odd slots stands for its twin 32 codes up. Each edge of the passing range
-* is then bisected from the coarse codes on the codes themselves, until a passing and a failing
-* code 1 apart have both run as themselves. Stage 1 is the low edge, 2 the high edge, 3 done and 4
-* failed.
+* whose path A decides the odd slots stands for its twin 32 codes up. The twins differ only by the
+* interpolator's duty cycle error, under 3 ps. Each edge of the passing range is then bisected from
+* the coarse codes until a passing and a failing code 1 apart are known, a code that ran as itself
+* taking the place of its twin. The high edge is first tried 14 codes above the low one and then
+* next to that, because the range has been 14 to 16 codes wide at every corner and coupling, which
+* saves a trial or two; any other width falls back to bisection. Stage 1 is the low edge, 2 the
+* high edge, 3 done and 4 failed.
 while stage < 3
   let run_now = 0
 
@@ -204,38 +213,38 @@ while stage < 3
   end
   if stage eq 1 or stage eq 2
     let gap = abs(outside - inside)
-    let wrapped = inside - 64*floor(inside/64)
-    let twin = outside - 64*floor(outside/64)
+    let beyond = outside - 64*floor(outside/64)
     if gap gt 1
       let code = inside + direction*floor(gap/2)
+      if stage eq 2 and probes lt 2 and guess gt inside and guess lt outside
+        let code = guess
+        let probes = probes + 1
+      end
       let run_now = 1
     else
-      if actual[wrapped] eq 0
-        let code = inside
+      if known[beyond] lt 0
+        let code = outside
         let run_now = 1
       else
-        if actual[twin] eq 0
-          let code = outside
-          let run_now = 1
-        else
-          if stage eq 1
-            let low_edge = inside
-            let inside = anchor
-            let direction = 1
-            let found = 1
-            while found
-              let wrapped = inside + 8 - 64*floor((inside + 8)/64)
-              let found = known[wrapped] eq 1 and inside lt anchor + 56
-              if found
-                let inside = inside + 8
-              end
+        if stage eq 1
+          let low_edge = inside
+          let inside = anchor
+          let direction = 1
+          let found = 1
+          while found
+            let wrapped = inside + 8 - 64*floor((inside + 8)/64)
+            let found = known[wrapped] eq 1 and inside lt anchor + 56
+            if found
+              let inside = inside + 8
             end
-            let outside = inside + 8
-          else
-            let high_edge = inside
           end
-          let stage = stage + 1
+          let outside = inside + 8
+          let guess = low_edge + 14
+          let probes = 0
+        else
+          let high_edge = inside
         end
+        let stage = stage + 1
       end
     end
   end
@@ -293,7 +302,38 @@ while stage < 3
     let level = v(xtx.data)[index] gt half
     let edge = vecmin(time + 1 - (time gt word_start)*((v(xtx.data) gt half) ne level))
     let slot_start = word_start + (edge - word_start) - ui*floor((edge - word_start)/ui)
-    let trial_stop = slot_start + (last_slot + 1)*ui + ui/2 + read_delay + 0.1n
+
+    * SLOT OF A WINDOW
+    * A window decides the slot whose leading lobe at the preamp output lies nearest to its centre,
+    * a quarter UI after it opens, as in the figures. The lobe comes at the delay after the slot's
+    * start where the preamp output, signed by the serialiser's output in the slot, is largest,
+    * here over the judged slots.
+    let amp = v(xreceiver.ampp) - v(xreceiver.ampn)
+    let sent = 0*applied
+    let slot = first_slot
+    while slot le last_slot
+      let index = mean(time lt slot_start + (slot + 0.5)*ui)*length(time)
+      let sent[slot] = 2*(v(xtx.data)[index] gt half) - 1
+      let slot = slot + 1
+    end
+    let best = -1
+    let after = 0
+    while after lt 2*ui
+      let score = 0
+      let slot = first_slot
+      while slot le last_slot
+        let index = mean(time lt slot_start + slot*ui + after)*length(time)
+        let score = score + sent[slot]*amp[index]
+        let slot = slot + 1
+      end
+      if score gt best
+        let best = score
+        let lobe = after
+      end
+      let after = after + 10p
+    end
+    let pick = 3*ui/4 - lobe
+    let trial_stop = slot_start + (last_slot + 1)*ui - pick + ui/2 + read_delay + 0.1n
 
     * DECISIONS
     let decided = 0*decided
@@ -320,7 +360,7 @@ while stage < 3
         let opened = vecmin(time + 1 - (time gt low_at)*(intg gt half))
         let more = opened lt 1
         if more
-          let slot = floor((opened + bit_pick - slot_start)/ui)
+          let slot = floor((opened + pick - slot_start)/ui)
           let after = opened
           if slot ge first_slot and slot le last_slot
             let clocked = vecmin(time + 1 - (time gt opened)*(clock gt half))
@@ -352,7 +392,7 @@ while stage < 3
       end
       let slot = slot + 1
     end
-    echo "search: code $&wrapped right $&right path A on odd slots $&odd margin $&margin"
+    echo "search: code $&wrapped right $&right path A on odd slots $&odd margin $&margin lobe $&lobe"
 
     * RECORD
     let scan_code[trials] = wrapped
@@ -397,19 +437,17 @@ while stage < 3
         end
       end
     else
+      if code eq guess
+        let guess = code + 2*passed - 1
+      end
       if code eq outside and passed
         let inside = outside
         let outside = inside + 8*direction
       else
-        if code eq inside and passed eq 0
-          let outside = inside
-          let inside = inside - direction
+        if passed
+          let inside = code
         else
-          if passed
-            let inside = code
-          else
-            let outside = code
-          end
+          let outside = code
         end
       end
     end
@@ -464,6 +502,7 @@ if stage eq 3
   let vdd = v(vdd)
   let ph0 = v(ph0)
   let data = v(xtx.data)
+  let pulse = v(xtx.pulse)
   let intg_a = v(xreceiver.intg_a)
   let intg_b = v(xreceiver.intg_b)
   let pchgb_a = v(xreceiver.pchgb_a)
@@ -482,7 +521,7 @@ if stage eq 3
   let out_b = v(dec_b)
   let amp = v(xreceiver.ampp) - v(xreceiver.ampn)
   let rx = v(rxp) - v(rxn)
-  write frontend.raw vdd ph0 data intg_a intg_b pchgb_a pchgb_b cmp_a cmp_b hold_p_a hold_n_a hold_p_b hold_n_b
+  write frontend.raw vdd ph0 data pulse intg_a intg_b pchgb_a pchgb_b cmp_a cmp_b hold_p_a hold_n_a hold_p_b hold_n_b
   + int_p_a int_n_a int_p_b int_n_b out_a out_b amp rx v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
   + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5)
 

@@ -17,9 +17,6 @@ PATHS = ("a", "b")
 # Precharge is done once the differential is under 1 mV and the common mode within 20 mV of vdd.
 DIFF_LIMIT = 1e-3
 COMMON_LIMIT = 20e-3
-# A window takes the pulse that starts just after it opens, and the driver latches the serialiser
-# output at that pulse, so the bit of a window is the slot that holds its opening plus this much.
-BIT_PICK = 60e-12
 # The latched output is read one UI after the decision, well past the comparator delay.
 READ_DELAY = UI
 # The preamp gain is read at the lowest frequency of the gain analysis, which must be this low.
@@ -77,7 +74,7 @@ def applied_bits(time, vectors, level, words):
     return np.array(bits)
 
 
-def decisions(time, vectors, level, starts, bits):
+def decisions(time, vectors, level, starts, bits, pick):
     """One record for each decision of each path on a bit of the pattern."""
     records = []
     for path in PATHS:
@@ -90,7 +87,7 @@ def decisions(time, vectors, level, starts, bits):
             earlier = opens[opens < decide]
             if len(earlier) == 0:
                 continue
-            slot = slot_of(earlier[-1], starts)
+            slot = slot_of(earlier[-1], starts, pick)
             if not 0 <= slot < BITS:
                 continue
             read = decide + READ_DELAY
@@ -112,11 +109,32 @@ def decisions(time, vectors, level, starts, bits):
     return records
 
 
-def slot_of(window, starts):
-    return int(np.floor((window + BIT_PICK - starts[0]) / UI))
+def lobe_pick(time, vectors, level, starts):
+    """Time that maps a window's opening to the slot it decides.
+
+    A window decides the slot whose leading lobe at the preamp output lies nearest to its centre,
+    a quarter UI after it opens. The lobe comes at the delay after the slot's start where the
+    preamp output, signed by the serialiser's output in the slot, is largest on average. The
+    boundary between two slots then falls where a window is centred on a trailing lobe, in the
+    middle of the codes that fail, whatever the delays of the corner."""
+    amp = raw.vector(vectors, "amp")
+    bits = np.interp(starts + UI / 2, time, raw.vector(vectors, "data")) > level
+    delays = np.arange(0.0, 2 * UI, 5e-12)
+    inside = starts + delays[-1] <= time[-1]
+    if inside.sum() < 8:
+        raise FrontendError("the run ends before the lobes of 8 slots can be read")
+    signs = np.where(bits[inside], 1.0, -1.0)
+    scores = [np.mean(signs * np.interp(starts[inside] + delay, time, amp)) for delay in delays]
+    if max(scores) <= 0:
+        raise FrontendError("the preamp output never follows the serialiser's output")
+    return 3 * UI / 4 - delays[int(np.argmax(scores))]
 
 
-def precharge_margins(time, vectors, level, starts):
+def slot_of(window, starts, pick):
+    return int(np.floor((window + pick - starts[0]) / UI))
+
+
+def precharge_margins(time, vectors, level, starts, pick):
     """Time from precharge done to the next window, for every window whose precharge follows a
     decision on a bit of the pattern. Windows before the first pulse leave the comparator without
     a decision, so it resets late, and the precharge after them is not that of traffic."""
@@ -134,7 +152,7 @@ def precharge_margins(time, vectors, level, starts):
                 before = opens[opens < window]
                 if len(earlier) == 0 or len(before) == 0 or before[-1] > earlier[-1]:
                     continue
-                if not 0 <= slot_of(before[-1], starts) < BITS:
+                if not 0 <= slot_of(before[-1], starts, pick) < BITS:
                     continue
                 inside = np.flatnonzero((time >= earlier[-1]) & (time <= window))
                 late = inside[busy[inside]]
@@ -150,7 +168,7 @@ def precharge_margins(time, vectors, level, starts):
     return margins
 
 
-def residues(time, vectors, level, starts):
+def residues(time, vectors, level, starts, pick):
     """Share of each decision's held differential that the hold caps or the integrating nodes
     still carry when the next window of the same path opens, for decisions on the pattern."""
     shares = []
@@ -161,7 +179,7 @@ def residues(time, vectors, level, starts):
         left = [held, raw.vector(vectors, f"int_p_{path}") - raw.vector(vectors, f"int_n_{path}")]
         for decide in decides:
             earlier, later = opens[opens < decide], opens[opens > decide]
-            if len(earlier) == 0 or len(later) == 0 or not 0 <= slot_of(earlier[-1], starts) < BITS:
+            if len(earlier) == 0 or len(later) == 0 or not 0 <= slot_of(earlier[-1], starts, pick) < BITS:
                 continue
             swing = float(np.interp(decide, time, held))
             if abs(swing) < DIFF_LIMIT:
@@ -272,18 +290,19 @@ def measure(folder):
     phase = phase_search(folder, time, vectors, level)
     starts, words = slots(time, raw.vector(vectors, "ph0"), raw.vector(vectors, "data"), level)
     bits = applied_bits(time, vectors, level, words)
-    records = decisions(time, vectors, level, starts, bits)
+    pick = lobe_pick(time, vectors, level, starts)
+    records = decisions(time, vectors, level, starts, bits, pick)
     latencies = [record["latency"] for record in records if record["latency"] is not None]
     if not latencies:
         raise FrontendError("no comparator output changes, so the latency can't be read")
     return {
         **phase,
         "integrated_mv": 1e3 * min(record["swing"] for record in records),
-        "precharge_margin_ps": 1e12 * min(precharge_margins(time, vectors, level, starts)),
+        "precharge_margin_ps": 1e12 * min(precharge_margins(time, vectors, level, starts, pick)),
         "latency_ui": max(latencies),
         "bit_errors": sum(not record["correct"] for record in records),
         "bits_compared": len(records),
-        "precharge_residue_pct": 100 * max(abs(share) for share in residues(time, vectors, level, starts)),
+        "precharge_residue_pct": 100 * max(abs(share) for share in residues(time, vectors, level, starts, pick)),
         "preamp_gain": preamp_gain(folder),
     }
 

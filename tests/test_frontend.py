@@ -14,6 +14,8 @@ T0 = 1e-9
 UI = 625e-12
 SERIALISER_DELAY = 300e-12
 WINDOW_AFTER_SLOT = 100e-12
+PULSE_AFTER_SLOT = 156e-12
+LOBE_AFTER_PULSE = 150e-12
 STEP = 2e-12
 WORD = 8 * UI
 PATTERN = "110100010111010010011010"
@@ -26,7 +28,8 @@ SCAN = {"code": [0, 8, 16, 24, 36, 38, 39, 52, 54, 53],
 
 # SYNTHETIC RUN
 # An ideal front end with a known answer: path A takes the even bits and path B the odd ones, every
-# window opens 100 ps into its slot, the held differential ramps to the given swing over the window,
+# window opens 100 ps into its slot, the transmit pulse starts 156 ps into it and its leading lobe
+# peaks at the preamp output 150 ps later, the held differential ramps to the given swing over the window,
 # precharge ends in one step a given time after pchgb falls, and the output follows the decision
 # after a given delay. d0..d7 carry the words of PATTERN with the nibble timing of the 2:1 stage,
 # and the serialiser sends stream, which is PATTERN unless a test breaks it.
@@ -37,7 +40,8 @@ def square(time, start, stop):
 
 
 def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wrong=(), drop=(), stop=18e-9,
-             left=None, left_int=None, gain=4.0, stream=PATTERN, code=CODE, scan=None):
+             left=None, left_int=None, gain=4.0, stream=PATTERN, code=CODE, scan=None, opening=WINDOW_AFTER_SLOT,
+             pulse_after=PULSE_AFTER_SLOT, lobe_after=LOBE_AFTER_PULSE):
     swings = dict(swings or {})
     left = {"a": 0.0, "b": 0.0, **(left or {})}
     left_int = {"a": 0.0, "b": 0.0, **(left_int or {})}
@@ -59,6 +63,14 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
                                          for word in range(len(PATTERN) // 8))
     for bit in range(6):
         vectors[f"p{bit}"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    pulse, amp = np.zeros_like(time), np.zeros_like(time)
+    for slot in range(-2, len(stream) + 2):
+        rise = slot_start[0] + slot * UI + pulse_after
+        pulse += VDD * square(time, rise, rise + UI / 2)
+        sign = 1 if stream[min(max(slot, 0), len(stream) - 1)] == "1" else -1
+        for peak, lobe in ((rise + lobe_after, sign), (rise + UI / 2 + lobe_after, -sign)):
+            amp += 0.05 * lobe * np.exp(-0.5 * ((time - peak) / 25e-12) ** 2)
+    vectors["pulse"], vectors["amp"] = pulse, amp
 
     for path, first in (("a", 0), ("b", 1)):
         intg, cmp, pchgb = np.zeros_like(time), np.zeros_like(time), np.full_like(time, VDD)
@@ -68,7 +80,7 @@ def make_run(folder, swings=None, settle=None, settle_int=None, delays=None, wro
         level = 0.0
         # one window before the pattern, so that the first counted window follows a precharge
         for slot in range(first - 2, len(PATTERN) + 1, 2):
-            open_ = T0 + SERIALISER_DELAY + slot * UI + WINDOW_AFTER_SLOT
+            open_ = T0 + SERIALISER_DELAY + slot * UI + opening
             intg += VDD * square(time, open_, open_ + UI / 2)
             cmp += VDD * square(time, open_ + UI / 2, open_ + 3 * UI / 2)
             pchgb -= VDD * square(time, open_ + UI, open_ + 3 * UI / 2)
@@ -256,6 +268,48 @@ def test_data_input_between_levels_fails(tmp_path):
     vectors["d5"] = np.full_like(vectors["time"], VDD / 2 + 0.1)
     write_binary(folder / "frontend.raw", vectors)
     with pytest.raises(frontend.FrontendError, match="d5"):
+        frontend.measure(folder)
+
+
+# SLOT OF A WINDOW
+# With the pulse 260 ps into its slot and its lobe 450 ps later, a window centred on the lobe opens
+# 580 ps into the slot, where a fixed pick of 60 ps past the serialiser edge would give it the next
+# slot. The trailing lobe of the slot before peaks 138 ps after the pulse, before the leading one.
+
+
+def test_window_decides_the_slot_of_its_lobe(tmp_path):
+    folder = make_run(tmp_path, opening=580e-12, pulse_after=260e-12, lobe_after=450e-12)
+    figures = frontend.measure(folder)
+    assert figures["bit_errors"] == 0
+    assert figures["integrated_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["latency_ui"] == pytest.approx((580e-12 + UI / 2 + 250e-12) / UI, abs=0.01)
+
+    vectors = raw.read(folder / "frontend.raw")
+    level = VDD / 2
+    starts, words = frontend.slots(vectors["time"], vectors["ph0"], vectors["data"], level)
+    bits = frontend.applied_bits(vectors["time"], vectors, level, words)
+    assert frontend.lobe_pick(vectors["time"], vectors, level, starts) == pytest.approx(3 * UI / 4 - 710e-12, abs=3e-12)
+    shifted = frontend.decisions(vectors["time"], vectors, level, starts, bits, 60e-12)
+    assert sum(not record["correct"] for record in shifted) >= 6
+
+
+def test_inverted_preamp_output_moves_every_bit(tmp_path):
+    # the trailing lobes then follow the bits, so every window is given the slot before its own
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    vectors["amp"] = -vectors["amp"]
+    write_binary(folder / "frontend.raw", vectors)
+    figures = frontend.measure(folder)
+    assert figures["bit_errors"] >= 12
+    assert figures["integrated_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_flat_preamp_output_fails(tmp_path):
+    folder = make_run(tmp_path)
+    vectors = raw.read(folder / "frontend.raw")
+    vectors["amp"] = np.zeros_like(vectors["time"])
+    write_binary(folder / "frontend.raw", vectors)
+    with pytest.raises(frontend.FrontendError, match="preamp output"):
         frontend.measure(folder)
 
 
