@@ -17,10 +17,10 @@ xwindows sclk sclk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b v
 
 * PREAMP OUTPUT
 * Lobes of 70 mV peak differential and 240 ps base (8.4 mV ns) every half UI, the size that the
-* preamp gives at the far die and the 4 mA code at slow, behind the preamp's own load resistors. Each bit puts its
-* leading lobe in its own window and its trailing lobe of opposite sign in the gap after it.
-* Vcentre holds the centre of the first window in ns, which the control section sets from the
-* integrate switch of path A.
+* preamp gives at the far die and the 4 mA code at slow, behind the preamp's own load resistors.
+* Each bit puts its leading lobe in its own window and its trailing lobe of opposite sign in the
+* gap after it. Vcentre holds the centre of the first idle window's lobe in ns; the control section
+* tries a few around the centre of path A's first window and keeps the best.
 .param lobe_peak=35m
 .param amp_common={vdd-0.6}
 .func lobe(t, c) {u(120p - abs(t - c)) * pow(cos(pi*(t - c)/240p), 2)}

@@ -48,7 +48,7 @@ XM2 drp gn source vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=1 ad=3.48 as=3.48 p
 XMT source nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 240 uA from nbias at 10 uA/um, always on
 
 * STEERING
-XKN intn intg_d drn vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ integrate switch, a cascode while intg is high; L of 0.25 keeps its drain and source strips apart, which couple the other path's lobes into the floating node
+XKN intn intg_d drn vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ integrate switch, a cascode while intg is high; L of 0.25 and short contacts keep its drain and source strips apart, which couple the lobes into the floating node
 XKP intp intg_d drp vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XKN
 XDN vdd intg_db drn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump switch, takes the pair current to vdd outside the window
 XDP vdd intg_db drp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XDN

@@ -85,6 +85,11 @@ set fixed_tracks {
 }
 set mirrored_straps {outn outp intn intp}
 
+# The integrate switches take contacts over a third of their width only, because their drain and
+# source strips couple the other path's lobes from drn into the floating integrating node.
+set short_contacts {XKN XKP}
+set contact_share 0.3
+
 # PASSIVES
 # Bias resistors in series segments of at most 9 um, from the left; top and bottom nets
 set resistors {
@@ -348,14 +353,21 @@ proc track_y {zone net} {
 
 # TRANSISTORS
 proc draw_fets {placed} {
-    global n_diff p_top
+    global n_diff p_top short_contacts contact_share
     foreach device $placed {
         lassign $device instance type l w x centre offset drain gate source
         if {$type eq "n"} {
-            place nfet_01v8 $instance $x [expr {$n_diff - 0.13}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
+            set params "w $w l $l nf 1 guard 0 topc 1 botc 0"
+            set edge $n_diff
+            if {[lsearch $short_contacts [lindex [split $instance _] 0]] >= 0} {
+                set percent [expr {round(100 * $contact_share)}]
+                append params " diffcov $percent viasrc $percent viadrn $percent"
+                set edge [expr {$n_diff + $w * (1 - $contact_share) / 2.0 + 0.1}]
+            }
+            place nfet_01v8 $instance $x [expr {$n_diff - 0.13}] $params
             wire_gate $gate 2 $centre [expr {$n_diff + $w + 0.39}]
-            wire_source_drain $source 1 [expr {$centre - $offset}] $n_diff
-            wire_source_drain $drain 1 [expr {$centre + $offset}] $n_diff
+            wire_source_drain $source 1 [expr {$centre - $offset}] $edge
+            wire_source_drain $drain 1 [expr {$centre + $offset}] $edge
         } else {
             set bottom [expr {$p_top - $w}]
             place pfet_01v8 $instance [expr {$x - 0.18}] [expr {$bottom - 0.5}] "w $w l $l nf 1 guard 0 topc 0 botc 1"
