@@ -85,10 +85,10 @@ set fixed_tracks {
 }
 set mirrored_straps {outn outp intn intp}
 
-# The integrate switches take contacts over a third of their width only, because their drain and
+# The integrate switches take contacts over a sixth of their width only, because their drain and
 # source strips couple the other path's lobes from drn into the floating integrating node.
 set short_contacts {XKN XKP}
-set contact_share 0.3
+set contact_share 0.15
 
 # PASSIVES
 # Bias resistors in series segments of at most 9 um, from the left; top and bottom nets
