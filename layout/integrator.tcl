@@ -1,6 +1,3 @@
-# Run from the project's root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
-
 # DEVICES
 # name type l finger_w fingers drain gate source flip, in row order from the left. Wide devices
 # are drawn as parallel single-finger devices, because some multi-finger sizes have no model at
@@ -91,7 +88,7 @@ set short_contacts {XKN XKP}
 set contact_share 0.15
 
 # PASSIVES
-# Bias resistors in series segments of at most 9 um, from the left; top and bottom nets
+# Bias resistors in series segments of at most 9 um, from the left, with their top and bottom nets
 set resistors {
     XRCB2 9 mid  vss
     XRCB1 9 mid  vcm
@@ -148,7 +145,7 @@ proc place {type name x y params} {
 load integrator -force
 
 # PIN BOOK
-# Every terminal is recorded as net, zone and x; zone 1 holds the nfet drains and sources below
+# Every terminal is recorded as net, zone and x. Zone 1 holds the nfet drains and sources below
 # their row, zone 2 the nfet gates above it, zone 3 the pfet gates below theirs and zone 4 the
 # pfet drains and sources above them.
 set pins {}
