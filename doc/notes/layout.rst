@@ -1,0 +1,198 @@
+Integrator layout
+=================
+
+The integrator with its sampler is the one drawn block of the slice. ``layout/integrator.tcl``
+places the kit's device generators in Magic, wires them with boxes and vias, and writes
+``build/layout/integrator.gds`` (``make layout``). ``make layout-plot`` redraws the picture below
+from that GDS with KLayout. The schematic in ``cells/integrator.spice`` is the reference: the
+script follows its device sizes, and LVS holds the two together.
+
+.. image:: ../plots/integrator_layout.png
+
+Floorplan
+---------
+
+The block is one band of two device rows between a ``vss`` rail at the bottom and a ``vdd`` rail
+at the top, with the passives to its right. From the bottom up:
+
+- the ``vss`` rail in metal1 over a continuous substrate tap,
+- zone 1, metal2 tracks for the drains and sources of the nfets,
+- the nfet row, every finger with its gate contact on top,
+- zone 2 for the nfet gates and zone 3 for the pfet gates,
+- the pfet row inside one nwell, gate contacts at the bottom,
+- zone 4 for the drains and sources of the pfets,
+- the ``vdd`` rail over a continuous nwell tap.
+
+Every device is drawn without its own guard ring, one finger a generator call (``nf 1``), so a
+wide device is a row of parallel fingers. The fingers of a row line up on the diffusion edge that
+faces their drain and source tracks. A finger's drain, source and gate each run straight to their
+zone in metal1 and drop a via onto the net's metal2 track. A net that appears in more than one
+zone gets one vertical metal3 strap, which also reaches the rails where needed. Tracks are shared
+by nets whose spans lie 0.5 um apart; there is no other routing.
+
+The clock buffers and the precharge logic sit on the left. The analog devices sit on the right,
+2 um away, as mirror images about one axis in both rows: the ``n`` half on the left, the ``p``
+half on the right, with the two equalisers (``XPE``, ``XSE``) and the tail in the middle. Each
+pair of differential nets takes one track index where the spans allow, its straps are mirrored,
+and every clock track that enters the analog section covers all of it, so both halves run beside
+the same length of every clock. The straps of the logic stay 1.5 um clear of the analog section.
+
+The passives are the two 7 x 7 um MIM coupling caps, five ``res_xhigh_po_0p35`` segments of 7 and
+9 um (``XRCB`` is two in series) and the two fingers of the ``vcm`` MOS cap. The resistors are
+``sky130_fd_pr__res_xhigh_po_0p35`` in the schematic as well, because that is the name Magic
+extracts and the kit's model takes only ``l`` for it. ``XRCB`` stays one 18 um resistor in the
+schematic; LVS merges the two drawn segments.
+
+The integrate switches ``XKN`` and ``XKP`` take contacts over a sixth of their width only. Their
+drain and source strips are the main coupling from ``drn`` into the floating integrating node
+(0.70 fF with full contacts, 0.46 fF now).
+
+Extracted figures
+-----------------
+
+Figures of ``signoff run signoff/integrator.toml`` on the drawn block:
+
+=================  ======================================================================
+Check              Result
+=================  ======================================================================
+drc                no violation (KLayout deck and Magic's full rules)
+lvs                59 devices and 10 ports match
+area               2057 um2 (87.2 x 23.3 um)
+wiring             396 fF, of which 88 fF between ``vdd`` and ``vss`` (rails and nwell)
+                   and 129 fF between signal nets
+missing contact    caught by lvs (``integrator_missing_contact``)
+=================  ======================================================================
+
+The integrator bench (``benches/integrator.sp``) runs both integrators on the extracted netlist,
+clocked by the window generator and loaded by the comparators, with lobes of 70 mV and 240 ps
+behind the preamp's load resistors. It tries six lobe positions on the first two bits and reads
+eight bits at the best. The frontend bench runs the whole receive path (far die, 4 mA code) with
+the drawn block, through a scratch copy of the slice configuration that carries the integrator's
+layout key. Both are extracted figures.
+
+=========  ==============  ==============  ===============  ===================  ==========
+Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
+           (mV)            (ps)            (mV)             (ps)                 bit errors
+=========  ==============  ==============  ===============  ===================  ==========
+typical    41.2            96.1            59.7             16.3                 0
+slow       25.5            73.6            22.0             26.3                 0
+fast       54.7            20.5            76.8             0                    0
+=========  ==============  ==============  ===============  ===================  ==========
+
+The specification's rows (precharge done 150 ps before the next window, 40 mV of integrated
+differential, both at the slow corner on the extracted block) are missed, and so is the margin at
+typical and fast. At the near die (2 mA code) the frontend gives 32.0 mV and 10 ps at slow, 84.5 mV
+and 0 ps at typical and 115.7 mV and 0 ps at fast. The decisions are right in every run.
+
+The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
+integrator bench at slow (lobes of 200 ps base).
+
+Why the rows are missed
+-----------------------
+
+- The integrating nodes carry about 10 fF of wiring each and the hold caps 7 fF, against 2 and
+  3 fF in the schematic's estimates. The node capacitance rises by about half, and the integrated
+  swing falls with it. The integrating pair and its tail are now twice their first width to win
+  part of it back.
+- The clock buffers put the integrate and dump switches two and three stages behind the window
+  generator's edges, while the comparator clock comes straight from the generator. At slow the
+  dump switches open about 200 ps after the window, and the comparator reads the hold caps before
+  the integration has ended.
+- The release of the precharge runs through six gates after ``pchgb`` (``pchgb_1``, three delay
+  stages, the release gates and the dummies' drivers). Each stage drives 12 to 40 fF of drawn
+  wiring and takes 60 to 120 ps at slow.
+- After the release the integrating nodes float until the window opens. The trailing lobe of the
+  other path's bit and the leading edge of the next lobe arrive in that time, and move ``drn``
+  against ``drp`` by 30 to 40 mV. Through the integrate switch's strips this leaves about 1 mV of
+  differential on the floating nodes, which restarts the 1 mV criterion of precharge done. The
+  frontend's lobes are larger than the bench's at typical and fast (87 mV at fast) and have longer
+  tails, so its margins fall further.
+- The smallest swing on the bench carries an offset that depends on the path and the data (2 to
+  5 mV at slow, up to 20 mV on path B at fast). Its cause has not been found.
+
+Attempts
+--------
+
+Each attempt was drawn, checked clean in DRC and LVS, extracted and run on the integrator bench
+at slow. Margin and swing are the smallest over the eight bits.
+
+==  ================================================================  ======  ========  ======  ======
+#   Change                                                            um2     fF        ps      mV
+==  ================================================================  ======  ========  ======  ======
+1   compact rows, original sizes, analog devices not mirrored         1177    256       0       1.0
+2   mirrored analog halves                                            1538    287       0       17.9
+3   clock buffers and precharge logic at 1.5 to 4 times               1773    345       0       22.9
+4   pfet logic fingers of 6 um, stronger release gates                1839    385       0       16.0
+5   as 3, integrate switches at L 0.25, release pull-ups at 16 um     1817    359       13      17.4
+6   as 5, integrating pair and tail at twice their width              2057    397       74      25.4
+7   as 6, integrate switches at L 0.5                                 2069    398       74      18.4
+8   as 6, integrate switches with contacts over 30 % of their width   2057    397       74      25.5
+9   as 8, contacts over 15 %                                          2057    396       74      25.5
+==  ================================================================  ======  ========  ======  ======
+
+Attempts 1 and 2 ran with lobes of 200 ps base, the others with 240 ps. Attempt 9 is the drawing
+in the tree; at typical and fast it raised the bench margin from 59 and 0 ps (attempt 6) to 96 and
+21 ps. In attempt 1 the 5 to 6 mV of differential that the release left on the nodes came from
+asymmetric coupling of ``pchgb_x`` and ``reset_x`` to the two halves, which the mirrored drawing
+removed. Attempt 4 put the analog pfets 2 um further from their tracks and lost more than the
+stronger gates gained. Attempt 7 cut the coupling as well but lost a quarter of the swing.
+
+Scaling the logic's widths by 1.5 to 4 in the extracted netlist of attempt 2, without drawing
+them, gave 125 to 200 ps on the windows that no lobe disturbed. Drawn (attempt 3), the wider logic
+brought its own wiring and lost most of that gain.
+
+Wire loads for schematic cells
+------------------------------
+
+The table compares the old schematic estimate of every net with the extracted wiring of
+attempt 9 (every extracted capacitor on the net, to the supplies and to other nets). Terminals
+are the drain, source and gate connections of the net inside the block; track is its metal2
+length in the zones and strap its metal3 length.
+
+=========  ============  ==============  =========  =========  =========  ===========
+Net        Estimate fF   Extracted fF    Terminals  Track um   Strap um   Rule fF
+=========  ============  ==============  =========  =========  =========  ===========
+intg_b     1.0           12.5            12         11.9       18.1       15.0
+intg_d     2.0           25.3            14         40.8       18.5       22.6
+intg_db    1.5           15.0            6          33.2       18.5       13.9
+track_b    2.0           24.7            11         89.8       17.7       29.6
+pchgb_1    1.5           26.3            20         52.8       17.7       30.3
+delay_1    0.5           12.3            6          20.5       19.0       11.4
+delay_2    0.5           12.2            7          19.5       18.1       12.0
+late       0.5           20.1            15         30.3       19.8       21.5
+pchgb_d    3.0           34.5            15         73.6       18.1       30.0
+hold_m     0.5           4.9             4          2.9        0          4.2
+pchgb_x    1.5           23.1            6          63.0       18.5       19.9
+reset_b    3.0           39.4            20         58.6       19.0       31.6
+reset_m    0.5           3.4             4          2.9        0          4.2
+reset_s    0.5           27.9            12         11.8       0          13.2
+reset_x    1.5           18.5            6          47.3       17.7       16.6
+gp         1.5           15.1            5          28.5       0          10.2
+gn         1.5           14.5            5          13.9       0          7.3
+vcm        1.5           4.6             6          passives
+source     1.0           19.6            16         18.9       0          18.2
+drn        1.0           7.4             6          5.5        0          6.5
+drp        1.0           7.3             6          5.5        0          6.5
+intn       2.0           10.4            7          13.8       18.5       10.9
+intp       2.0           10.5            7          13.8       19.0       11.0
+outn       3.0           6.7             6          13.7       11.0       9.3
+outp       3.0           7.2             6          13.7       12.3       9.4
+intg       port          2.9             4          2.8        3.1        4.5
+track      port          3.1             3          11.8       1.5        5.2
+pchgb      port          5.5             6          12.8       1.5        8.1
+nbias      port          9.7             8          27.2       0          12.6
+=========  ============  ==============  =========  =========  =========  ===========
+
+A least-squares fit over these nets gives the rule we now use for every schematic cell:
+
+    C_wire = 0.9 fF per terminal + 0.2 fF per um of li, metal1 or metal2 + 0.1 fF per um of metal3
+
+The terminal term holds the device's own drain and source strips, the via and about 2 um of stub
+beside other stubs. Metal1 and metal2 cost twice the 0.09 fF per um of an isolated wire because
+they run between neighbours. The metal3 term is the kit's figure for an isolated wire; the fit
+cannot separate it from the terminal term, because every strap here is 18 um. The rule is within
+30 % of the extraction on the nets above (rms 27 %), except a net between the fingers of a wide
+stacked device (``reset_s``, twice the rule) and gp and gn, whose metal3 routes to the passives
+are not counted in the track column. For a cell not yet drawn, a net in a compact row spans about
+1 um along the row for each terminal, plus 8 to 18 um of height when it joins both the nfet and
+the pfet tracks.
