@@ -5,8 +5,8 @@ XBI1 intg_b intg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16
 XBI2 intg_b intg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2:1 for equal edges
 XBI3 intg_d intg_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ drives the two integrate switches and the dump inverter with its drawn wiring
 XBI4 intg_d intg_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 2:1 for equal edges
-XBI5 intg_db intg_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ dump switches follow one stage later, so the pair always has a path; four times the first size, because a slow dump shortens the window
-XBI6 intg_db intg_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2:1 for equal edges
+XBI5 intg_db intg_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ dump switches follow one stage later, so the pair always has a path; six times the first size, because a slow dump shortens the window
+XBI6 intg_db intg_d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 2:1 for equal edges
 XBT1 track_b track vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one stage, so the hold starts before the integrate switches open and before the comparator clock
 XBT2 track_b track vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 2:1 for equal edges
 XBP1 pchgb_1 pchgb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=10.74 ps=10.74 $ three times the first size: drives the chain, the two release gates and about 16 fF of drawn wiring
@@ -52,6 +52,7 @@ XKN intn intg_d drn vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 
 XKP intp intg_d drp vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XKN
 XDN vdd intg_db drn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump switch, takes the pair current to vdd outside the window
 XDP vdd intg_db drp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XDN
+XDE drp intg_db drn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shorts the pair's drains while it dumps, so the lobes between windows move drn against drp little while the integrating nodes float
 
 * PRECHARGE AND EQUALISERS
 XP1 intp reset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.9 kohm, restores the 0.4 V common-mode drop of the window during the hold

@@ -20,7 +20,7 @@ set nfet_logic {
     XBX3  n 0.15 2    2 reset_x  reset_b vss     0
     XBI1  n 0.15 2    2 intg_b   intg    vss     0
     XBI3  n 0.15 2    4 intg_d   intg_b  vss     0
-    XBI5  n 0.15 2    2 intg_db  intg_d  vss     0
+    XBI5  n 0.15 3    2 intg_db  intg_d  vss     0
 }
 set nfet_analog {
     XCSN  n 0.6  2   1 vss      outn    vss     0
@@ -31,6 +31,7 @@ set nfet_analog {
     XMT   n 0.5  3   1 source   nbias   vss     0
     XMT   n 0.5  3   1 source   nbias   vss     1
     XMT   n 0.5  3   1 source   nbias   vss     0
+    XDE   n 0.15 3   1 drp      intg_db drn     0
     XMT   n 0.5  3   1 source   nbias   vss     1
     XMT   n 0.5  3   1 source   nbias   vss     0
     XMT   n 0.5  3   1 source   nbias   vss     1
@@ -55,7 +56,7 @@ set pfet_logic {
     XBX4  p 0.15 4    2 reset_x  reset_b vdd     0
     XBI2  p 0.15 4    2 intg_b   intg    vdd     0
     XBI4  p 0.15 4    4 intg_d   intg_b  vdd     0
-    XBI6  p 0.15 4    2 intg_db  intg_d  vdd     0
+    XBI6  p 0.15 4    3 intg_db  intg_d  vdd     0
 }
 set pfet_analog {
     XH2   p 0.15 2   1 outn     pchgb_d vdd     0
@@ -76,7 +77,7 @@ set pfet_analog {
 # Tracks of the differential nets come first in their zones, a pair on one index where their
 # spans allow, and the static nets beside gp and gn keep the clocks off the pair's gates.
 set fixed_tracks {
-    1 intn 0  1 intp 0  1 source 1  1 vdd 2  1 drn 3  1 drp 3
+    1 intn 0  1 intp 0  1 source 1  1 vdd 2  1 drn 3  1 drp 4
     2 outn 0  2 outp 0  2 intg_db 1  2 intg_d 2  2 nbias 3  2 gn 4  2 gp 5
     4 outn 0  4 intn 1  4 intp 2  4 outp 3
 }
