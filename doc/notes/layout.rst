@@ -45,7 +45,9 @@ schematic; LVS merges the two drawn segments.
 
 The integrate switches ``XKN`` and ``XKP`` take contacts over a sixth of their width only. Their
 drain and source strips are the main coupling from ``drn`` into the floating integrating node
-(0.70 fF with full contacts, 0.46 fF now).
+(0.70 fF with full contacts, about 0.5 fF now). ``XDE`` in the middle of the nfet row shorts
+``drn`` to ``drp`` while the pair dumps, so the lobes that arrive between windows no longer move
+one against the other.
 
 Extracted figures
 -----------------
@@ -56,10 +58,10 @@ Figures of ``signoff run signoff/integrator.toml`` on the drawn block:
 Check              Result
 =================  ======================================================================
 drc                no violation (KLayout deck and Magic's full rules)
-lvs                59 devices and 10 ports match
-area               2057 um2 (87.2 x 23.3 um)
-wiring             396 fF, of which 88 fF between ``vdd`` and ``vss`` (rails and nwell)
-                   and 129 fF between signal nets
+lvs                60 devices and 10 ports match
+area               2180 um2 (89.2 x 24.2 um)
+wiring             408 fF, of which 90 fF between ``vdd`` and ``vss`` (rails and nwell)
+                   and 132 fF between signal nets
 missing contact    caught by lvs (``integrator_missing_contact``)
 =================  ======================================================================
 
@@ -74,9 +76,9 @@ layout key. Both are extracted figures.
 Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
            (mV)            (ps)            (mV)             (ps)                 bit errors
 =========  ==============  ==============  ===============  ===================  ==========
-typical    41.2            96.1            59.7             16.3                 0
-slow       25.5            73.6            22.0             26.3                 0
-fast       54.7            20.5            76.8             0                    0
+typical    51.1            175.7           59.7             16.3                 0
+slow       24.3            63.9            22.0             26.3                 0
+fast       72.1            110.8           76.8             0                    0
 =========  ==============  ==============  ===============  ===================  ==========
 
 The specification's rows (precharge done 150 ps before the next window, 40 mV of integrated
@@ -102,13 +104,13 @@ Why the rows are missed
   stages, the release gates and the dummies' drivers). Each stage drives 12 to 40 fF of drawn
   wiring and takes 60 to 120 ps at slow.
 - After the release the integrating nodes float until the window opens. The trailing lobe of the
-  other path's bit and the leading edge of the next lobe arrive in that time, and move ``drn``
-  against ``drp`` by 30 to 40 mV. Through the integrate switch's strips this leaves about 1 mV of
-  differential on the floating nodes, which restarts the 1 mV criterion of precharge done. The
-  frontend's lobes are larger than the bench's at typical and fast (87 mV at fast) and have longer
-  tails, so its margins fall further.
+  other path's bit and the leading edge of the next lobe arrive in that time and move ``drn``
+  against ``drp`` by 30 to 40 mV. Through the integrate switch's strips this left about 1 mV of
+  differential on the floating nodes, which restarts the 1 mV criterion of precharge done, at
+  every corner. Short contacts on the switches and the short across the drains while the pair
+  dumps (``XDE``) remove most of it; at slow the release itself now comes too late.
 - The smallest swing on the bench carries an offset that depends on the path and the data (2 to
-  5 mV at slow, up to 20 mV on path B at fast). Its cause has not been found.
+  5 mV at slow, up to 20 mV on path B at fast before ``XDE``). Its cause has not been found.
 
 Attempts
 --------
@@ -128,11 +130,15 @@ at slow. Margin and swing are the smallest over the eight bits.
 7   as 6, integrate switches at L 0.5                                 2069    398       74      18.4
 8   as 6, integrate switches with contacts over 30 % of their width   2057    397       74      25.5
 9   as 8, contacts over 15 %                                          2057    396       74      25.5
+10  as 9, drains shorted while the pair dumps (``XDE``, 4 um)         2207    408       64      20.7
+11  as 10, ``XDE`` at 3 um, dump inverter at 6 and 12 um              2180    408       64      24.3
 ==  ================================================================  ======  ========  ======  ======
 
-Attempts 1 and 2 ran with lobes of 200 ps base, the others with 240 ps. Attempt 9 is the drawing
-in the tree; at typical and fast it raised the bench margin from 59 and 0 ps (attempt 6) to 96 and
-21 ps. In attempt 1 the 5 to 6 mV of differential that the release left on the nodes came from
+Attempts 1 and 2 ran with lobes of 200 ps base, the others with 240 ps. Attempt 11 is the drawing
+in the tree. On the bench its margin at typical and fast is 176 and 111 ps, against 59 and 0 ps in
+attempt 6 and 96 and 21 ps in attempt 9; its swing at typical and fast is 51 and 72 mV.
+
+In attempt 1 the 5 to 6 mV of differential that the release left on the nodes came from
 asymmetric coupling of ``pchgb_x`` and ``reset_x`` to the two halves, which the mirrored drawing
 removed. Attempt 4 put the analog pfets 2 um further from their tracks and lost more than the
 stronger gates gained. Attempt 7 cut the coupling as well but lost a quarter of the swing.
@@ -145,53 +151,54 @@ Wire loads for schematic cells
 ------------------------------
 
 The table compares the old schematic estimate of every net with the extracted wiring of
-attempt 9 (every extracted capacitor on the net, to the supplies and to other nets). Terminals
+attempt 11 (every extracted capacitor on the net, to the supplies and to other nets). Terminals
 are the drain, source and gate connections of the net inside the block; track is its metal2
 length in the zones and strap its metal3 length.
 
 =========  ============  ==============  =========  =========  =========  ===========
 Net        Estimate fF   Extracted fF    Terminals  Track um   Strap um   Rule fF
 =========  ============  ==============  =========  =========  =========  ===========
-intg_b     1.0           12.5            12         11.9       18.1       15.0
-intg_d     2.0           25.3            14         40.8       18.5       22.6
-intg_db    1.5           15.0            6          33.2       18.5       13.9
-track_b    2.0           24.7            11         89.8       17.7       29.6
-pchgb_1    1.5           26.3            20         52.8       17.7       30.3
-delay_1    0.5           12.3            6          20.5       19.0       11.4
-delay_2    0.5           12.2            7          19.5       18.1       12.0
-late       0.5           20.1            15         30.3       19.8       21.5
-pchgb_d    3.0           34.5            15         73.6       18.1       30.0
+intg_b     1.0           13.6            12         12.3       19.0       15.2
+intg_d     2.0           26.4            15         44.4       18.5       24.2
+intg_db    1.5           19.4            8          38.5       19.0       16.8
+track_b    2.0           27.2            11         92.5       18.1       30.2
+pchgb_1    1.5           24.3            20         53.1       17.7       30.4
+delay_1    0.5           12.9            6          22.5       19.4       11.8
+delay_2    0.5           13.3            7          21.5       19.0       12.5
+late       0.5           20.4            15         31.6       20.2       21.8
+pchgb_d    3.0           33.5            15         75.7       18.5       30.5
 hold_m     0.5           4.9             4          2.9        0          4.2
-pchgb_x    1.5           23.1            6          63.0       18.5       19.9
-reset_b    3.0           39.4            20         58.6       19.0       31.6
+pchgb_x    1.5           22.8            6          64.7       19.8       20.3
+reset_b    3.0           37.6            20         61.0       19.4       32.1
 reset_m    0.5           3.4             4          2.9        0          4.2
-reset_s    0.5           27.9            12         11.8       0          13.2
-reset_x    1.5           18.5            6          47.3       17.7       16.6
-gp         1.5           15.1            5          28.5       0          10.2
-gn         1.5           14.5            5          13.9       0          7.3
+reset_s    0.5           25.3            12         11.8       0          13.2
+reset_x    1.5           18.6            6          49.0       18.1       17.0
+gp         1.5           15.1            5          29.5       0          10.4
+gn         1.5           14.4            5          13.9       0          7.3
 vcm        1.5           4.6             6          passives
-source     1.0           19.6            16         18.9       0          18.2
-drn        1.0           7.4             6          5.5        0          6.5
-drp        1.0           7.3             6          5.5        0          6.5
-intn       2.0           10.4            7          13.8       18.5       10.9
-intp       2.0           10.5            7          13.8       19.0       11.0
-outn       3.0           6.7             6          13.7       11.0       9.3
-outp       3.0           7.2             6          13.7       12.3       9.4
-intg       port          2.9             4          2.8        3.1        4.5
-track      port          3.1             3          11.8       1.5        5.2
-pchgb      port          5.5             6          12.8       1.5        8.1
-nbias      port          9.7             8          27.2       0          12.6
+source     1.0           21.9            16         19.9       0          18.4
+drn        1.0           10.4            7          12.1       0          8.7
+drp        1.0           9.7             7          12.1       0          8.7
+intn       2.0           10.6            7          14.3       19.4       11.1
+intp       2.0           10.7            7          14.3       19.8       11.1
+outn       3.0           6.8             6          14.2       11.4       9.4
+outp       3.0           7.3             6          14.2       12.7       9.5
+intg       port          3.0             4          2.8        3.1        4.5
+track      port          3.2             3          12.8       1.9        5.4
+pchgb      port          5.4             6          13.8       1.9        8.3
+nbias      port          10.0            8          28.2       0          12.8
 =========  ============  ==============  =========  =========  =========  ===========
 
-A least-squares fit over these nets gives the rule we now use for every schematic cell:
+A least-squares fit over these nets (0.88 fF, 0.22 fF/um and 0.09 fF/um) gives the rule we now use
+for every schematic cell:
 
     C_wire = 0.9 fF per terminal + 0.2 fF per um of li, metal1 or metal2 + 0.1 fF per um of metal3
 
 The terminal term holds the device's own drain and source strips, the via and about 2 um of stub
 beside other stubs. Metal1 and metal2 cost twice the 0.09 fF per um of an isolated wire because
-they run between neighbours. The metal3 term is the kit's figure for an isolated wire; the fit
-cannot separate it from the terminal term, because every strap here is 18 um. The rule is within
-30 % of the extraction on the nets above (rms 27 %), except a net between the fingers of a wide
+they run between neighbours. The metal3 term is the kit's figure for an isolated wire, which the
+fit reproduces, although every strap here is 11 to 20 um long. The rule is within
+30 % of the extraction on the nets above (rms 25 %), except a net between the fingers of a wide
 stacked device (``reset_s``, twice the rule) and gp and gn, whose metal3 routes to the passives
 are not counted in the track column. For a cell not yet drawn, a net in a compact row spans about
 1 um along the row for each terminal, plus 8 to 18 um of height when it joins both the nfet and
