@@ -404,10 +404,34 @@ Measurements
 - The driver and frontend benches compared the decisions with the serialiser's output, which a
   dropped or repeated bit in the serialiser would follow. Both now compare with the words applied
   to d0..d7.
+- The frontend read its rows at the best of six bench-clock phases on two bits. With the same
+  cells at slow that gave 96.7 mV, while the centre of the passing range of phase codes through
+  the interpolator and window generator gives 78.6 mV (frontend bench, integrator schematic of
+  the doubled pair). The bench now searches the phase code and reads at the centre.
+- A fixed 60 ps slot pick put the slot boundary inside the passing range at slow, so code 48 gave
+  path A the odd slots at one coupling and the even slots at the other. Taking the preamp's peak
+  within half a UI after each transmit pulse found the previous slot's trailing lobe instead,
+  because at slow the lobe arrives 590 to 600 ps after the slot starts, and cut the range to
+  codes 34 to 39. A window's slot now comes from correlating the preamp output with the
+  serialiser output over 0 to 2 UI, which puts the boundary among the failing codes (about 490,
+  595 and 420 ps at typical, slow and fast).
+- The held differential still moves by 10 to 40 mV in the 50 to 200 ps after the comparator clock
+  near the edges of the range (at code 37, typical, -18.8 mV at the clock and +18 mV 200 ps later,
+  with the right decision). The phase search therefore judges the comparator outputs, not the
+  held differential.
 
 
 Benches
 -------
+
+- A whole clock divider in the frontend bench made every operating point take 12 s of gmin
+  stepping, because its latches have no reset. The bench loads the sampling clock with the
+  divider's input gate instead.
+- Since the integrating pair was doubled, the frontend takes 6.8 to 6.9 CPU minutes a run at fast
+  against 3.0 to 3.7 at typical and slow, because nearly every trial's operating point needs gmin
+  stepping and its transient runs 2 to 3 times slower. Nodesets on the hold and integrating
+  nodes, fewer operating-point iterations, phases held low at the start, uic and trials without
+  reset did not help. Open.
 
 - CI took 57 min on 8 cores against an aim of 30. A slice run at typical kept 7906 time points
   over 56 ns, one every 7 ps, although the circuit's own edges need far fewer. The cause was the
