@@ -76,15 +76,26 @@ layout key. Both are extracted figures.
 Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
            (mV)            (ps)            (mV)             (ps)                 bit errors
 =========  ==============  ==============  ===============  ===================  ==========
-typical    51.1            175.7           59.7             16.3                 0
-slow       24.3            63.9            22.0             26.3                 0
-fast       72.1            110.8           76.8             0                    0
+typical    51.1            175.7           47.8             162.8                0
+slow       24.3            63.9            19.9             59.2                 0
+fast       72.1            110.8           93.3             0                    0
 =========  ==============  ==============  ===============  ===================  ==========
 
-The specification's rows (precharge done 150 ps before the next window, 40 mV of integrated
-differential, both at the slow corner on the extracted block) are missed, and so is the margin at
-typical and fast. At the near die (2 mA code) the frontend gives 32.0 mV and 10 ps at slow, 84.5 mV
-and 0 ps at typical and 115.7 mV and 0 ps at fast. The decisions are right in every run.
+Both rows hold at typical. The specification's rows (precharge done 150 ps before the next window,
+40 mV of integrated differential, both at the slow corner on the extracted block) are missed, and
+so is the margin at fast. At the near die (2 mA code) the frontend gives 25.6 mV and 59 ps at slow,
+69.3 mV and 158 ps at typical and 129.4 mV and 0 ps at fast. The decisions are right in every run.
+
+At fast the frontend's hold caps keep about 1 mV of differential after every other release, while
+the integrating nodes settle 46 to 71 ps before the window. The integrator bench does not show it
+(111 ps at fast), and its cause has not been found.
+
+These figures were run with the window generator whose comparator clock leaves the generator with
+the window's closing edge. A later window generator that passes the comparator clocks through two
+more stages (not committed when this was written) gave, in one ``signoff run`` of this
+configuration, 57.1 mV and 146 ps at typical, 42.6 mV and 94 ps at slow and 75.3 mV and 61 ps at
+fast on the integrator bench: the comparator then reads the hold caps after the integration has
+ended.
 
 The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
 integrator bench at slow (lobes of 200 ps base).
