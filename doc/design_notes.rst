@@ -282,6 +282,16 @@ Receive front end
   and the layout made compact before the drawn block replaces the schematic. The schematic keeps
   its estimated loads meanwhile, and its figures are optimistic by that much.
 
+- With the integrator drawn, the frontend at slow read 19.9 mV (far die) and 25.6 mV (near die)
+  on the extracted block, against 78.6 mV on the schematic with no wiring. The integrator drives
+  its integrate switches through two buffers of its own, which take about 130 ps at slow with the
+  drawn wiring, while the comparator clock came straight from the window generator, so the
+  comparator read the hold caps while the integration still ran. The comparator clocks now pass
+  copies of those two buffers with the drawn wiring of their nodes, and the divider's clock, which
+  follows the comparator clocks, passes the same copy. The frontend at slow then reads 42.3 mV and
+  56.2 mV (extracted integrator), and the divider bench keeps at least 311 ps of set-up and 179 ps
+  of hold at every corner (schematic).
+
 Lane
 ----
 
