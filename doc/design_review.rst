@@ -216,3 +216,90 @@ Findings of the review of the landed transmitter and clocking
        3.0 to 3.4, the lanes 26 to 35, the model 3.6 to 3.9, and the trim samples 68 in all.
        .ci/run prints each run's CPU beside the budget. The whole run took 29 min 19 s (commit
        dade797). Covered.
+
+Findings of the review of the landed receiver, model, logic and flow
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R15
+     - The SDC timed the serialiser ports against ph0 at the logic's registers, while the
+       serialiser takes ph0 from the clock source, so at slow the nibbles reached the cell about
+       3.4 ns after its own ph0 edge and every byte mixed two words. The hand-off was a false path.
+     - high
+     - Time the ports against ph0 at the port with the launch tree counted, give ph0 a short tree
+       of its own, bound the hand-off by max-delay constraints.
+     - Not covered yet. It goes with the flow, which is not in CI.
+   * - R16
+     - The re-centre could lock onto the twin window 32 codes away when the drift at slow (309 ps)
+       put both runs at the ends of its scan.
+     - high
+     - Reject a run that touches either end of the scan, repeat until the move is small, check
+       alignment again.
+     - Not covered yet. The logic's re-centre is unchanged.
+   * - R17
+     - The model's fault narrowed the integrating pair in the integrator's schematic, which the
+       drawn block hides once signoff simulates its extraction.
+     - medium
+     - Plant the model's fault in a cell that stays schematic.
+     - Fixed. The planted slip is the preamp's load resistors at a tenth of their length (model
+       window 0.079 UI at slow on a patched copy, doc/notes/model.rst), and the faults check runs
+       it with the integrator's layout key set.
+   * - R18
+     - The frontend read its rows at the best of six bench-clock phases, so its slow-corner swing
+       sat above the swing where the slice operates.
+     - medium
+     - Read at the centre of the passing range of phase codes through the real interpolator and
+       window generator; the lane's swing at the trained code becomes an own row.
+     - Fixed. The frontend bench scans the phase code through the interpolator and window
+       generator and reads at the centre of the passing range (at slow 78.6 mV there against
+       96.7 mV at the best bench phase, same schematic cells). Own row swing_transistor on the
+       lane at every corner.
+   * - R19
+     - The glitch window left out the data edges of the early and nominal copies.
+     - medium
+     - Read the whole gap against a copy with the same pulses and no transition.
+     - Fixed. The driver bench has a reference copy whose data edge waits at the closed latch,
+       and the glitch is read over the whole gap against it and against gaps of the same copy
+       whose bit repeats (0.51 / 0.53 / 0.41 % at typical, slow and fast, schematic). Tests place
+       a glitch at the early copy's data edge and ringing with no transition.
+   * - R20
+     - The model's window and error rate took one trim step (5.6 to 6.7 mV) as the offset, less
+       than the 12 mV that the residual-offset row allows.
+     - medium
+     - Take 12 mV for the window and error-rate rows.
+     - Not covered yet.
+   * - R21
+     - The transistor window was read one code either side of each predicted edge, and an edge
+       outside that range was extrapolated.
+     - medium
+     - Step each edge until a passing and a failing code bracket it.
+     - Not covered yet.
+   * - R22
+     - Wire loads estimated at 0.5 to 3 fF where the first drawing carried 8 to 40 fF.
+     - high
+     - Draw the integrator compactly, tabulate its nets against the estimates, derive a rule,
+       redo every cell's estimates and rerun the rows.
+     - Partly covered. The integrator is drawn, extracted and simulated in both receive paths.
+       Its nets carry 3 to 39 fF, and the table and the rule (0.9 fF a terminal and 0.2 fF per um
+       of li to metal2) are in doc/notes/layout.rst. The extracted integrator missed the swing at
+       slow until the comparator clocks were delayed by copies of its window buffers. The other
+       cells keep their old estimates (open item wire-load-rule).
+   * - R23
+     - The model is linear, so at the near die with the 12 mA code it predicted 568 mV where the
+       transistors gave 351 mV.
+     - medium
+     - Take the front end's compression from a block deck; an agreement figure for every
+       published code and coupling.
+     - Not covered yet. It goes with the datasheet.
+
+The same round found that the driver and frontend benches counted errors against the serialiser's
+output. Both now compare with the words applied to d0..d7. The interpolator's INL row and the
+logic tests that skip without Icarus are not done yet.
