@@ -94,8 +94,8 @@ These figures were run with the window generator whose comparator clock leaves t
 the window's closing edge. A later window generator that passes the comparator clocks through two
 more stages (not committed when this was written) gave, in one ``signoff run`` of this
 configuration, 57.1 mV and 146 ps at typical, 42.6 mV and 94 ps at slow and 75.3 mV and 61 ps at
-fast on the integrator bench: the comparator then reads the hold caps after the integration has
-ended.
+fast on the integrator bench, and 42.3 mV and 83 ps at slow on the frontend: the comparator then
+reads the hold caps after the integration has ended.
 
 The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
 integrator bench at slow (lobes of 200 ps base).
