@@ -14,9 +14,16 @@ Conventions
   used only where a path fails speed at the slow corner, with that reason beside it.
 - Every MOSFET carries ``nf``, ``ad``, ``as``, ``pd`` and ``ps`` as numbers. For one finger of
   width W (um) we use ``ad = as = 0.29*W`` and ``pd = ps = 2*(W + 0.29)``.
-- Every internal net and every output of a cell has an estimated wire capacitance to ``vss``
-  (a ``Cw`` element, 0.5 fF plus 0.1 fF per um of expected route). The levels add the routes
-  between cells.
+- Every internal net and every output of a cell that is not drawn has an estimated wire
+  capacitance to ``vss`` (a ``Cw`` element). The levels add the routes between cells. The
+  extraction of the drawn integrator sets the rule for new estimates: 0.9 fF for each drain,
+  source or gate on the net, plus 0.2 fF per um of li, metal1 or metal2 and 0.1 fF per um of
+  metal3. In a compact row a net spans about 1 um for each terminal, plus 8 to 18 um where it
+  joins both the nfet and the pfet tracks. The cells drawn before this rule still carry the older
+  estimate of 0.5 fF plus 0.1 fF per um of route, which reads low by a factor of 3 to 10 against
+  the drawn nets (doc/notes/layout.rst), and are not yet re-estimated.
+- The integrator is drawn (``layout/integrator.tcl``). Its schematic carries no wire estimate,
+  and every bench simulates its extraction.
 - Resistors and capacitors that are part of the circuit are the kit's
   (``sky130_fd_pr__res_high_po``, ``res_xhigh_po``, ``cap_mim_m3_1`` or MOS capacitors). Remember
   that the heads of ``res_high_po`` add about 350 ohm per um of width to a short resistor.
