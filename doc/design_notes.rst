@@ -292,6 +292,32 @@ Receive front end
   56.2 mV (extracted integrator), and the divider bench keeps at least 311 ps of set-up and 179 ps
   of hold at every corner (schematic).
 
+Integrator layout
+-----------------
+
+- A compact first drawing with the first sizes left 5 to 6 mV of differential on the integrating
+  nodes after every release, because ``pchgb_x`` and ``reset_x`` coupled unequally to the two
+  halves. The analog devices are now drawn as mirror-image halves, 2 um from the logic, with the
+  logic's straps 1.5 um clear of them.
+- The mirror axis was first computed with the row's trailing diffusion gap, which put the straps
+  0.135 um off the devices' axis, and ``outn`` to ``reset_x`` came out at 0.22 fF against 0.04 fF
+  for ``outp``. The gap is now left out of the half-width.
+- After the release the integrating nodes float until the window opens, and the other path's
+  lobes coupled into them through the integrate switch's strips (0.7 to 1 fF from ``drn`` to
+  ``intn``), about 1 mV, which broke the 1 mV criterion of precharge done at every corner.
+  Shorter contacts on the switches and a short across the pair's drains while it dumps (``XDE``)
+  removed most of it.
+- The drawn integrating nodes carry about 10.6 fF of wiring and the hold caps about 7 fF, against
+  estimates of 2 and 3 fF, so the node capacitance rose by about half. The integrating pair and
+  its tail were doubled to win part of it back.
+- Logic pfets drawn as 6 um fingers pushed the analog pfets 2 um further from their tracks and
+  lost swing, so they were reverted. Driving the delay chain straight from ``pchgb`` shortened the
+  hold caps' precharge and gave no margin at slow, so it was not kept.
+- The precharge margin is still short at slow on the extracted block. The release runs through
+  six gates after ``pchgb``, each driving 12 to 40 fF of drawn wiring, and the release's own
+  charge lifts both nodes about 88 mV above vdd until the dummies act one stage later. Eleven
+  drawings and sizings are listed in doc/notes/layout.rst. Open.
+
 Lane
 ----
 
