@@ -76,26 +76,27 @@ layout key. Both are extracted figures.
 Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
            (mV)            (ps)            (mV)             (ps)                 bit errors
 =========  ==============  ==============  ===============  ===================  ==========
-typical    51.1            175.7           47.8             162.8                0
-slow       24.3            63.9            19.9             59.2                 0
-fast       72.1            110.8           93.3             0                    0
+typical    57.1            145.6           68.8             135.6                0
+slow       42.6            93.9            42.3             83.2                 0
+fast       75.3            60.7            103.3            0                    0
 =========  ==============  ==============  ===============  ===================  ==========
 
-Both rows hold at typical. The specification's rows (precharge done 150 ps before the next window,
-40 mV of integrated differential, both at the slow corner on the extracted block) are missed, and
-so is the margin at fast. At the near die (2 mA code) the frontend gives 25.6 mV and 59 ps at slow,
-69.3 mV and 158 ps at typical and 129.4 mV and 0 ps at fast. The decisions are right in every run.
+These figures come from the CI run on a clean clone of the drawing in the tree, with the
+comparator clocks passing copies of the integrator's two window buffers (attempt 12 below). The
+swing holds at every corner. The precharge margin is missed at every corner. At the near die
+(2 mA code) the frontend gives 97.1 / 56.2 / 144.3 mV and 118 / 74 / 0 ps at typical / slow /
+fast. The decisions are right in every run, and the lane carries PRBS7 with no error at every
+corner on the same extraction (lane bench).
 
-At fast the frontend's hold caps keep about 1 mV of differential after every other release, while
-the integrating nodes settle 46 to 71 ps before the window. The integrator bench does not show it
-(111 ps at fast), and its cause has not been found.
+At slow the margin is set by the common mode alone. The release's charge lifts both nodes about
+90 mV above vdd for 150 ps, until the dummies act one stage later. At fast the frontend's hold
+caps also keep about 1 mV of differential after every other release, while the integrating nodes
+settle 46 to 71 ps before the window. The integrator bench does not show that, and its cause has
+not been found.
 
-These figures were run with the window generator whose comparator clock leaves the generator with
-the window's closing edge. A later window generator that passes the comparator clocks through two
-more stages (not committed when this was written) gave, in one ``signoff run`` of this
-configuration, 57.1 mV and 146 ps at typical, 42.6 mV and 94 ps at slow and 75.3 mV and 61 ps at
-fast on the integrator bench, and 42.3 mV and 83 ps at slow on the frontend: the comparator then
-reads the hold caps after the integration has ended.
+With the comparator clock leaving the window generator on the window's closing edge, as before
+attempt 12, the frontend read 19.9 mV and 59 ps at slow, because the comparator read the hold
+caps while the integration still ran.
 
 The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
 integrator bench at slow (lobes of 200 ps base).
@@ -143,7 +144,16 @@ at slow. Margin and swing are the smallest over the eight bits.
 9   as 8, contacts over 15 %                                          2057    396       74      25.5
 10  as 9, drains shorted while the pair dumps (``XDE``, 4 um)         2207    408       64      20.7
 11  as 10, ``XDE`` at 3 um, dump inverter at 6 and 12 um              2180    408       64      24.3
+12  as 11, comparator clocks behind copies of the window buffers      2180    408       94      42.6
+13  as 12, dummy drivers at three times their width (netlist only)    2180    408       24      43.7
 ==  ================================================================  ======  ========  ======  ======
+
+Attempt 12 changed the window generator and the divider, not the drawing, and is the design in
+the tree. In attempt 13 the dummies switched while the slow release edge still had the precharge
+pfets on, so those pfets took back the dummies' charge and the overshoot after the release was left
+standing. At slow the margin is set by the common mode alone (the differential settles 290 to
+370 ps ahead of the window): the release's charge lifts both nodes about 90 mV above vdd for
+150 ps, until the dummies act.
 
 Attempts 1 and 2 ran with lobes of 200 ps base, the others with 240 ps. Attempt 11 is the drawing
 in the tree. On the bench its margin at typical and fast is 176 and 111 ps, against 59 and 0 ps in
