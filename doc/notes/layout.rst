@@ -69,8 +69,8 @@ The integrator bench (``benches/integrator.sp``) runs both integrators on the ex
 clocked by the window generator and loaded by the comparators, with lobes of 70 mV and 240 ps
 behind the preamp's load resistors. It tries six lobe positions on the first two bits and reads
 eight bits at the best. The frontend bench runs the whole receive path (far die, 4 mA code) with
-the drawn block, through a scratch copy of the slice configuration that carries the integrator's
-layout key. Both are extracted figures.
+the drawn block in both paths, because the slice configuration carries the integrator's layout
+key. Both are extracted figures.
 
 =========  ==============  ==============  ===============  ===================  ==========
 Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
@@ -101,28 +101,33 @@ caps while the integration still ran.
 The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
 integrator bench at slow (lobes of 200 ps base).
 
-Why the rows are missed
------------------------
+What the drawn loads did
+------------------------
 
 - The integrating nodes carry about 10 fF of wiring each and the hold caps 7 fF, against 2 and
   3 fF in the schematic's estimates. The node capacitance rises by about half, and the integrated
   swing falls with it. The integrating pair and its tail are now twice their first width to win
   part of it back.
 - The clock buffers put the integrate and dump switches two and three stages behind the window
-  generator's edges, while the comparator clock comes straight from the generator. At slow the
-  dump switches open about 200 ps after the window, and the comparator reads the hold caps before
-  the integration has ended.
+  generator's edges. While the comparator clock came straight from the generator, the comparator
+  read the hold caps at slow before the integration had ended. The comparator clocks now pass
+  copies of those two buffers (cells/window_generator.spice), and the divider's clock the same.
 - The release of the precharge runs through six gates after ``pchgb`` (``pchgb_1``, three delay
   stages, the release gates and the dummies' drivers). Each stage drives 12 to 40 fF of drawn
-  wiring and takes 60 to 120 ps at slow.
+  wiring and takes 60 to 120 ps at slow, and the release's charge then holds the common mode
+  above the 20 mV criterion for about 150 ps. This is what misses the precharge margin now.
 - After the release the integrating nodes float until the window opens. The trailing lobe of the
   other path's bit and the leading edge of the next lobe arrive in that time and move ``drn``
   against ``drp`` by 30 to 40 mV. Through the integrate switch's strips this left about 1 mV of
-  differential on the floating nodes, which restarts the 1 mV criterion of precharge done, at
+  differential on the floating nodes, which restarted the 1 mV criterion of precharge done at
   every corner. Short contacts on the switches and the short across the drains while the pair
-  dumps (``XDE``) remove most of it; at slow the release itself now comes too late.
+  dumps (``XDE``) remove most of it.
 - The smallest swing on the bench carries an offset that depends on the path and the data (2 to
   5 mV at slow, up to 20 mV on path B at fast before ``XDE``). Its cause has not been found.
+- The drawn block couples the clocks into ``gp`` and ``gn`` a little unevenly, which leaves a few
+  mV of differential on the gates that decays with the 5 ns coupling. The trim bench's search now
+  starts at 5 ns in place of 2 ns, because the held differential moved by up to 1.3 mV during a
+  search that started earlier (8 of 30 samples in a CI run).
 
 Attempts
 --------
