@@ -194,11 +194,9 @@ let neighbour = 0
 let shift = 0
 let bit = 0
 let value = 0
-* The search waits 5 ns, so that the first search decision does not come from the operating point,
-* and because the drawn integrator couples the clocks into gp and gn a little unevenly. That
-* leaves a differential of a few mV on the gates, which decays with the 5 ns coupling and moved
-* the held differential by up to 1.3 mV during a search that started at 2 ns.
-let start = 5n
+* One window of each path goes by before the search, so that the first search decision does not
+* come from the operating point.
+let start = 2n
 * The last decision is read by start + (last + 1)*period at the latest, from the first clocks
 * found below, and the run ends a fifth of a period after that.
 let finish = start + (last + 1.2)*period

@@ -28,17 +28,6 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the window generator's output inverter
 .ends
 
-.subckt clock_divider_window a y vdd vss
-Xn1 mid a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ as the window generator's copy of the integrator's window buffer
-Xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as the window generator's copy
-Xn2 y mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ as the window generator's copy of the switch driver
-Xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as the window generator's copy of the switch driver
-Xln vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ as the window generator's gate load
-Xlp vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ as the window generator's gate load
-Cw1 mid vss 12.5f $ as the window generator's copy
-Cw2 y vss 20f $ as the window generator's copy
-.ends
-
 * Gate loads of the window generator's other gates: its complement inverter on the input clock, and
 * a nand2, two nor2 and a keeper on the split clock
 .subckt clock_divider_complement a vdd vss
@@ -147,8 +136,7 @@ xclksplit clkpass clksplit vdd vss clock_divider_split
 xclkfanout clksplit vdd vss clock_divider_fanout
 xclknand vdd clksplit clkgate vdd vss clock_divider_nand2
 xclkfollow clkgate clkfollow vdd vss clock_divider_follow
-xclkwindow clkfollow clkwindow vdd vss clock_divider_window
-xclkn clkwindow clkn vdd vss clock_divider_phase
+xclkn clkfollow clkn vdd vss clock_divider_phase
 xclkp clkn clkp vdd vss clock_divider_clock
 
 * SLIP SYNCHRONISER AND EDGE DETECT
@@ -184,7 +172,6 @@ Cwclkpass clkpass vss 0.5f
 Cwclksplit clksplit vss 2.5f
 Cwclkgate clkgate vss 0.7f
 Cwclkfollow clkfollow vss 1f
-Cwclkwindow clkwindow vss 1f
 Cwclkn clkn vss 2.5f
 Cwclkp clkp vss 2.5f
 Cwslipb slipb vss 0.7f

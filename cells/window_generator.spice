@@ -39,20 +39,6 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nfet for similar edges
 .ends
 
-* The integrator drives its integrate switches through two buffers of its own, so the comparator
-* clock passes copies of them with the drawn integrator's wiring on their nodes. Without them the
-* comparator read the hold caps about 130 ps before the integration ended at slow.
-.subckt window_generator_follow a y vdd vss
-Xn1 mid a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ as the integrator's first window buffer
-Xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as the integrator's first window buffer
-Xn2 y mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ as the integrator's switch driver
-Xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as the integrator's switch driver
-Xln vss y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ gate load of the integrator's dump inverter
-Xlp vdd y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ gate load of the integrator's dump inverter
-Cw1 mid vss 12.5f $ drawn wiring of intg_b
-Cw2 y vss 20f $ drawn wiring of intg_d, less the comparator's own clock route
-.ends
-
 .subckt window_generator clk clk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd vss
 
 * TRUE AND COMPLEMENT CLOCKS
@@ -94,13 +80,11 @@ xloadc vdd clkc loadcn vdd vss window_generator_nand2
 * OUTPUTS
 xoutintga intgan intg_a vdd vss window_generator_output
 xouttracka trackan track_a vdd vss window_generator_output
-xoutcmpa cmpan cmpao vdd vss window_generator_output
-xfollowcmpa cmpao cmp_a vdd vss window_generator_follow
+xoutcmpa cmpan cmp_a vdd vss window_generator_output
 xoutpchgba pchgban pchgb_a vdd vss window_generator_output
 xoutintgb intgbn intg_b vdd vss window_generator_output
 xouttrackb trackbn track_b vdd vss window_generator_output
-xoutcmpb cmpbn cmpbo vdd vss window_generator_output
-xfollowcmpb cmpbo cmp_b vdd vss window_generator_follow
+xoutcmpb cmpbn cmp_b vdd vss window_generator_output
 xoutpchgbb pchgbbn pchgb_b vdd vss window_generator_output
 
 * WIRING
@@ -122,7 +106,6 @@ Cwtrackan trackan vss 0.7f
 Cwtracka track_a vss 1f
 Cwcmpan cmpan vss 0.7f
 Cwcmpa cmp_a vss 1f
-Cwcmpao cmpao vss 1f
 Cwpchgban pchgban vss 0.7f
 Cwpchgba pchgb_a vss 1f
 Cwintgbn intgbn vss 0.7f
@@ -131,7 +114,6 @@ Cwtrackbn trackbn vss 0.7f
 Cwtrackb track_b vss 1f
 Cwcmpbn cmpbn vss 0.7f
 Cwcmpb cmp_b vss 1f
-Cwcmpbo cmpbo vss 1f
 Cwpchgbbn pchgbbn vss 0.7f
 Cwpchgbb pchgb_b vss 1f
 .ends window_generator
