@@ -282,15 +282,22 @@ Receive front end
   and the layout made compact before the drawn block replaces the schematic. The schematic keeps
   its estimated loads meanwhile, and its figures are optimistic by that much.
 
-- With the integrator drawn, the frontend at slow read 19.9 mV (far die) and 25.6 mV (near die)
-  on the extracted block, against 78.6 mV on the schematic with no wiring. The integrator drives
-  its integrate switches through two buffers of its own, which take about 130 ps at slow with the
-  drawn wiring, while the comparator clock came straight from the window generator, so the
-  comparator read the hold caps while the integration still ran. The comparator clocks now pass
-  copies of those two buffers with the drawn wiring of their nodes, and the divider's clock, which
-  follows the comparator clocks, passes the same copy. The frontend at slow then reads 42.3 mV and
-  56.2 mV (extracted integrator), and the divider bench keeps at least 311 ps of set-up and 179 ps
-  of hold at every corner (schematic).
+- With the integrator drawn and its extraction in both paths, the frontend at slow read 19.9 mV
+  (far die) and 25.6 mV (near die), against 78.6 mV on the schematic with no wiring. The
+  integrator drives its integrate switches through two buffers of its own, which take about
+  130 ps at slow with the drawn wiring, while the comparator clock comes straight from the window
+  generator, so the comparator read the hold caps while the integration still ran. Comparator
+  clocks passed through copies of those two buffers (and the divider's clock through the same
+  copy) gave 42.3 mV and 56.2 mV, with the divider keeping at least 311 ps of set-up and 179 ps of
+  hold. The lane then carried PRBS7 with no error at every corner and the model's window was
+  0.261 UI at slow, but the comparator now fired after the sampler had opened, so its kickback
+  landed on the hold caps alone. The held differential at rest in the trim bench then moved by
+  1 to 1.6 mV from decision to decision (0.12 mV before), one of 30 mismatch samples ended at
+  12.5 mV of residual offset, and 8 others were rejected by the trim script. Starting the search
+  later did not cure it, because the movement follows the decisions. Not fixed: the comparator
+  clocks are back on the window's closing edge and the slice simulates the integrator's
+  schematic until the sampler is held open past the comparator clock (open item
+  integrator-in-slice).
 
 Integrator layout
 -----------------

@@ -250,8 +250,9 @@ Findings of the review of the landed receiver, model, logic and flow
      - medium
      - Plant the model's fault in a cell that stays schematic.
      - Fixed. The planted slip is the preamp's load resistors at a tenth of their length (model
-       window 0.079 UI at slow on a patched copy, doc/notes/model.rst), and the faults check runs
-       it with the integrator's layout key set.
+       window 0.079 UI at slow on a patched copy, doc/notes/model.rst). The faults check caught it
+       in a CI run with the integrator's layout key set; the key is out of the slice's
+       configuration again for now.
    * - R18
      - The frontend read its rows at the best of six bench-clock phases, so its slow-corner swing
        sat above the swing where the slice operates.
@@ -287,11 +288,11 @@ Findings of the review of the landed receiver, model, logic and flow
      - high
      - Draw the integrator compactly, tabulate its nets against the estimates, derive a rule,
        redo every cell's estimates and rerun the rows.
-     - Partly covered. The integrator is drawn, extracted and simulated in both receive paths.
-       Its nets carry 3 to 39 fF, and the table and the rule (0.9 fF a terminal and 0.2 fF per um
-       of li to metal2) are in doc/notes/layout.rst. The extracted integrator missed the swing at
-       slow until the comparator clocks were delayed by copies of its window buffers. The other
-       cells keep their old estimates (open item wire-load-rule).
+     - Partly covered. The integrator is drawn and extracted, with its own configuration and
+       rows. Its nets carry 3 to 39 fF, and the table and the rule (0.9 fF a terminal and 0.2 fF
+       per um of li to metal2) are in doc/notes/layout.rst. The drawn block misses the swing at
+       slow and the precharge margin, so the slice's benches still simulate its schematic (open
+       items integrator-in-slice and wire-load-rule), and the other cells keep their old estimates.
    * - R23
      - The model is linear, so at the near die with the 12 mA code it predicted 568 mV where the
        transistors gave 351 mV.

@@ -68,35 +68,41 @@ missing contact    caught by lvs (``integrator_missing_contact``)
 The integrator bench (``benches/integrator.sp``) runs both integrators on the extracted netlist,
 clocked by the window generator and loaded by the comparators, with lobes of 70 mV and 240 ps
 behind the preamp's load resistors. It tries six lobe positions on the first two bits and reads
-eight bits at the best. The frontend bench runs the whole receive path (far die, 4 mA code) with
-the drawn block in both paths, because the slice configuration carries the integrator's layout
-key. Both are extracted figures.
+eight bits at the best. The frontend bench ran the whole receive path (far die, 4 mA code) with
+the drawn block in both paths, through a copy of the slice configuration that carries the
+integrator's layout key. Both are extracted figures.
 
 =========  ==============  ==============  ===============  ===================  ==========
 Corner     bench swing     bench margin    frontend swing   frontend margin      frontend
            (mV)            (ps)            (mV)             (ps)                 bit errors
 =========  ==============  ==============  ===============  ===================  ==========
-typical    57.1            145.6           68.8             135.6                0
-slow       42.6            93.9            42.3             83.2                 0
-fast       75.3            60.7            103.3            0                    0
+typical    51.1            175.7           47.8             162.8                0
+slow       24.3            63.9            19.9             59.2                 0
+fast       72.1            110.8           93.3             0                    0
 =========  ==============  ==============  ===============  ===================  ==========
 
-These figures come from the CI run on a clean clone of the drawing in the tree, with the
-comparator clocks passing copies of the integrator's two window buffers (attempt 12 below). The
-swing holds at every corner. The precharge margin is missed at every corner. At the near die
-(2 mA code) the frontend gives 97.1 / 56.2 / 144.3 mV and 118 / 74 / 0 ps at typical / slow /
-fast. The decisions are right in every run, and the lane carries PRBS7 with no error at every
-corner on the same extraction (lane bench).
+These are the figures of the drawing in the tree with the window generator in the tree, whose
+comparator clocks leave on the window's closing edge. Both rows are missed at slow, and the
+precharge margin at fast as well. At the near die (2 mA code) the frontend gave 25.6 mV and
+59 ps at slow, 69.3 mV and 158 ps at typical and 129.4 mV and 0 ps at fast. The decisions are
+right in every run.
+
+With the comparator clocks passed through copies of the integrator's two window buffers
+(attempt 12 below), two CI runs on clean clones with the layout key in the slice gave
+57.1 / 42.6 / 75.3 mV and 146 / 94 / 61 ps on the integrator bench at typical / slow / fast,
+68.8 / 42.3 / 103.3 mV and 136 / 83 / 0 ps on the frontend, PRBS7 with no error on the lane at
+every corner and a model window of 0.261 UI at slow. The swing then held at every corner. But the
+comparator then fired after the sampler had opened, so its kickback landed on the hold caps
+alone, and in the trim bench the held differential at rest moved by 1 to 1.6 mV from decision
+to decision. One of 30 mismatch samples ended at 12.5 mV of residual offset against 12 mV, and
+others were rejected by the trim script. The change was taken back, and the layout key stays
+out of the slice's configuration until the sampler is held open past the comparator clock.
 
 At slow the margin is set by the common mode alone. The release's charge lifts both nodes about
 90 mV above vdd for 150 ps, until the dummies act one stage later. At fast the frontend's hold
 caps also keep about 1 mV of differential after every other release, while the integrating nodes
 settle 46 to 71 ps before the window. The integrator bench does not show that, and its cause has
 not been found.
-
-With the comparator clock leaving the window generator on the window's closing edge, as before
-attempt 12, the frontend read 19.9 mV and 59 ps at slow, because the comparator read the hold
-caps while the integration still ran.
 
 The first schematic, with its original sizes and no wiring at all, gave 50.2 mV and 221 ps on the
 integrator bench at slow (lobes of 200 ps base).
@@ -109,13 +115,14 @@ What the drawn loads did
   swing falls with it. The integrating pair and its tail are now twice their first width to win
   part of it back.
 - The clock buffers put the integrate and dump switches two and three stages behind the window
-  generator's edges. While the comparator clock came straight from the generator, the comparator
-  read the hold caps at slow before the integration had ended. The comparator clocks now pass
-  copies of those two buffers (cells/window_generator.spice), and the divider's clock the same.
+  generator's edges, while the comparator clock comes straight from the generator, so at slow the
+  comparator reads the hold caps before the integration has ended. Copies of those two buffers in
+  the comparator clocks cured the swing but moved the comparator's kickback onto the hold caps
+  alone (attempt 12).
 - The release of the precharge runs through six gates after ``pchgb`` (``pchgb_1``, three delay
   stages, the release gates and the dummies' drivers). Each stage drives 12 to 40 fF of drawn
   wiring and takes 60 to 120 ps at slow, and the release's charge then holds the common mode
-  above the 20 mV criterion for about 150 ps. This is what misses the precharge margin now.
+  above the 20 mV criterion for about 150 ps. This is what misses the precharge margin.
 - After the release the integrating nodes float until the window opens. The trailing lobe of the
   other path's bit and the leading edge of the next lobe arrive in that time and move ``drn``
   against ``drp`` by 30 to 40 mV. Through the integrate switch's strips this left about 1 mV of
@@ -124,10 +131,12 @@ What the drawn loads did
   dumps (``XDE``) remove most of it.
 - The smallest swing on the bench carries an offset that depends on the path and the data (2 to
   5 mV at slow, up to 20 mV on path B at fast before ``XDE``). Its cause has not been found.
-- The drawn block couples the clocks into ``gp`` and ``gn`` a little unevenly, which leaves a few
-  mV of differential on the gates that decays with the 5 ns coupling. The trim bench's search now
-  starts at 5 ns in place of 2 ns, because the held differential moved by up to 1.3 mV during a
-  search that started earlier (8 of 30 samples in a CI run).
+- In the trim bench with the layout key and the delayed comparator clocks, the held differential
+  at rest moved by up to 1.3 mV during the search (8 of 30 samples rejected). Starting the search
+  at 5 ns in place of 2 ns left one sample rejected and one at 12.5 mV of residual. The same
+  sample with the integrator's schematic and the delayed clocks moved by 1.6 mV, and with the
+  schematic and the clocks on the window's edge by 0.5 mV, so the movement comes from the
+  comparator clock's timing and not from the drawing.
 
 Attempts
 --------
@@ -153,8 +162,8 @@ at slow. Margin and swing are the smallest over the eight bits.
 13  as 12, dummy drivers at three times their width (netlist only)    2180    408       24      43.7
 ==  ================================================================  ======  ========  ======  ======
 
-Attempt 12 changed the window generator and the divider, not the drawing, and is the design in
-the tree. In attempt 13 the dummies switched while the slow release edge still had the precharge
+Attempt 12 changed the window generator and the divider, not the drawing, and was taken back for
+the trim's sake (see above). In attempt 13 the dummies switched while the slow release edge still had the precharge
 pfets on, so those pfets took back the dummies' charge and the overshoot after the release was left
 standing. At slow the margin is set by the common mode alone (the differential settles 290 to
 370 ps ahead of the window): the release's charge lifts both nodes about 90 mV above vdd for
