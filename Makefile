@@ -17,14 +17,14 @@ $(VENV)/installed: requirements.txt
 build: $(VENV)/installed
 	$(PYTHON) -m compileall -q model measure benches
 
-lane: build layout
+lane: build
 	signoff sim signoff/agocoil.toml lane --corner $(CORNER)
 
 # Near die at the 2 mA code, outside signoff run because a lane run costs about 25 CPU minutes.
 # The configuration is the project's with the lane's command given the near-die options.
 NEAR_CONFIG = build/near/agocoil_near.toml
 
-lane-near: build layout
+lane-near: build
 	mkdir -p $(dir $(NEAR_CONFIG))
 	sed 's|^command = "python3 benches/link.py lane"$$|command = "python3 benches/link.py lane --coupling 0.85 --drive 0"|' \
 	  signoff/agocoil.toml > $(NEAR_CONFIG)
@@ -37,7 +37,7 @@ lane-near: build layout
 PREDISTORTION_CONFIG = build/predistortion/agocoil_predistortion.toml
 PREDISTORTION_RESULTS = build/signoff/agocoil_predistortion.sim.predistortion/spec/predistortion/typical/predistortion.json
 
-predistortion: build layout
+predistortion: build
 	mkdir -p $(dir $(PREDISTORTION_CONFIG))
 	cp signoff/agocoil.toml $(PREDISTORTION_CONFIG)
 	printf '\n[[bench]]\n' >> $(PREDISTORTION_CONFIG)
@@ -56,7 +56,7 @@ logic: build
 MODEL_PARAMETERS_CONFIG = build/model_parameters/agocoil_model_parameters.toml
 MODEL_PARAMETERS_RESULTS = build/signoff/agocoil_model_parameters.sim.blocks/spec/blocks/typical/parameters.json
 
-model-parameters: build layout
+model-parameters: build
 	mkdir -p $(dir $(MODEL_PARAMETERS_CONFIG))
 	cp signoff/agocoil.toml $(MODEL_PARAMETERS_CONFIG)
 	printf '\n[[bench]]\n' >> $(MODEL_PARAMETERS_CONFIG)
@@ -84,20 +84,24 @@ doc/plots/channel_loss.png: channel/coil_pair.spice measure/channel.py measure/p
 doc/plots/lane_integrator.png: $(LANE_RAW) measure/plot_lane.py
 	$(PYTHON) -m measure.plot_lane $(LANE_RAW) $@
 
-signoff: build layout
+signoff: build
 	signoff run signoff/agocoil.toml
-	signoff run signoff/integrator.toml
 
 clean:
 	rm -rf build .pytest_cache
 
 # Integrator with its sampler, drawn by Magic from the kit's device generators into build/layout/
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot layout-signoff
 layout:
 	rm -f build/layout/integrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl
 	test -s build/layout/integrator.gds
 
 # Picture of the drawing, with the Python that carries KLayout's module
+# The drawn integrator's own configuration: DRC, LVS against layout/integrator.spice, its bench
+# and its fault, outside CI until the drawn block joins the slice
+layout-signoff: build layout
+	signoff run layout/integrator.toml
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_integrator.py build/layout/integrator.gds doc/plots/integrator_layout.png

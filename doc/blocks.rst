@@ -22,10 +22,11 @@ Conventions
   joins both the nfet and the pfet tracks. The cells drawn before this rule still carry the older
   estimate of 0.5 fF plus 0.1 fF per um of route, which reads low by a factor of 3 to 10 against
   the drawn nets (doc/notes/layout.rst), and are not yet re-estimated.
-- The integrator is drawn (``layout/integrator.tcl``), and its schematic carries no wire estimate,
-  because LVS holds it to the drawing. Its own configuration (signoff/integrator.toml) simulates
-  the extraction. The slice's benches still simulate the schematic, so the integrator's wiring is
-  missing from them (open item integrator-in-slice).
+- The integrator is drawn (``layout/integrator.tcl``) from its own schematic,
+  ``layout/integrator.spice``, which carries no wire estimate because LVS holds it to the drawing.
+  The drawn block's configuration (``layout/integrator.toml``) runs outside CI until the block joins
+  the slice. The slice keeps ``cells/integrator.spice`` with its estimated wire loads (open item
+  integrator-layout).
 - Resistors and capacitors that are part of the circuit are the kit's
   (``sky130_fd_pr__res_high_po``, ``res_xhigh_po``, ``cap_mim_m3_1`` or MOS capacitors). Remember
   that the heads of ``res_high_po`` add about 350 ohm per um of width to a short resistor.

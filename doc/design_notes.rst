@@ -295,9 +295,11 @@ Receive front end
   1 to 1.6 mV from decision to decision (0.12 mV before), one of 30 mismatch samples ended at
   12.5 mV of residual offset, and 8 others were rejected by the trim script. Starting the search
   later did not cure it, because the movement follows the decisions. Not fixed: the comparator
-  clocks are back on the window's closing edge and the slice simulates the integrator's
-  schematic until the sampler is held open past the comparator clock (open item
-  integrator-in-slice).
+  clocks are back on the window's closing edge. The resized schematic alone, with the doubled
+  pair, made the trim script reject 3 of 30 samples in a third CI run, so the slice keeps its
+  earlier integrator with estimated wire loads, and the drawn block with its own schematic
+  (layout/integrator.spice) stays in its own configuration outside CI (open item
+  integrator-layout).
 
 Integrator layout
 -----------------

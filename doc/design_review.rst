@@ -252,7 +252,7 @@ Findings of the review of the landed receiver, model, logic and flow
      - Fixed. The planted slip is the preamp's load resistors at a tenth of their length (model
        window 0.079 UI at slow on a patched copy, doc/notes/model.rst). The faults check caught it
        in a CI run with the integrator's layout key set; the key is out of the slice's
-       configuration again for now.
+       configuration again for now, and the fault is caught on the schematic as well.
    * - R18
      - The frontend read its rows at the best of six bench-clock phases, so its slow-corner swing
        sat above the swing where the slice operates.
@@ -289,10 +289,11 @@ Findings of the review of the landed receiver, model, logic and flow
      - Draw the integrator compactly, tabulate its nets against the estimates, derive a rule,
        redo every cell's estimates and rerun the rows.
      - Partly covered. The integrator is drawn and extracted, with its own configuration and
-       rows. Its nets carry 3 to 39 fF, and the table and the rule (0.9 fF a terminal and 0.2 fF
-       per um of li to metal2) are in doc/notes/layout.rst. The drawn block misses the swing at
-       slow and the precharge margin, so the slice's benches still simulate its schematic (open
-       items integrator-in-slice and wire-load-rule), and the other cells keep their old estimates.
+       rows outside CI. Its nets carry 3 to 39 fF, and the table and the rule (0.9 fF a terminal
+       and 0.2 fF per um of li to metal2) are in doc/notes/layout.rst. The drawn block misses the
+       swing at slow and the precharge margin, so the slice keeps its earlier integrator with
+       estimated loads (open items integrator-layout and wire-load-rule), and the other cells
+       keep their old estimates.
    * - R23
      - The model is linear, so at the near die with the 12 mA code it predicted 568 mV where the
        transistors gave 351 mV.

@@ -52,7 +52,7 @@ one against the other.
 Extracted figures
 -----------------
 
-Figures of ``signoff run signoff/integrator.toml`` on the drawn block:
+Figures of ``signoff run`` of the drawn block's configuration:
 
 =================  ======================================================================
 Check              Result
@@ -95,8 +95,14 @@ every corner and a model window of 0.261 UI at slow. The swing then held at ever
 comparator then fired after the sampler had opened, so its kickback landed on the hold caps
 alone, and in the trim bench the held differential at rest moved by 1 to 1.6 mV from decision
 to decision. One of 30 mismatch samples ended at 12.5 mV of residual offset against 12 mV, and
-others were rejected by the trim script. The change was taken back, and the layout key stays
-out of the slice's configuration until the sampler is held open past the comparator clock.
+others were rejected by the trim script. The change was taken back. In a third CI run the
+slice simulated the resized schematic (``layout/integrator.spice``, no wiring) with the comparator
+clocks on the window's edge, and the trim script rejected 3 of 30 samples: in two the held
+differential at rest moved by more than 1 mV during the search, and in one the step to the next
+code came out negative. With the doubled pair the held differential moves twice as far for the
+same disturbance at the gates. The slice therefore keeps its earlier integrator with estimated
+wire loads, and the drawn block joins it once the sampler is held open past the comparator clock
+and the trim holds with the doubled pair.
 
 At slow the margin is set by the common mode alone. The release's charge lifts both nodes about
 90 mV above vdd for 150 ps, until the dummies act one stage later. At fast the frontend's hold
