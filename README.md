@@ -28,24 +28,24 @@ Results
 -------
 
 Schematic with estimated junction and wire loads, far die (k = 0.3), 4 mA code, from the
-`signoff run signoff/agocoil.toml` of the CI runs on a clean clone of commits c363b73 and dade797,
-which give the same figures. Nothing is
-drawn into the slice yet. The
-lane runs on the trim and phase codes that the slice logic finds in Icarus against the model at
-its corner (doc/notes/lane.rst); the model's parameters come from block decks at the same corner
-(doc/notes/model.rst). Every row not met or not built stands in signoff/pending with its reason.
+`signoff run signoff/agocoil.toml` of the CI run on a clean clone of commit 8b26d95. The lane runs
+on the trim and phase codes that the slice logic finds in Icarus against the model at its corner
+(doc/notes/lane.rst); the model's parameters come from block decks at the same corner
+(doc/notes/model.rst). The frontend takes its windows from the phase interpolator and window
+generator and reads at the centre of its passing phase codes. Every row not met or not built
+stands in signoff/pending with its reason.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 144 bits | 0 of 144 bits | 0 of 144 bits | lane |
 | Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 9.64 | (8.64) | (11.13) | lane |
-| Coil current at a data transition away from a clock edge | under 10 % of the peak | 1.73 % | 4.17 % | 1.10 % | driver |
-| Integrated differential at the comparator input | at least 40 mV | 82.6 | 59.5 | 110.1 | frontend |
-| Precharge done before the next window | at least 150 ps | 298 | 186 | 220 | frontend |
-| Last serialiser edge to latched comparator output | at most 3 UI | 1.40 | 1.72 | 1.24 | frontend |
+| Coil current at a data transition away from a clock edge | under 10 % of the peak | 0.51 % | 0.53 % | 0.41 % | driver |
+| Integrated differential at the comparator input | at least 40 mV | 78.5 | 48.5 | 109.9 | frontend |
+| Precharge done before the next window | at least 150 ps | 291 | 181 | 224 | frontend |
+| Last serialiser edge to latched comparator output | at most 3 UI | 1.35 | 1.63 | 1.18 | frontend |
 | Strobe duty cycle, k = 0.3 and 0.85 | 40 to 60 % | 50.4 to 51.1 over both couplings and all corners | | | strobe |
 | Strobe edges missed or doubled, k = 0.3 and 0.85 | 0 | 0 | 0 | 0 | strobe |
-| Residual comparator offset after trim, 30 mismatch samples | at most 12 mV | 8.6 worst | | | trim |
+| Residual comparator offset after trim, 30 mismatch samples | at most 12 mV | 8.64 worst | | | trim |
 | Sampling window in the model | at least 0.2 UI (stretch 0.4) | 0.392 | 0.295 | 0.443 | model |
 | Error rate estimate in the model, 1 ps rms jitter | at most 1e-12 | 1e-99 (floor) | 1e-88.8 | 1e-99 | model |
 | Model against transistors, integrated swing | within 20 % | 5.1 % | 2.5 % | 3.6 % | lane |
@@ -54,7 +54,7 @@ its corner (doc/notes/lane.rst); the model's parameters come from block decks at
 | Logic bench around the model, with calibrations that can't succeed | 0 failures | 0 of 15 cases (no corner) | | | logic |
 | Outputs unknown after reset in Icarus | 0 | 0 (no corner) | | | logic |
 | Flow slack at slow and fast, and routing | slack at least 0, 0 violations | set-up -1.22 ns at slow after the clock tree, not routed (not in CI) | | | flow |
-| Integrated swing and precharge, extracted integrator | as above, at slow | first drawing misses both, not in the slice | | | frontend |
+| Integrated swing and precharge, extracted integrator | 40 mV, 150 ps at slow | 24.3 mV and 64 ps on its own bench, not in the slice (open) | | | integrator |
 
 | Own row | Limit | Worst over the corners | Bench |
 |---|---|---|---|
@@ -65,7 +65,8 @@ its corner (doc/notes/lane.rst); the model's parameters come from block decks at
 | Divider slips of 5 and 10 ns at six phases and a held level | one cycle each | 0 errors in 7 | divider |
 | Deserialiser capture from comparators clocked by the window generator | 0 errors | 0 of 208 to 216 | divider |
 | Strobe edge delay spread (toggles on the trailing lobe only) | at most 60 ps | 14.6 ps | strobe |
-| Near die (k = 0.85) at the 2 mA code: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 82.6 mV, 184 ps, 1.71 UI | frontend |
+| Near die (k = 0.85) at the 2 mA code: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 67.9 mV, 182 ps, 1.62 UI | frontend |
+| Swing of the whole slice at the trained phase code | at least 40 mV | 52.7 mV | lane |
 | Coil current ringing a quarter UI after each edge | under 10 % | 5.8 % | driver |
 | Transmit pulse width | 306.5 to 318.5 ps | 309.2 to 315.7 ps | driver |
 | Bias started at 1.71 and 1.89 V, 0 and 105 C | at least 5 uA/um | 8.5 uA/um | bias |
@@ -78,13 +79,16 @@ with the supply, so a phase trained at one end of the range must be re-centred a
 (doc/notes/drift.rst). The sequencer re-centres on command, which the logic bench checks
 against the model with its window moved by 125 ps.
 
-A first drawing of the integrator with its sampler showed its window and precharge nets at 8 to
-40 fF against the schematic's estimates of 0.5 to 3 fF, and extracted it missed the precharge
-margin at every corner. The schematic keeps its estimates until the integrator is redrawn and
-its logic resized, so the frontend's precharge and swing figures above are optimistic
-(doc/design_notes.rst).
+The integrator with its sampler is drawn (layout/integrator.tcl, doc/plots/integrator_layout.png)
+from a resized schematic of its own, layout/integrator.spice: clean in DRC, matched in LVS,
+2180 um2 with 408 fF of extracted wiring. Extracted, its own bench misses the precharge margin
+(176 / 64 / 111 ps at typical / slow / fast) and the swing at slow (24.3 mV), and in both receive
+paths it cost a row of the slice whichever comparator clock timing was tried (doc/notes/layout.rst).
+The slice's benches therefore still simulate the earlier integrator schematic with estimated
+wire loads, which the drawing shows to be low by a factor of 3 to 10, so the frontend's swing and
+precharge figures above are optimistic (open items integrator-layout and wire-load-rule).
 
-ngspice transient is noiseless and the lane compares 128 bits of PRBS7, so a zero error count
+ngspice transient is noiseless and the lane compares 144 bits of PRBS7, so a zero error count
 proves no low error rate. The model's error rate is an estimate under the noise and the 1 ps rms
 jitter that it states.
 
@@ -100,15 +104,19 @@ Commands
 | `make lane-near` | the lane at the near die (k = 0.85) and the 2 mA code, outside signoff (`CORNER=` as for `make lane`) |
 | `make flow` | the slice logic through the stock OpenROAD flow at slow and fast (not yet routed) |
 | `make predistortion` | the sweep of the driver's bias resistors and shunt against the model's window at typical, and its plot |
+| `make layout` | draws the integrator with its sampler in Magic into build/layout/; `make layout-signoff` runs its own configuration (DRC, LVS, its bench and fault) and `make layout-plot` redraws doc/plots/integrator_layout.png |
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3.11 with the packages of requirements.txt, the SKY130 PDK
+The project needs ngspice 45, Icarus Verilog 13, Magic, Python 3.11 with the packages of requirements.txt, the SKY130 PDK
 under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in
 signoff/pending with its reason. `.ci/run` installs what is missing, builds, runs the tests and
 `signoff run` on every configuration in signoff/, and prints the open items, the time of each bench
-run and its own time. Its last run on a clean clone (commit dade797) took 29 min 19 s on 8
-cores, within the aim of 30, with 234 CPU minutes read by ngspice and the logic bench. The OpenROAD flow
-(`make flow`) is not in CI yet: it has not routed the logic (open items flow and flow rows).
+run and its own time. Its last run on a clean clone (commit 8b26d95) took 32 min 11 s on 8 cores,
+over the aim of 30 (open item frontend-cpu), with 220 CPU minutes read by ngspice and the logic
+bench. Two things are not in CI yet: the drawn integrator's configuration (`make layout-signoff`),
+whose block does not yet meet its rows (open item integrator-layout), and the OpenROAD flow
+(`make flow`), which has not routed the logic (open items flow and flow rows). Magic draws the
+integrator in CI all the same (`make layout`).
 
 Layout of the repository
 ------------------------
