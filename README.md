@@ -54,7 +54,7 @@ stands in signoff/pending with its reason.
 | Logic bench around the model, with calibrations that can't succeed | 0 failures | 0 of 15 cases (no corner) | | | logic |
 | Outputs unknown after reset in Icarus | 0 | 0 (no corner) | | | logic |
 | Flow slack at slow and fast, and routing | slack at least 0, 0 violations | set-up -1.22 ns at slow after the clock tree, not routed (not in CI) | | | flow |
-| Integrated swing and precharge, extracted integrator | 40 mV, 150 ps at slow | 24.3 mV and 64 ps on its own bench, not in the slice (open) | | | integrator |
+| Integrated swing and precharge, extracted integrator | 40 mV, 150 ps at slow | 24.3 mV and 64 ps, extracted, on its own bench (`make layout-signoff` of the final drawing, doc/notes/layout.rst), not in the slice (open) | | | integrator |
 
 | Own row | Limit | Worst over the corners | Bench |
 |---|---|---|---|
