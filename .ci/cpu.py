@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # CPU minutes a corner (a sample for trim) in the plan's budget
-BUDGET = {"interpolator": 12, "divider": 4, "driver": 4.5, "strobe": 3, "frontend": 3, "trim": 0.7,
+BUDGET = {"interpolator": 12, "interpolator_steps": 3, "divider": 4, "driver": 4.5, "strobe": 3, "frontend": 3, "trim": 0.7,
           "model": 3, "lane": 25, "logic": 2, "flow": 15}
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 COMMAND = re.compile(r"^\w+_cpu_seconds = ([0-9.eE+-]+)", re.M)

@@ -69,6 +69,8 @@ Cwlag lag vss 23.3f
 * Two inverters with shared tails compare the mixing node of a core with that of the core half a
 * period away, and a latch holds the result. The outputs switch where the two nodes cross, and the
 * next edge is the same crossing mirrored, so the duty cycle does not depend on rise against fall.
+* The latch is weak, so that inputs of 0 to 1.1 V overturn it, which is all that two route gates
+* pass at ss, 1.71 V and 0 C. A second latch on the full-swing drive inverters sharpens the edges.
 .subckt phase_interpolator_route a y on onb vdd vss
 Xn y on a vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ passes a mixing node to a comparison input; at 0.84 um two in series with their wiring cut the swing to 0.2 to 1.1 V at slow
 Xp y onb a vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as wide as the nfet
@@ -85,18 +87,25 @@ xholdt at ac vdd vss phase_interpolator_keeper
 xholdc ac at vdd vss phase_interpolator_keeper
 xdrive ac drive vdd vss phase_interpolator_drive
 xmatch at match vdd vss phase_interpolator_drive
+xrelatchdrive match drive vdd vss phase_interpolator_relatch
+xrelatchmatch drive match vdd vss phase_interpolator_relatch
 xout drive out vdd vss phase_interpolator_output
 Cwat at vss 12.3f
 Cwac ac vss 12.3f
 Cwtailn tailn vss 3.3f
 Cwtailp tailp vss 6.6f
-Cwdrive drive vss 10.1f
-Cwmatch match vss 4.6f
+Cwdrive drive vss 14.5f
+Cwmatch match vss 9.0f
 .ends phase_interpolator_sense
 
 .subckt phase_interpolator_keeper a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.134 nf=1 ad=0.3289 as=0.3289 pd=2.848 ps=2.848 $ weak latch, sharpens both edges and keeps the duty cycle within 0.5 %
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.268 nf=1 ad=0.6577 as=0.6577 pd=5.116 ps=5.116 $ twice the nfet
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.567 nf=1 ad=0.1644 as=0.1644 pd=1.714 ps=1.714 $ weak, so that the inputs overturn it down to 1.55 V at ss and 0 C
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.134 nf=1 ad=0.3289 as=0.3289 pd=2.848 ps=2.848 $ twice the nfet
+.ends
+
+.subckt phase_interpolator_relatch a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.8 of the drive inverter, so either side overturns it at any process skew
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nfet
 .ends
 
 .subckt phase_interpolator_drive a y vdd vss
