@@ -262,6 +262,11 @@ wclk               DRAM       200 MHz word clock of the bit's deserialisers
 slip               DRAM       slips the word clock by one sampling cycle
 =================  =========  ============================================================
 
+The driver's data latch is clocked by the pulse that clk and clk90 cut, and the serialiser's data
+follows ph0, so the transmit clock must keep its phase against ph0. In the benches clk rises
+through vdd/2 91 ps after ph0, and clk90 a quarter period after clk. The driver bench holds its
+rows with clk 81 ps early or late against that phase, and no wider range was run.
+
 The strobe path is a copy of the data path at the 6 mA code, whose receiver limits the preamp
 output to an 800 MHz clock. The receive phases q0..q7 are to be locked to it by a receive clock
 generator, which this design does not contain.
