@@ -591,6 +591,29 @@ Interpolator rows at the wire loads
   interpolator row holds at the three corners (DNL 0.28 LSB at slow) without a circuit change,
   and the testbench takes about 5.6 CPU minutes a corner.
 
+Interpolator clock stopped after a code step at ss, 1.71 V and 0 C
+-------------------------------------------------------------------
+
+- With slow transistors at 1.71 V and 0 C the sampling clocks stopped after a one-code step and
+  came back only at the step to 32: in the step testbench three of the four single-code steps
+  left clk without an edge, and code 0 gave its first edge 139 ns after the phases started. The
+  locked corners never put ss at 0 C, and the crossed-corner runs of the interpolator predate its
+  resizing for the wire loads. The mixing nodes reach each sense stage through two route gates,
+  whose pfets were as wide as their nfets, and arrive with 0 to 1.1 V. The sense stage's latch
+  (1.134 and 2.268 um) was as strong as its pfet input path, so it held its state.
+- A latch at half width ran the clock there, down to 1.65 V, but left the output edges slow, and
+  the duty error rose to 5.0, 4.5 and 2.2 % at typical, slow and fast against 2 %. Route pfets at
+  twice the nfet kept the latch and the duty cycle, and raised the inputs to 1.23 V, but the
+  clock stopped again at 1.68 V. Keepers gated by their own inputs, stronger input pfets and a
+  second shared-tail pair on the latch outputs all left a duty error of 3 to 8 %.
+- The latch is now at half width, and a second latch on the drive inverters, which have
+  full-swing inputs, sharpens the edges again. It is 0.8 of the drive inverter, so one side or the
+  other overturns it at any process skew. The clock runs after every step at the twelve
+  crossings of tt, ss and ff with 1.71 and 1.89 V and 0 and 105 C (step testbench), and at ss and
+  0 C down to 1.55 V with the code stepped every 3 ns (scratch deck). The duty error is 0.81,
+  0.81 and 0.11 % at typical, slow and fast and 3.41 % at ss, 1.71 V and 0 C, where no row
+  holds it, and the interpolator takes 4.53 pJ/bit at typical against 4.49.
+
 Comparator reset at slow
 ------------------------
 

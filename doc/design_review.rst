@@ -328,6 +328,11 @@ Findings of the review of the landed receiver, model, logic and flow
        The near die's 2 mA code has its own lane bench (lane_near) with agreement rows at every
        corner, beside the far die's 4 mA code. The 6 and 12 mA codes are not run through the
        slice and are not published.
+   * - R24
+     - At ss, 1.71 V and 0 C the sampling clocks stopped after a code step.
+     - high
+     - Weaker first latch, second latch on the drive inverters.
+     - Step testbench, rows at every corner and at slow, 0 C. Fixed.
 
 The same round found that the driver and frontend benches counted errors against the serialiser's
 output. Both now compare with the words applied to d0..d7. The interpolator has an INL row

@@ -26,9 +26,13 @@ inverter puts each phase onto the input pairs of its units. The units pull one m
 - the lag bus carries a copy of the fixed unit's input pair, so both buses see equal loads.
 
 The outputs come from two sense stages. Each compares the mixing node of a core with that of its
-complement core through two inverters with shared tails, and a weak latch sharpens the result.
+complement core through two inverters with shared tails, and a weak latch holds the result.
 An output edge is the crossing of the two nodes, and the next edge is the same crossing with the
-roles swapped, so the duty cycle does not depend on the ratio of rise to fall. Two levels of pass
+roles swapped, so the duty cycle does not depend on the ratio of rise to fall. With slow
+transistors at 1.71 V and 0 C the two route gates pass the mixing nodes with only 0 to 1.1 V, so
+the latch is kept weaker than the input pair (0.567 um nfet, 1.134 um pfet). The slow edges that
+it leaves are sharpened by a second latch on the drive inverters behind it, which see full-swing
+inputs and are 1.25 times its width. Two levels of pass
 gates pick the cores. clk compares core m with core m + 2 and clk90 core m + 1 with core m + 3,
 where m = 2 p5 + p4. The first level is shared by the true and complement inputs, and every mixing
 node carries exactly one selected path. clk90 carries a copy of the divider's clock input, so both
@@ -71,9 +75,11 @@ measured one was within 4.5 ps of it at every code but code 54 (9.9 ps), which a
 period leaves the measured edges within about 0.4 ps of their final phase (0.8 ps at code 54).
 
 A code change that crosses a multiple of 16 (p4 or p5 changes) can swallow one period of clk or
-clk90. In the testbench runs of the Results section, clk had a gap of 2.5 ns at codes 15 to 16 and 31 to 32 at
-typical and slow, and clk90 at 47 to 48 and 63 to 0 (and 31 to 32 at slow). At fast no period was
-lost. The divider counts clk, so such a write can move the word alignment by one sampling cycle.
+clk90. In the testbench runs of the Results section, clk had a gap of 2.5 ns at codes 15 to 16 and
+31 to 32 at slow, and clk90 at 47 to 48 and 63 to 0 at typical and slow (and 31 to 32 at slow). At
+fast no period was lost. The divider counts clk, so such a write can move the word alignment by
+one sampling cycle. After a single-code step the clocks run again within a period or two at every
+corner and crossing that the step testbench runs (see Results).
 
 Window generator
 ----------------
@@ -148,28 +154,34 @@ its latch, so a decision for slot 3 must also pass the latch before that edge.
 Testbenches
 -----------
 
-Two testbenches cover the cells, each run at typical, slow and fast.
+Three testbenches cover the cells, each run at typical, slow and fast. The step testbench also
+runs at slow transistors with 0 C, where the sense stage's latch holds hardest against its inputs.
 
-================  ==========================================================================
-Testbench         Contents
-================  ==========================================================================
-interpolator      the interpolator fed by the bench phases, loaded by the window generator
-                  (10 fF on each output) and the clock divider (11 fF on each output), with
-                  6 fF of route on clk and clk90. Codes 0 to 63 and 0 again, each bit
-                  changing in 100 ps behind 1 kohm. The first code is held 6.5 ns, and each
-                  later code 3.7 ns after a change of p0 and p1 alone, 5.05 ns after a change
-                  of p2 and 5.75 ns after a change of the phase selects, the last 0.2 ns
-                  longer. 270.7 ns in all.
-divider           the window generator, two comparators with their trim DACs at code 16, the
-                  clock divider and both deserialisers. clk and clk90 come from bench sources
-                  with 6 fF of route each. Each comparator input is a bench source behind
-                  200 ohm, 200 mV below vdd in common mode, that changes while its comparator
-                  is reset: 200 mV on even cycles and 10 mV on odd cycles. Path A repeats
-                  1 1 0 1 0 and path B 1 1 1 0 0 1 0. Slip pulses of 5 and 10 ns rise at six
-                  phases of clk, and a last rise stays high for the final 12 ns. The unused
-                  windows carry 12 to 15 fF, cmp and the decisions 3 fF of route, the enables
-                  3 fF, the word clock 10 fF and each output 7 fF. 156 ns in all.
-================  ==========================================================================
+==================  ==========================================================================
+Testbench           Contents
+==================  ==========================================================================
+interpolator        the interpolator fed by the bench phases, loaded by the window generator
+                    (10 fF on each output) and the clock divider (11 fF on each output), with
+                    6 fF of route on clk and clk90. Codes 0 to 63 and 0 again, each bit
+                    changing in 100 ps behind 1 kohm. The first code is held 6.5 ns, and each
+                    later code 3.7 ns after a change of p0 and p1 alone, 5.05 ns after a change
+                    of p2 and 5.75 ns after a change of the phase selects, the last 0.2 ns
+                    longer. 270.7 ns in all.
+interpolator_steps  the same cells and loads, with code 0 from power-up and then the single-code
+                    steps 0 to 1, 7 to 8, 15 to 16 and 31 to 32. Each new code is held 56 ns,
+                    longer than the five core clocks (50 ns) that the logic discards after a code
+                    write, and 7, 15 and 31 are set 6 ns ahead of their step. Each bit changes in
+                    40 ps behind 200 ohm. 256 ns in all.
+divider             the window generator, two comparators with their trim DACs at code 16, the
+                    clock divider and both deserialisers. clk and clk90 come from bench sources
+                    with 6 fF of route each. Each comparator input is a bench source behind
+                    200 ohm, 200 mV below vdd in common mode, that changes while its comparator
+                    is reset: 200 mV on even cycles and 10 mV on odd cycles. Path A repeats
+                    1 1 0 1 0 and path B 1 1 1 0 0 1 0. Slip pulses of 5 and 10 ns rise at six
+                    phases of clk, and a last rise stays high for the final 12 ns. The unused
+                    windows carry 12 to 15 fF, cmp and the decisions 3 fF of route, the enables
+                    3 fF, the word clock 10 fF and each output 7 fF. 156 ns in all.
+==================  ==========================================================================
 
 The interpolator testbench runs with device bypass (``.option bypass=1``), which skips devices
 whose terminals have not moved and saves a quarter of the run. Its output edges stay within
@@ -187,6 +199,14 @@ the line. A code without a phase fails the run. DNL is each of the 64 steps, the
 shows in step_ps and in the DNL of the wrap. The quadrature error is clk90 - clk - 312.5 ps. The
 script also gives the window width error of intg_a and intg_b, the delays clk to intg_a and clk90
 to cmp_a, and the energy per bit (at 1.6 Gb/s) of each cell from its own supply.
+
+``measure/interpolator_steps.py`` judges each single-code step from 50 ns after it to the end of
+its hold. A step counts as stopped unless both clk and clk90 give a rising edge every period
+there, each period within a quarter of 1.25 ns. The script also gives the whole periods lost
+after any step (the longest gap between rising edges from the last edge before the step, less
+one), the first clk edge after the phases start, and the phase of each new code against code 0
+plus its nominal steps, in steps of 19.53 ps. A code order other than the testbench's, or a hold
+shorter than the discard, fails the run.
 
 ``measure/divider.py`` counts, for each rising edge of slip, the shift of the word clock in clock
 periods until the next slip. A shift other than one is a slip error. The enables are checked to
@@ -255,45 +275,56 @@ path A holds for 185 ps or more. Every decision of both comparators was right at
 Results
 -------
 
-The interpolator figures are from ``signoff sim`` of the interpolator testbench at each corner
-(``signoff sim build/interp/inl.toml interpolator --corner slow``, a copy of
-``signoff/agocoil.toml`` with the INL row added) on the schematics with the rule's wire loads, as
-of commit 91c9c19, and the testbench holds above. Energy is per bit at 1.6 Gb/s, from each cell's
-own supply. CPU is the analysis time that ngspice reports, on 8 cores shared with other work.
+The interpolator figures are from ``signoff sim signoff/agocoil.toml interpolator
+interpolator_steps --corner slow`` (and typical, fast) on the schematics with the rule's wire
+loads, as of commit 1c9834a, and the testbench holds above. Energy is per bit at 1.6 Gb/s, from
+each cell's own supply. CPU is the analysis time that ngspice reports, on 8 cores loaded with 12
+to 14 simulations.
 
 ================================  ========  ========  ========  ==========================
 Figure                            Typical   Slow      Fast      Budget
 ================================  ========  ========  ========  ==========================
-step_ps                           19.531    19.549    19.536    19 to 20
-dnl_lsb                           0.054     0.276     0.146     0.5
-inl_lsb                           0.061     0.263     0.209     1
-quadrature_error_ps               1.22      2.30      1.20      20
-duty_error_pct                    0.58      0.97      0.17      2
+step_ps                           19.529    19.533    19.535    19 to 20
+dnl_lsb                           0.065     0.082     0.123     0.5
+inl_lsb                           0.070     0.086     0.168     1
+quadrature_error_ps               1.22      1.70      1.08      20
+duty_error_pct                    0.81      0.81      0.11      2
 monotonic                         1         1         1         1
-interpolator_delay_ps             805       983       623
-window_error_ps                   8.3       13.8      4.9
-window_delay_ps                   416       553       329
+interpolator_delay_ps             756       953       591
+window_error_ps                   8.3       13.5      5.0
+window_delay_ps                   416       552       329
 compare_delay_ps                  416       553       330
-interpolator CPU (min)            5.6       5.8       5.4       12
-interpolator_pj_per_bit           4.49      3.87      5.14
-window_pj_per_bit                 1.04      0.95      1.18
+interpolator CPU (min)            5.8       5.8       5.7       12
+interpolator_pj_per_bit           4.53      3.93      5.18
+window_pj_per_bit                 1.05      0.95      1.18
 divider_pj_per_bit                0.50      0.46      0.56
 ================================  ========  ========  ========  ==========================
 
 interpolator_delay_ps is q0 to clk at code 0, window_delay_ps clk to intg_a and compare_delay_ps
-clk90 to cmp_a, all rising. The step of the line is within 0.02 ps of the period over 64 at the
-three corners. The INL is a bow that repeats in every octant within 0.1 LSB. At slow the first
-half of an octant lies below the line (-0.22 LSB) and the second half above it (+0.23 LSB), so the
-step into the next octant is the shortest (DNL -0.28 LSB). At fast the middle of an octant lies
-above the line (+0.15 LSB) and both ends below it (-0.20 LSB).
+clk90 to cmp_a, all rising. The step of the line is within 0.01 ps of the period over 64 at the
+three corners. The INL is a bow that repeats in every octant within 0.01 LSB. At typical it
+stays within 0.03 LSB but for the last code of an octant (-0.06 LSB). At slow the middle of an
+octant lies below the line (-0.08 LSB) and its ends above it (+0.05 LSB), and at fast the other
+way round (+0.12 and -0.16 LSB).
 
-The interpolator takes 4.49 pJ/bit at typical in this testbench, against 1.48 pJ/bit before the
+The single-code steps of the step testbench, same runs:
+
+================================  ========  ========  ========  ==============  ==========
+Figure                            Typical   Slow      Fast      Slow, 0 C       Row
+================================  ========  ========  ========  ==============  ==========
+stopped_steps                     0         0         0         0               0
+periods_lost                      1         1         0         1
+first_edge_ns                     2.00      2.19      1.84      2.19
+step_phase_error_lsb              0.008     0.063     0.091     0.100           at most 1
+interpolator_steps CPU (min)      5.4       5.2       5.8
+================================  ========  ========  ========  ==============  ==========
+
+The interpolator takes 4.53 pJ/bit at typical in this testbench, against 1.48 pJ/bit before the
 cells took the wire loads, and the four clocking cells together take about 6.1 pJ/bit against
-4.0 in the energy budget. The code lines account for 0.28 pJ/bit of it, because the testbench
-changes the code every few nanoseconds. Over the last period of each code, with the code lines
-still, the interpolator takes 4.21 pJ/bit at typical, 3.61 at slow and 4.81 at fast, so most of it is the four
-cores, whose units, buses, selects and routes grew two and a half to three times for the wire
-loads.
+4.0 in the energy budget. The code lines take part of it, because the testbench changes the code
+every few nanoseconds (0.28 pJ/bit in the runs of commit 91c9c19). The second latch of the sense
+stages adds 0.04 pJ/bit to the 4.49 pJ/bit of those runs. Most of the rest is the four cores, whose units, buses, selects and routes grew two
+and a half to three times for the wire loads.
 
 The divider figures are from runs of the divider testbench at commit 1f58621, before the cells
 took the wire loads, and were not run again here.
@@ -316,25 +347,27 @@ deserialisers_pj_per_bit (2)      0.096     0.090     0.105
 Crossed corners
 ---------------
 
-Both testbenches also ran once, outside CI, at commit 1f58621 (before the wire loads, with the
-earlier interpolator holds), at the two crossings where temperature works against the process:
-slow transistors at 0 C and 1.71 V (``--corner slow --at temp=0``) and fast transistors at 105 C
-and 1.71 V (``--corner fast --at temp=105 --at vdd=1.71``), each with its
-corner's resistors and capacitors. The divider captured every bit at both, with every decision
-right and the set-up and hold of the comparator delay range table above.
+The interpolator testbench ran once more, outside CI, on the cells of commit 1c9834a at the two
+crossings where temperature works against the process: slow transistors at 0 C and 1.71 V
+(``--corner slow --at temp=0``) and fast transistors at 105 C and 1.71 V (``--corner fast --at
+temp=105 --at vdd=1.71``), each with its corner's resistors and capacitors. The divider figures
+at the same crossings are from commit 1f58621, before the wire loads, and were not run again.
+The divider captured every bit at both, with every decision right and the set-up and hold of the
+comparator delay range table above.
 
 ================================  ===========  ====================
 Figure                            slow, 0 C    fast, 105 C, 1.71 V
 ================================  ===========  ====================
-step_ps                           19.565       19.533
-dnl_lsb                           0.40         0.12
-inl_lsb                           0.33         0.14
-quadrature_error_ps               0.59         0.14
-duty_error_pct                    0.43         0.12
+step_ps                           19.529       19.527
+dnl_lsb                           0.12         0.09
+inl_lsb                           0.16         0.07
+quadrature_error_ps               1.73         1.28
+duty_error_pct                    3.41         0.22
 monotonic                         1            1
-interpolator_delay_ps             921          664
-compare_delay_ps                  365          284
-interpolator CPU (min)            6.6          5.9
+interpolator_delay_ps             953          753
+window_error_ps                   21.3         7.5
+compare_delay_ps                  528          403
+interpolator CPU (min)            2.2          2.3
 slip_errors, enable_errors        0, 0         0, 0
 deserialiser_errors               0 of 216     0 of 216
 decision_errors                   0            0
@@ -343,10 +376,34 @@ hold_margin_ps                    185          237
 divider CPU (min)                 3.6          3.8
 ================================  ===========  ====================
 
-At slow and 0 C the interpolator is 54 ps slower than at slow, so its codes settle a little later
-than the holds allow for. The DNL of each step repeats from octant to octant within 0.04 LSB, which
-a settling error at single codes would break, and it is close to the 0.39 LSB of the earlier
-testbench at this crossing.
+At slow and 0 C the duty error is 3.41 %, against the 2 % that the duty row holds at the three
+corners. The mixing nodes arrive at the sense stage with 0 to 1.1 V there, its weak latch leaves
+slow edges at the drive inverters, and the second latch takes back only part of the error. A
+first latch a quarter stronger halved the error at code 0 in a scratch deck, but stopped the
+clock at 1.60 V, where the chosen sizes still run (design notes).
+
+The step testbench ran at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and 0 and
+105 C (``--corner typical,slow,fast --at vdd=1.71,1.89 --at temp=0,105``, commit 1c9834a), each
+with its corner's resistors and capacitors. No step stopped a clock at any of them, at most one
+period was lost after a step, the first clk edge came 1.84 to 2.19 ns after the phases started,
+and each new code lay within 0.10 LSB of code 0 plus its nominal steps.
+
+=========  ======  =====  =============  ============  =============  ==============
+Process    vdd     Temp   stopped_steps  periods_lost  first_edge_ns  phase error
+=========  ======  =====  =============  ============  =============  ==============
+tt         1.71 V  0 C    0              1             2.08           0.039 LSB
+tt         1.89 V  0 C    0              0             1.93           0.061 LSB
+tt         1.71 V  105 C  0              1             2.09           0.030 LSB
+tt         1.89 V  105 C  0              1             1.98           0.016 LSB
+ss         1.71 V  0 C    0              1             2.19           0.100 LSB
+ss         1.89 V  0 C    0              1             2.02           0.011 LSB
+ss         1.71 V  105 C  0              1             2.19           0.063 LSB
+ss         1.89 V  105 C  0              1             2.06           0.022 LSB
+ff         1.71 V  0 C    0              1             1.96           0.013 LSB
+ff         1.89 V  0 C    0              0             1.84           0.091 LSB
+ff         1.71 V  105 C  0              1             2.00           0.016 LSB
+ff         1.89 V  105 C  0              0             1.90           0.063 LSB
+=========  ======  =====  =============  ============  =============  ==============
 
 Open points
 -----------
@@ -355,8 +412,10 @@ Open points
   3.25, 3.6 and 4 ns that served before the wire loads, code 16 read 5.2 ps early at slow, which
   gave a DNL of 0.518 LSB and a quadrature error of 7.0 ps from settling alone. With bypass the
   testbench takes 5.4 to 5.8 CPU minutes a corner.
-- The interpolator takes 3.6 to 4.8 pJ/bit with its code still, which alone passes the 4.0 pJ/bit
+- The interpolator takes 3.9 to 5.2 pJ/bit in its testbench, which alone passes the 4.0 pJ/bit
   that the energy budget gives the four clocking cells.
+- The duty error at slow transistors, 0 C and 1.71 V is 3.41 % (see Crossed corners). No row holds
+  the duty cycle at that crossing, and the windows there are 21 ps off a quarter period.
 - A code write across a multiple of 16 swallows one period of clk or clk90 at typical and slow,
   which can move the divider's word alignment by one sampling cycle. The sequencer checks word
   alignment again after a re-centre. Whether every other phase write is followed by such a check

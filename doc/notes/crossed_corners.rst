@@ -32,7 +32,10 @@ die with the 2 mA code, as their rows set them. The lane bench was not run.
 Results
 -------
 
-Schematic figures from the runs above. A figure marked * misses its row or goal. Where a cell
+These runs used the cells of commit 47a55f0, and the runs after the mute below those of 2ae320f,
+so they predate the resizing of the interpolator, the serialiser, the pulse generator and the coil
+driver for the wire-load rule and have not been repeated since. Schematic figures from the runs
+above. A figure marked * misses its row or goal. Where a cell
 holds two figures, the first is k = 0.3 (strobe) or the far die (frontend) and the second
 k = 0.85 or the near die.
 
@@ -75,6 +78,10 @@ bias          bias_start_fast_ramp_ns  at most 100     234 *          36        
 \             bias_start_slow_ramp_us  at most 11      9.53           8.12          8.82               9.15
 \             nbias_ua_per_um                          0.66           13.06         15.36              7.39
 ============  =======================  ==============  =============  ============  =================  ==================
+
+The interpolator line of this table does not describe the current cells. They were run again
+at every crossing of tt, ss and ff with 1.71 and 1.89 V and 0 and 105 C (see Interpolator on the
+current cells below).
 
 Five things failed. Two are faults of the design (bias start-up and pulse width), and three are
 faults of a bench or its post script (driver glitch, divider capture and frontend swing).
@@ -222,10 +229,6 @@ preamp output is within 4 % of slow's (21.7 against 22.6 mV, 72 against 74 mV).
 Margins that shrank
 -------------------
 
-- Interpolator DNL is 0.39 LSB at slow_cold (0.5 allowed, 0.09 at slow). The steps across octant
-  boundaries average 12.3 ps and those in mid-octant 24.3 ps, and the codes are settled, so the
-  curve within an octant is S-shaped. The mixing nodes were not probed. The interpolator delay is
-  920 ps there, more than the 867 ps at slow.
 - Strobe delay spread is 33 ps at slow_cold (60 allowed, 8 to 15 ps elsewhere). It is the
   difference between the receiver's rising and falling output edges (594 and 627 ps after the
   pulse at k = 0.3).
@@ -296,6 +299,18 @@ pulse rows one driver run each. The limit of 5 uA/um lies between the stuck stat
 2.0 uA/um) and the started one (7.4 uA/um and up). The passives crossings can't be reached by
 ``at``, because resistors and capacitors are keys of a corner, and the one failure found there is
 the post script's.
+
+Interpolator on the current cells
+---------------------------------
+
+The interpolator and its step testbench ran on the cells of commit 1c9834a, schematic, outside CI
+(receive clocking note, Crossed corners). At slow_cold every interpolator row holds but the duty
+cycle: DNL 0.12 LSB, INL 0.16 LSB, quadrature error 1.73 ps, step 19.529 ps and a duty error of
+3.41 % against 2 %. At fast_hot_low every row holds (duty error 0.22 %). In the step testbench no
+single-code step stops a clock at any of the twelve crossings of tt, ss and ff with 1.71 and
+1.89 V and 0 and 105 C, and at most one period is lost after a step. The rows
+``interpolator_steps_running`` (every corner) and ``interpolator_steps_running_slow_cold`` hold
+the step testbench in CI.
 
 What was not run
 ----------------
