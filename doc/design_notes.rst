@@ -596,8 +596,9 @@ Interpolator clock stopped after a code step at ss, 1.71 V and 0 C
 
 - With slow transistors at 1.71 V and 0 C the sampling clocks stopped after a one-code step and
   came back only at the step to 32: in the step testbench three of the four single-code steps
-  left clk without an edge, and code 0 gave its first edge 139 ns after the phases started. The
-  locked corners never put ss at 0 C, and the crossed-corner runs of the interpolator predate its
+  left clk without an edge, and code 0 gave its first edge 139 ns after the phases started. At
+  the other eleven crossings of tt, ss and ff with 1.71 and 1.89 V and 0 and 105 C the same cells
+  ran on, with at most one period lost after a step. The locked corners never put ss at 0 C, and the crossed-corner runs of the interpolator predate its
   resizing for the wire loads. The mixing nodes reach each sense stage through two route gates,
   whose pfets were as wide as their nfets, and arrive with 0 to 1.1 V. The sense stage's latch
   (1.134 and 2.268 um) was as strong as its pfet input path, so it held its state.
