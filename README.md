@@ -27,23 +27,23 @@ file, levels in cells/levels/); the channel is our own coupled RLC model (channe
 Results
 -------
 
-Figures of the CI run on a clean clone of commit b756381 (`signoff run`), notes below the tables.
+Figures of the CI run on a clean clone of commit 4b658a6 (`signoff run`), notes below the tables.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Bench | Basis |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 132 bits | 0 of 140 bits | 0 of 134 bits | lane | schematic, integrator extracted |
-| Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 19.02 | (17.23) | (21.60) | lane | schematic, integrator extracted |
+| PRBS7 errors through the coil pair, whole slice on transistors | 0 | 0 of 134 bits | 0 of 140 bits | 0 of 134 bits | lane | schematic, integrator extracted |
+| Energy, clock buffers and a sixteenth of the strobe path | at most 20 pJ/bit (stretch 10) | 19.06 | (17.29) | (21.61) | lane | schematic, integrator extracted |
 | Coil current at a data transition away from a clock edge | under 10 % of the peak | 0.87 % | 3.95 % | 0.72 % | driver | schematic |
-| Integrated differential at the comparator input | at least 40 mV | 53.8 | 18.6 (open) | 81.8 | frontend | schematic, integrator extracted |
-| Precharge done before the next window | at least 150 ps | 178 | 58 (open) | 261 | frontend | schematic, integrator extracted |
-| Last serialiser edge to latched comparator output | at most 3 UI | 1.64 | 1.97 | 1.42 | frontend | schematic, integrator extracted |
+| Integrated differential at the comparator input | at least 40 mV | 51.3 | 21.7 (open) | 82.3 | frontend | schematic, integrator extracted |
+| Precharge done before the next window | at least 150 ps | 178 | 64 (open) | 253 | frontend | schematic, integrator extracted |
+| Last serialiser edge to latched comparator output | at most 3 UI | 1.63 | 1.98 | 1.42 | frontend | schematic, integrator extracted |
 | Strobe duty cycle, k = 0.3 and 0.85 | 40 to 60 % | 52.1 to 52.4 | 51.9 to 52.0 | 51.4 to 51.6 | strobe | schematic |
 | Strobe edges missed or doubled, k = 0.3 and 0.85 | 0 | 0 | 0 | 0 | strobe | schematic |
 | Residual comparator offset after trim, 30 mismatch samples | at most 12 mV | 8.32 worst of 22; 8 samples rejected (open) | | | trim | schematic, integrator extracted |
-| Sampling window in the model, 12 mV offset | at least 0.2 UI (stretch 0.4) | 0.286 | 0.161 (open) | 0.353 | model | model (block decks: schematic, integrator extracted) |
-| Error rate estimate in the model, 1 ps rms jitter | at most 1e-12 | 1e-99 (floor) | 1e-43.6 | 1e-99 | model | model (block decks: schematic, integrator extracted) |
-| Model against transistors, integrated swing | within 20 % | 11.7 % | 0.6 % | 4.6 % | lane | schematic, integrator extracted |
-| Model against transistors, window width | within 20 % | 2.2 % | 6.7 % | 4.0 % | lane | schematic, integrator extracted |
+| Sampling window in the model, 12 mV offset | at least 0.2 UI (stretch 0.4) | 0.279 | 0.143 (open) | 0.349 | model | model (block decks: schematic, integrator extracted) |
+| Error rate estimate in the model, 1 ps rms jitter | at most 1e-12 | 1e-99 (floor) | 1e-31.3 | 1e-99 | model | model (block decks: schematic, integrator extracted) |
+| Model against transistors, integrated swing | within 20 % | 8.6 % | 5.6 % | 0.2 % | lane | schematic, integrator extracted |
+| Model against transistors, window width | within 20 % | 1.3 % | 8.0 % | 3.3 % | lane | schematic, integrator extracted |
 | Word-to-word latency, worst over alignments and phases | at most 6 word clocks | 3 (no corner) | | | logic | RTL in Icarus |
 | Logic bench around the model, with calibrations that can't succeed | 0 failures | 0 of 19 cases (no corner) | | | logic | RTL in Icarus |
 | Outputs unknown after reset in Icarus | 0 | 0 (no corner) | | | logic | RTL in Icarus |
@@ -51,26 +51,25 @@ Figures of the CI run on a clean clone of commit b756381 (`signoff run`), notes 
 
 | Own row | Limit | Typical | Slow | Fast | Bench | Basis |
 |---|---|---|---|---|---|---|
-| Drawn integrator alone: precharge margin, integrated swing (extracted) | 150 ps, 40 mV | 189 ps, 52.6 mV | 62 ps, 27.5 mV (open) | 257 ps, 71.4 mV | integrator | extracted (signoff/integrator.toml, drawing of 031306c) |
-| Swing of the whole slice at the trained phase code | at least 40 mV | 52.1 | 38.5 (open) | 82.4 | lane | schematic, integrator extracted |
+| Drawn integrator alone: precharge margin, integrated swing (extracted) | 150 ps, 40 mV | 189 ps, 52.6 mV | 62 ps, 27.5 mV (open) | 257 ps, 71.4 mV | integrator | extracted (signoff/integrator.toml) |
+| Swing of the whole slice at the trained phase code | at least 40 mV | 55.2 | 37.8 (open) | 79.5 | lane | schematic, integrator extracted |
 | Lane window edges not bracketed by a passing and a failing code | 0 | 0 | 0 | 0 | lane | schematic, integrator extracted |
-| Near die at the 2 mA code, whole slice: errors in bits, swing | 0, 40 mV | 0 of 43 bits, 76.8 mV | 0 of 46 bits, 48.2 mV | 0 of 43 bits, 108.4 mV | lane_near | schematic, integrator extracted |
-| Near die at the 2 mA code, model against transistors: swing, window | within 20 % | 3.0 %, 1.6 % | 0.2 %, 8.0 % | 8.6 %, 2.9 % | lane_near | schematic, integrator extracted |
-| Near die at the 2 mA code, frontend: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 73.6 mV, 177 ps, 1.63 UI | 0, 28.1 mV (open), 64 ps (open), 1.95 UI | 0, 109.6 mV, 258 ps, 1.41 UI | frontend | schematic, integrator extracted |
+| Near die at the 2 mA code, whole slice: errors in bits, swing | 0, 40 mV | 0 of 42 bits, 75.5 mV | 0 of 46 bits, 46.6 mV | 0 of 43 bits, 108.1 mV | lane_near | schematic, integrator extracted |
+| Near die at the 2 mA code, model against transistors: swing, window | within 20 % | 3.3 %, 1.2 % | 2.2 %, 7.9 % | 4.7 %, 2.6 % | lane_near | schematic, integrator extracted |
+| Near die at the 2 mA code, frontend: errors, swing, precharge, latency | 0, 40 mV, 150 ps, 3 UI | 0, 70.7 mV, 174 ps, 1.62 UI | 0, 32.3 mV (open), 59 ps (open), 1.96 UI | 0, 104.8 mV, 252 ps, 1.39 UI | frontend | schematic, integrator extracted |
 | Peak coil current of codes 0 to 3 (nominal 1, 2, 3, 6 mA) | within 10 % | 1.02, 2.02, 3.06, 6.06 mA | 1.01, 2.02, 3.06, 5.93 mA | 1.06, 2.10, 3.19, 6.33 mA | driver | schematic |
-| Window centre drift over 0 to 105 C and 1.71 to 1.89 V, inside the half window | margin at least 0 ps | -239 ps (open) | -462 ps (open) | -172 ps (open) | model | model (block decks: schematic, integrator extracted) |
-| Interpolator quadrature, duty, DNL, INL, step over 64 codes | 20 ps, 2 %, 0.5 LSB, 1 LSB, 19 to 20 ps | 1.2 ps, 0.58 %, 0.05, 0.06, 19.53 ps | 2.3 ps, 0.97 %, 0.28, 0.26, 19.55 ps | 1.2 ps, 0.17 %, 0.15, 0.21, 19.54 ps | interpolator | schematic |
+| Window centre drift over 0 to 105 C and 1.71 to 1.89 V, inside the half window | margin at least 0 ps | -247 ps (open) | -347 ps (open) | -185 ps (open) | model | model (block decks: schematic, integrator extracted) |
+| Interpolator quadrature, duty, DNL, INL, step over 64 codes | 20 ps, 2 %, 0.5 LSB, 1 LSB, 19 to 20 ps | 1.2 ps, 0.81 %, 0.07, 0.07, 19.53 ps | 1.7 ps, 0.81 %, 0.08, 0.09, 19.53 ps | 1.1 ps, 0.11 %, 0.12, 0.17, 19.54 ps | interpolator | schematic |
+| Interpolator after the single-code steps 0 to 1, 7 to 8, 15 to 16 and 31 to 32: steps after which a clock stops, phase error | 0, 1 LSB | 0, 0.01 LSB | 0, 0.06 LSB; 0 at 0 C | 0, 0.09 LSB | interpolator_steps | schematic |
 | Divider slips, deserialiser capture | 0 errors | 0 in 7 slips, 0 of 216 bits | 0 in 7 slips, 0 of 208 bits | 0 in 7 slips, 0 of 208 bits | divider | schematic |
 | Strobe edge delay spread | at most 60 ps | 25.1 to 29.2 ps | 25.7 to 27.7 ps | 19.6 to 25.3 ps | strobe | schematic |
 | Coil ringing, pulse width, spacing, skew | 10 %, 306.5 to 318.5 ps, 5 ps, 10 ps | 2.9 %, 307.0 to 307.9 ps, 1.7 ps, 7.3 ps | 5.3 %, 315.1 to 317.7 ps, 2.2 ps, 5.4 ps | 2.5 %, 314.2 to 317.1 ps, 4.4 ps, 8.3 ps | driver | schematic |
 | Bias started at 1.71 and 1.89 V, 0 and 105 C | at least 5 uA/um | 8.5 uA/um worst over the supply, temperature and process corners | | | bias | schematic |
 
-The figures come from `signoff run signoff/agocoil.toml` in that CI run,
-except the drawn integrator's own rows, which come from `signoff run signoff/integrator.toml` on
-the drawing of 031306c (doc/notes/layout.rst). That CI run failed on one planted fault, the
-preamp's shortened loads, which no longer lifted the model's error rate above its row; the
-fault was then moved into the integrating pair (doc/notes/model.rst), and no whole CI run has
-been made since. The integrator with
+The figures come from `signoff run signoff/agocoil.toml` in that CI run, and the drawn
+integrator's own rows from `signoff run signoff/integrator.toml` in the same run, on the drawing
+of 031306c (doc/notes/layout.rst). Both configurations ended SIGNOFF OPEN: every planted fault
+was caught, and every row not met stands in signoff/pending. The integrator with
 its sampler is drawn (layout/integrator.tcl) and every bench simulates its extraction in both
 receive paths; every other cell is a schematic with wire loads estimated by the rule that the
 drawing gave (doc/notes/wiring.rst), so the schematic figures below stand on those estimates. Far
@@ -81,8 +80,9 @@ row not met stands in signoff/pending with its figure and reason.
 
 The energy at typical rose from 9.64 pJ/bit (CI run of 8b26d95) to 18.58 pJ/bit when the
 timing cells were resized for the wire-load rule, and to 19.02 pJ/bit with the current-source
-legs of the coil driver; the interpolator alone takes 4.49 pJ/bit (interpolator bench,
-schematic, against 1.48 before). The clock phases are bench sources, so their distribution is not
+legs of the coil driver. It is 19.06 pJ/bit with the second latch of the interpolator's sense
+stages, and the interpolator alone takes 4.53 pJ/bit (interpolator bench, schematic, against
+1.48 before the wire loads). The clock phases are bench sources, so their distribution is not
 counted. The coil driver's legs are pfet current sources biased from the driver's own replica, so
 every drive code holds within 6 % of its nominal peak at the three corners
 (doc/notes/transmitter.rst).
@@ -95,17 +95,23 @@ about 150 ps, and the comparator's reset ends on top of it. Forty-eight drawings
 comparator, clock and release changes are recorded in doc/notes/layout.rst, and the rows stand in
 signoff/pending with their figures. The lane still carries PRBS7 without error at every corner.
 
+The interpolator's sampling clocks run after every single-code step at the three corners and at
+slow transistors with 0 C (step testbench in CI), and at the twelve crossings of tt, ss and ff
+with 1.71 and 1.89 V and 0 and 105 C (the same testbench, run once outside CI on the cells of
+1c9834a, doc/notes/clocking.rst). At ss, 1.71 V and 0 C the interpolator's duty error is 3.41 %,
+against the 2 % that its row holds at the three corners.
+
 The slice logic is 14,312 standard cells after synthesis (`make logic-cells`), one PRBS
 generator and one training engine for the 16 bits (doc/notes/logic.rst). The stock OpenROAD flow
 routes it with no violation and meets hold at slow and fast, and set-up at fast. The serialiser
 ports, the low byte's select, the hand-off and the checkers now meet set-up at slow; the register
-block's read path misses by 0.17 ns (doc/notes/flow.rst). The flow takes about an hour of wall
-time on three threads, so a whole CI run takes over an hour on 8 cores.
+block's read path misses by 0.17 ns (doc/notes/flow.rst). The flow took 27 minutes of wall time
+on three threads in the last CI run, and an hour in the run before it.
 
 The window centre drifts by two to three half windows between 0 and 105 C and 1.71 and 1.89 V,
 so a phase trained at one end of the range must be re-centred at the other; the logic allows
 8 codes (156 ps) of drift between re-centres (doc/notes/drift.rst, doc/notes/logic.rst).
-ngspice transient is noiseless and the lanes compare 132 to 140 bits of PRBS7, so a zero error
+ngspice transient is noiseless and the lanes compare 134 to 140 bits of PRBS7, so a zero error
 count proves no low error rate. The model's error rate is an estimate under the noise and the
 1 ps rms jitter that it states. The datasheet (doc/datasheet.rst) is generated from the same CI
 run's report by doc/make_datasheet.py.
@@ -130,10 +136,10 @@ under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. On
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in
 signoff/pending with its reason. `.ci/run` installs what is missing, builds, draws the integrator,
 runs the tests and `signoff run` on every configuration in signoff/, and prints the open items, the
-CPU of each bench run and its own time. A run on a clean clone took 102 minutes (commit b756381), against the
-aim of 30 minutes on 8 cores, because the flow bench alone takes about an hour on three threads
-and starts after the transistor benches that the specification's rows name first (open item
-ci-time).
+CPU of each bench run and its own time. A run on a clean clone took 42 minutes (commit 4b658a6),
+against the aim of 30 minutes on 8 cores, because the flow bench alone took 27 minutes of wall
+time on three threads and starts after the transistor benches that the specification's rows
+name first (open item ci-time).
 
 Layout of the repository
 ------------------------
