@@ -348,8 +348,9 @@ Runs after the preamp mute and the driver's new resistors
 The preamp gained its mute switches and the coil driver its 4 kohm bias resistors and 220 ohm
 shunt after the runs above, so the benches of those blocks ran again at the crossings, from
 copies of the configuration whose limits file adds the four crossings to the locked corners
-(``signoff sim``, schematic). The interpolator and divider benches ran again at slow_cold and
-fast_hot_low after their own changes (doc/notes/clocking.rst); every row holds there.
+(``signoff sim``, schematic). The divider bench ran again at slow_cold and fast_hot_low after its
+own changes and captured every bit there (doc/notes/clocking.rst). The interpolator on the current
+cells is described below.
 
 ============  =======================  ==============  ==============  ==============  =================  ==================
 Bench         Figure                   Limit           slow_cold       fast_hot_low    slow_passives_low  fast_passives_high
