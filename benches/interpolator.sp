@@ -66,25 +66,7 @@ Croute_clk clk 0 6f
 Croute_clk90 clk90 0 6f
 
 * LOADS
-* The window generator and the divider are the real cells. The window outputs carry 10 fF each, the
-* clock input of an integrator or comparator (6 to 7 fF) and route; the divider outputs carry 11 fF,
-* the enable inputs of two deserialisers and 40 um of route.
-xwindow clk clk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd_window 0 window_generator
-Cintg_a intg_a 0 10f
-Cpchgb_a pchgb_a 0 10f
-Ctrack_a track_a 0 10f
-Ccmp_a cmp_a 0 10f
-Cintg_b intg_b 0 10f
-Cpchgb_b pchgb_b 0 10f
-Ctrack_b track_b 0 10f
-Ccmp_b cmp_b 0 10f
-Rslip slip 0 1k
-xdivider clk slip en0 en1 en2 en3 wclk vdd_divider 0 clock_divider
-Cen0 en0 0 11f
-Cen1 en1 0 11f
-Cen2 en2 0 11f
-Cen3 en3 0 11f
-Cwclk wclk 0 11f
+xloads clk clk90 intg_a cmp_a intg_b cmp_b vdd_window vdd_divider 0 bench_sampling_loads
 
 * Device bypass skips devices whose terminals have not moved, most of the code lines and the cores not
 * selected. It saves a quarter of the run and moves the output edges by less than 0.4 ps.

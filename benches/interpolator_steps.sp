@@ -35,31 +35,14 @@ Croute_clk clk 0 6f
 Croute_clk90 clk90 0 6f
 
 * LOADS
-* As in the interpolator bench: each window output carries the clock input of an integrator or
-* comparator and its route, and each divider output two deserialiser enables and their route
-xwindow clk clk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd 0 window_generator
-Cintg_a intg_a 0 10f
-Cpchgb_a pchgb_a 0 10f
-Ctrack_a track_a 0 10f
-Ccmp_a cmp_a 0 10f
-Cintg_b intg_b 0 10f
-Cpchgb_b pchgb_b 0 10f
-Ctrack_b track_b 0 10f
-Ccmp_b cmp_b 0 10f
-Rslip slip 0 1k
-xdivider clk slip en0 en1 en2 en3 wclk vdd 0 clock_divider
-Cen0 en0 0 11f
-Cen1 en1 0 11f
-Cen2 en2 0 11f
-Cen3 en3 0 11f
-Cwclk wclk 0 11f
+xloads clk clk90 intg_a cmp_a intg_b cmp_b vdd vdd 0 bench_sampling_loads
 
 .option bypass=1
 
 .control
 set num_threads=1
 tran 10p 256n
-write interpolator_steps.raw v(vdd) v(q0) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(clk) v(clk90) v(wclk)
+write interpolator_steps.raw v(vdd) v(q0) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(clk) v(clk90)
 rusage time
 .endc
 .end

@@ -62,3 +62,26 @@ xq5 q5 vss bench_clock delay={t0+5*ui/4} period=1.25n
 xq6 q6 vss bench_clock delay={t0+6*ui/4} period=1.25n
 xq7 q7 vss bench_clock delay={t0+7*ui/4} period=1.25n
 .ends bench_rxphases
+
+* SAMPLING CLOCK LOADS
+* The window generator and the clock divider as the receiver places them behind the interpolator.
+* Each window output carries the clock input of an integrator or comparator and its route
+* (10 fF), each divider output the enable inputs of two deserialisers and 40 um of route (11 fF).
+.subckt bench_sampling_loads clk clk90 intg_a cmp_a intg_b cmp_b vdd_window vdd_divider vss
+xwindow clk clk90 intg_a pchgb_a track_a cmp_a intg_b pchgb_b track_b cmp_b vdd_window vss window_generator
+Cintg_a intg_a vss 10f
+Cpchgb_a pchgb_a vss 10f
+Ctrack_a track_a vss 10f
+Ccmp_a cmp_a vss 10f
+Cintg_b intg_b vss 10f
+Cpchgb_b pchgb_b vss 10f
+Ctrack_b track_b vss 10f
+Ccmp_b cmp_b vss 10f
+Rslip slip vss 1k
+xdivider clk slip en0 en1 en2 en3 wclk vdd_divider vss clock_divider
+Cen0 en0 vss 11f
+Cen1 en1 vss 11f
+Cen2 en2 vss 11f
+Cen3 en3 vss 11f
+Cwclk wclk vss 11f
+.ends bench_sampling_loads

@@ -6,18 +6,12 @@ import numpy as np
 
 from measure import post, raw
 from measure.edges import crossings
-from measure.interpolator import MeasureError, code_segments, time_and_level, wrap
+from measure.interpolator import CODES, PERIOD, MeasureError, code_segments, time_and_level, wrap
 
-PERIOD = 1.25e-9
-CODES = 64
 ORDER = [0, 1, 7, 8, 15, 16, 31, 32]
 DISCARD = 50e-9       # five core clocks that the logic discards after a code write
 GUARD = 0.05e-9       # the code bits start to move this long before a change
 REGULAR = 0.25        # a running clock keeps every period within this share of 1.25 ns
-
-
-def rising_edges(vectors, name, time, level):
-    return crossings(time, raw.vector(vectors, name).real, level, True)
 
 
 def periods_lost(rises, step, end):
@@ -31,13 +25,8 @@ def periods_lost(rises, step, end):
 def runs(rises, begin, end):
     """Whether the clock gives a rising edge every period, within REGULAR, from begin to end."""
     inside = rises[(rises >= begin) & (rises < end)]
-    if len(inside) < int((end - begin) / PERIOD) - 1:
-        return False
-    times = np.concatenate(([begin], inside, [end]))
-    gaps = np.diff(times)
-    if np.any(gaps > PERIOD * (1 + REGULAR)):
-        return False
-    return bool(np.all(np.abs(np.diff(inside) - PERIOD) <= PERIOD * REGULAR))
+    gaps = np.diff(np.concatenate(([begin], inside, [end])))
+    return bool(np.all(gaps <= PERIOD * (1 + REGULAR)) and np.all(np.diff(inside) >= PERIOD * (1 - REGULAR)))
 
 
 def measure(vectors):
@@ -48,13 +37,13 @@ def measure(vectors):
     order = [code for code, _, _ in segments]
     if order != ORDER:
         raise MeasureError(f"codes ran {order}, expected {ORDER}")
-    reference = rising_edges(vectors, "q0", time, level)
+    reference = crossings(time, raw.vector(vectors, "q0").real, level, True)
     if len(reference) < 2:
         raise MeasureError("no rising edges on q0")
     # edges before the receive phases start are the outputs settling from power-up
     clocks = {}
     for name in ("clk", "clk90"):
-        rises = rising_edges(vectors, name, time, level)
+        rises = crossings(time, raw.vector(vectors, name).real, level, True)
         clocks[name] = rises[rises > reference[0]]
     first = clocks["clk"]
     if len(first) == 0:

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import interpolator, interpolator_steps, raw
+from measure.edges import crossings
 from tests.rawfiles import SUPPLY, clock, write_binary
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,7 +101,7 @@ def test_irregular_clock_is_not_running():
     # a clock that toggles, but not every period
     vectors = bench()
     time = vectors["time"]
-    rises = interpolator.crossings(time, vectors["v(clk)"], SUPPLY / 2, True)
+    rises = crossings(time, vectors["v(clk)"], SUPPLY / 2, True)
     kept = np.concatenate((rises[rises < 100e-9], rises[rises >= 100e-9][::3]))
     vectors["v(clk)"] = clock(time, kept, kept + PERIOD / 2)
     assert interpolator_steps.measure(vectors)["stopped_steps"] == 3
