@@ -96,9 +96,10 @@ comparator, clock and release changes are recorded in doc/notes/layout.rst, and 
 signoff/pending with their figures. The lane still carries PRBS7 without error at every corner.
 
 The interpolator's sampling clocks run after every single-code step at the three corners and at
-slow transistors with 0 C (step testbench in CI), and at the twelve crossings of tt, ss and ff
-with 1.71 and 1.89 V and 0 and 105 C (the same testbench, run once outside CI on the cells of
-1c9834a, doc/notes/clocking.rst). At ss, 1.71 V and 0 C the interpolator's duty error is 3.41 %,
+slow transistors with 0 C (step testbench in the CI run above, schematic), and at the twelve
+crossings of tt, ss and ff with 1.71 and 1.89 V and 0 and 105 C (the same testbench, schematic,
+run once outside CI on the cells of 1c9834a, doc/notes/clocking.rst). At ss, 1.71 V and 0 C the
+interpolator testbench reads a duty error of 3.41 % (schematic, the same cells, outside CI),
 against the 2 % that its row holds at the three corners.
 
 The slice logic is 14,312 standard cells after synthesis (`make logic-cells`), one PRBS
